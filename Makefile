@@ -1,0 +1,56 @@
+# WADQ build
+
+CELLS      := wadq_bias wadq_trimdac wadq_unit wadq_array wadq_driver wadq_comparator wadq_load
+XSCHEMRC   := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+NETLISTS   := $(CELLS:%=build/xschem/%.spice)
+PYTHON     ?= python3
+export PDK := ihp-sg13g2
+
+.PHONY: all netlists rtl syn stimuli vectors test clean
+
+all: netlists rtl syn stimuli
+
+netlists: $(NETLISTS)
+
+# xschem needs a writable HOME/.xschem, and memory undo when several run at once
+build/xschem/%.spice: xschem/%.sch xschem/%.sym $(wildcard xschem/*.sym)
+	@mkdir -p $(@D) $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	  --tcl "set undo_type memory; append XSCHEM_LIBRARY_PATH :$(CURDIR)/xschem" \
+	  -o $(CURDIR)/build/xschem -N $(@F) $(CURDIR)/$<
+	@grep -q '^\*\*\.subckt $* ' $@ || { echo "$@: no subcircuit $*"; rm -f $@; exit 1; }
+
+rtl: build/rtl/wadq_ctrl.vvp
+
+build/rtl/wadq_ctrl.vvp: rtl/wadq_ctrl_cosim.sv rtl/wadq_ctrl.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -o $@ $^
+
+vectors: tests/cases/controller_vectors.txt
+
+tests/cases/controller_vectors.txt: model/controller_vectors.py model/controller.py
+	$(PYTHON) model/controller_vectors.py $@
+
+test: all
+	$(PYTHON) -m pytest -q tests
+
+clean:
+	rm -rf build
+
+# Controller netlist on the kit's cells, for its power
+LIBERTY_TYP := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+
+syn: build/syn/wadq_ctrl.v
+
+build/syn/wadq_ctrl.v: rtl/wadq_ctrl.sv
+	@mkdir -p $(@D)
+	TMPDIR=/tmp yosys -q -l build/syn/yosys.log -p "read_slang $<; synth -top wadq_ctrl; \
+	  dfflibmap -liberty $(LIBERTY_TYP); abc -liberty $(LIBERTY_TYP); opt_clean; \
+	  stat -liberty $(LIBERTY_TYP); write_verilog -noattr $@"
+
+STIMULI := benches/whole_stimulus.inc benches/startup_stimulus.inc benches/settle_stimulus.inc
+
+stimuli: $(STIMULI)
+
+benches/%_stimulus.inc: benches/stimuli.py model/controller.py
+	$(PYTHON) benches/stimuli.py $* $@

@@ -1,0 +1,150 @@
+WADQ trim comparator testbench
+.param vdd=1.2
+.param iref=320u
+
+.lib cornerMOSlv.lib mos_tt
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include ../build/xschem/wadq_comparator.spice
+
+* supply the loads and buffers apart to measure the comparator current
+VDD vdd 0 {vdd}
+Vld vdd vld 0
+Vbf vdd vbf 0
+Vsub sub! 0 0
+
+* load the DAC output (inp) and the reference (inn) alike
+XR1 vld inp sub! rsil w=2.5e-6 l=358.7e-6 m=1 b=0
+XC1 inp vld cap_cmim w=14.09e-6 l=14.09e-6 m=1
+I1 inp 0 {iref}
+R1 inp 0 30Meg
+XR2 vld inn sub! rsil w=2.5e-6 l=358.7e-6 m=1 b=0
+XC2 inn vld cap_cmim w=14.09e-6 l=14.09e-6 m=1
+I2 inn 0 PULSE({iref} {iref} 18n 100p 100p 1u 2u)
+R2 inn 0 30Meg
+
+* clock two decisions, then hold CLK low
+Vclk clksrc 0 PWL(0 0 5n 0 5.05n {vdd} 15.05n {vdd} 15.1n 0 25n 0 25.05n {vdd} 35.05n {vdd} 35.1n 0)
+Rclk clksrc clka 1k
+Xbclk clk clka vbf 0 sg13g2_buf_1
+Vswap swsrc 0 0
+Rswap swsrc swa 1k
+Xbswap swap swa vbf 0 sg13g2_buf_1
+
+* compare and drive one buffer
+xcmp vdd 0 clk swap inp inn out wadq_comparator
+Xbout outbuf out vbf 0 sg13g2_buf_1
+
+* start the output latch from a known state
+.ic v(out)=0
+.option method=gear
+
+.control
+set num_threads=1
+save v(vdd) v(inp) v(inn) v(clk) v(out) i(VDD) i(Vld) i(Vbf)
+
+* read the supply and set the search range
+op
+let vsup = v(vdd)
+let iref = @i1[dc]
+set vsup = "$&vsup"
+set iref = "$&iref"
+set span = 30e-6
+destroy all
+
+* bisect the trip point with SWAP low, then high
+foreach order 0 1
+  if $order = 1
+    alter vswap dc = $vsup
+  else
+    alter vswap dc = 0
+  end
+  set ilo = "-$span"
+  set ihi = "$span"
+  set vlo = -30e-3
+  set vhi = 30e-3
+  repeat 11
+    let mid = ($ilo + $ihi) / 2
+    let itot = $iref + mid
+    set mid = "$&mid"
+    set itot = "$&itot"
+    alter @i2[pulse] = [ $itot $itot 18n 100p 100p 1u 2u ]
+    tran 100p 36n
+    let vdiff = v(inp) - v(inn)
+    meas tran vd find vdiff at=24.9n
+    meas tran dec find v(out) at=34.95n
+    let high = dec gt $vsup / 2
+    let above = high
+    if $order = 1
+      let above = 1 - high
+    end
+    set vd = "$&vd"
+    if above
+      set ihi = "$mid"
+      set vhi = "$vd"
+    else
+      set ilo = "$mid"
+      set vlo = "$vd"
+    end
+    destroy all
+  end
+  let trip = ($vlo + $vhi) / 2
+  let itrip = $iref + ($ilo + $ihi) / 2
+  let rload = ($vhi - $vlo) / ($ihi - $ilo)
+  let istep = 0.4e-3 / rload
+  set trip$order = "$&trip"
+  set rload = "$&rload"
+  echo "progress: order $order trip $&trip V"
+
+* check a quarter step on either side of the trip point
+  if $order = 1
+    let ifirst = itrip - istep
+    let isecond = itrip + istep
+  else
+    let ifirst = itrip + istep
+    let isecond = itrip - istep
+  end
+  set ifirst = "$&ifirst"
+  set isecond = "$&isecond"
+  alter @i2[pulse] = [ $ifirst $isecond 18n 100p 100p 1u 2u ]
+  tran 100p 200n
+  meas tran tclk1 when v(clk)=$vsup/2 rise=1
+  meas tran tclk2 when v(clk)=$vsup/2 rise=2
+  meas tran tfall2 when v(clk)=$vsup/2 fall=2
+  meas tran tup when v(out)=$vsup/2 rise=1
+  meas tran tdown when v(out)=$vsup/2 fall=1
+  let tdecision = 1e9 * max(tup - tclk1, tdown - tclk2)
+  let ok = (tup lt tclk2) and (tdown gt tclk2) and (tdown lt tfall2)
+  set tdec$order = "$&tdecision"
+  set ok$order = "$&ok"
+  if $order = 0
+    let icmp = -i(VDD) - i(Vld) - i(Vbf)
+    meas tran itrim avg icmp from=5n to=25n
+    meas tran iidle avg icmp from=160n to=200n
+    let itrim = 1e6 * itrim
+    let iidle = 1e6 * iidle
+    set itrim = "$&itrim"
+    set iidle = "$&iidle"
+  end
+  destroy all
+end
+
+* print the figures
+let off0 = 1e3 * $trip0
+let off1 = 1e3 * $trip1
+let offmean = (off0 + off1) / 2
+echo
+echo "offset_swap0_mv = $&off0"
+echo "offset_swap1_mv = $&off1"
+echo "offset_mean_mv = $&offmean"
+echo "decision_time_swap0_ns = $tdec0"
+echo "decision_time_swap1_ns = $tdec1"
+echo "resolve_quarter_step_swap0 = $ok0"
+echo "resolve_quarter_step_swap1 = $ok1"
+echo "load_resistance_ohm = $rload"
+echo "supply_current_trim_ua = $itrim"
+echo "supply_current_idle_ua = $iidle"
+.endc
+
+.end

@@ -1,0 +1,171 @@
+"""Figures of the WADQ benches, computed from what ngspice wrote."""
+
+import math
+import re
+from pathlib import Path
+
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+
+
+class MeasureError(Exception):
+    """Input that a figure can't be computed from."""
+
+
+# Tables written by ngspice
+
+def read_table(path):
+    """Columns of a wrdata file written with wr_singlescale and wr_vecnames, by vector name."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path} was not written")
+    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    if len(lines) < 3:
+        raise MeasureError(f"{path} holds no samples")
+    names = lines[0]
+    columns = {name: [] for name in names}
+    for number, words in enumerate(lines[1:], 2):
+        if len(words) != len(names):
+            raise MeasureError(f"{path}:{number}: {len(words)} values for {len(names)} vectors")
+        try:
+            values = [float(word) for word in words]
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: not a number") from None
+        for name, value in zip(names, values):
+            columns[name].append(value)
+    time = columns.get("time")
+    if time is None or any(later < earlier for earlier, later in zip(time, time[1:])):
+        raise MeasureError(f"{path}: no rising time column")
+    return columns
+
+
+def printed(text, name):
+    """The last value printed as 'name = number' in a log."""
+    found = re.findall(rf"(?m)^\s*{re.escape(name)}\s*=\s*({NUMBER})\s*$", text)
+    if not found:
+        raise MeasureError(f"no line '{name} = number' in the log")
+    return float(found[-1])
+
+
+# Waveforms
+
+def value_at(time, values, moment):
+    """Linear interpolation; a moment outside the run is an error."""
+    if not time or moment < time[0] or moment > time[-1]:
+        raise MeasureError(f"{moment:.4g} s is outside the run")
+    low, high = 0, len(time) - 1
+    while high - low > 1:
+        middle = (low + high) // 2
+        if time[middle] <= moment:
+            low = middle
+        else:
+            high = middle
+    if time[high] == time[low]:
+        return values[high]
+    share = (moment - time[low]) / (time[high] - time[low])
+    return values[low] + share * (values[high] - values[low])
+
+
+def crossings(time, values, level, rising=True):
+    """Times at which the waveform passes the level in the given direction."""
+    found = []
+    for index in range(1, len(time)):
+        before, after = values[index - 1] - level, values[index] - level
+        if (before < 0 <= after) if rising else (before > 0 >= after):
+            share = before / (before - after)
+            found.append(time[index - 1] + share * (time[index] - time[index - 1]))
+    return found
+
+
+# Unit cells
+
+def unit_error_pct(currents):
+    """Cell 0 against the mean of the other seven of its ring, scaled by sqrt(7/8) to one cell's sigma."""
+    if len(currents) != 8 or any(not math.isfinite(current) or current <= 0 for current in currents):
+        raise MeasureError(f"eight positive cell currents are needed, got {currents}")
+    others = sum(currents[1:]) / 7
+    return 100 * (currents[0] - others) / others * math.sqrt(7 / 8)
+
+
+# Full scale against the reference
+
+def fs_error_pct(ring_currents, reference_current):
+    """Each ring's full-scale error against the current delivered into Rref, and the worse one."""
+    if reference_current <= 0 or not ring_currents or any(current <= 0 for current in ring_currents):
+        raise MeasureError("ring and reference currents must be positive")
+    errors = [100 * (current - reference_current) / reference_current for current in ring_currents]
+    return errors, max(errors, key=abs)
+
+
+# Whole circuit
+
+def lsb_volts(load_ohms, full_scale=320e-6, cells=8):
+    """One LSB of the differential output: two unit currents through one load."""
+    if load_ohms <= 0:
+        raise MeasureError("the load resistance must be positive")
+    return 2 * full_scale / cells * load_ohms
+
+
+def sampled_code(positive, negative, lsb):
+    """The code that a differential output stands for: m cells on + give + minus - = (4 - m) LSB."""
+    return 4 - (positive - negative) / lsb
+
+
+def sample_errors(waves, lsb, code_at, ready_level, delay=9e-9, clock_level=None):
+    """Errors in LSB of every sample from READY on.
+
+    waves holds time, clk, ready, outip, outin, outqp, outqn. The code sampled at
+    falling edge k is on the outputs after the next rising edge, and is read
+    `delay` after that edge. code_at(time) gives the (I, Q) code on the inputs.
+    Returns a list of (time, channel, code, measured, error).
+    """
+    time = waves["time"]
+    level = clock_level if clock_level is not None else ready_level
+    ready = crossings(time, waves["ready"], ready_level, rising=True)
+    if not ready:
+        raise MeasureError("READY never rose")
+    falls = [edge for edge in crossings(time, waves["clk"], level, rising=False) if edge > ready[0] - 5e-9]
+    rises = crossings(time, waves["clk"], level, rising=True)
+    if not falls:
+        raise MeasureError("no clock edge after READY")
+    results = []
+    for edge in falls:
+        after = [moment for moment in rises if moment > edge]
+        if not after or after[0] + delay > time[-1]:
+            break
+        moment = after[0] + delay
+        code_i, code_q = (min(code, 8) for code in code_at(edge))
+        for channel, code, plus, minus in (("I", code_i, "outip", "outin"), ("Q", code_q, "outqp", "outqn")):
+            measured = sampled_code(value_at(time, waves[plus], moment), value_at(time, waves[minus], moment), lsb)
+            results.append((moment, channel, code, measured, measured - code))
+    if not results:
+        raise MeasureError("no sample after READY")
+    return results
+
+
+def worst_error(results):
+    return max(results, key=lambda result: abs(result[4]))
+
+
+# Settling
+
+def settle_errors(waves, edges, lsb, after=4e-9, final=9.8e-9):
+    """For each clock edge, |v(edge + after) - v(edge + final)| of both differential outputs, in LSB."""
+    time, errors = waves["time"], []
+    for edge in edges:
+        for plus, minus in (("outip", "outin"), ("outqp", "outqn")):
+            early = value_at(time, waves[plus], edge + after) - value_at(time, waves[minus], edge + after)
+            late = value_at(time, waves[plus], edge + final) - value_at(time, waves[minus], edge + final)
+            errors.append(abs(early - late) / lsb)
+    if not errors:
+        raise MeasureError("no clock edge to judge")
+    return errors
+
+
+# Controller power
+
+def sta_total_power(report):
+    """Total power in W from OpenSTA's report_power."""
+    match = re.search(rf"(?m)^Total\s+({NUMBER})\s+({NUMBER})\s+({NUMBER})\s+({NUMBER})", report)
+    if not match:
+        raise MeasureError("report_power has no Total line")
+    return float(match[4])

@@ -1,0 +1,37 @@
+"""Settling error of the settle bench, 4 ns after each CLK edge that steps the outputs."""
+
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import figures  # noqa: E402
+import stimuli  # noqa: E402
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    level = float(os.environ.get("SIGNOFF_VDD", "1.2")) / 2
+    log = (folder / "run.log").read_text(errors="replace")
+    waves = figures.read_table(folder / "settle.txt")
+    waves = {name.replace("v(", "").replace(")", ""): values for name, values in waves.items()}
+    lsb = figures.lsb_volts(figures.printed(log, "load_ohms"))
+
+    # Edges that take a new selection, measured at the CLK pin
+    first = stimuli.rise(stimuli.SETTLE_FIRST_EDGE) + stimuli.PERIOD / 2
+    edges = [edge for edge in figures.crossings(waves["time"], waves["clk"], level) if edge > first]
+    edges = edges[:len(stimuli.SETTLE_STEPS) - 1]
+    if len(edges) != len(stimuli.SETTLE_STEPS) - 1:
+        raise figures.MeasureError(f"{len(edges)} clock edges, not {len(stimuli.SETTLE_STEPS) - 1}")
+    errors = figures.settle_errors(waves, edges, lsb)
+    for index, error in enumerate(errors):
+        print(f"step {index // 2 + 1} {'IQ'[index % 2]} error {error:.4f} LSB")
+    print(f"error_lsb = {max(errors):.4f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (figures.MeasureError, OSError) as error:
+        print(f"settle_post: {error}")
+        sys.exit(1)

@@ -1,0 +1,249 @@
+// WADQ rotation and trim controller
+
+module wadq_ctrl #(
+  parameter int SETTLE_CYCLES = 12,
+  parameter int APPLY_CYCLES  = 4,
+  parameter int FAULT_SPREAD  = 12
+) (
+  input  logic        clk,
+  input  logic        rst_n,
+  input  logic        en,
+  input  logic [3:0]  di,
+  input  logic [3:0]  dq,
+  input  logic        comp,
+  output logic [15:0] ch,
+  output logic [15:0] pol,
+  output logic [5:0]  trim1,
+  output logic [5:0]  trim2,
+  output logic        cmpclk,
+  output logic        swap,
+  output logic        drven,
+  output logic        refen,
+  output logic        ready,
+  output logic        fault
+);
+
+  typedef enum logic [2:0] {IDLE, SETTLE, SEARCH, APPLY, RUN} phase_t;
+
+  localparam logic [5:0]  TRIM_MID  = 6'd16;
+  localparam logic [15:0] CH_IDLE   = 16'h00ff;
+  localparam logic [15:0] POL_IDLE  = 16'h0f0f;
+
+  phase_t     phase;
+  logic [3:0] count;
+  logic [2:0] cycle;
+  logic [2:0] bit_index;
+  logic       second_ring;
+  logic [4:0] trial;
+  logic [4:0] first_code;
+
+  logic [1:0][2:0] pointer;
+  logic [1:0]      forward;
+  logic            i_ring;
+  logic            sample;
+
+  // Codes above full scale
+  function automatic logic [3:0] clamp(input logic [3:0] code);
+    return code > 4'd8 ? 4'd8 : code;
+  endfunction
+
+  function automatic logic [7:0] thermometer(input logic [3:0] cells);
+    return 8'((16'd1 << cells) - 16'd1);
+  endfunction
+
+  function automatic logic [7:0] rotate(input logic [7:0] mask, input logic [2:0] by);
+    return 8'({mask, mask} >> (4'd8 - {1'b0, by}));
+  endfunction
+
+  // Cells taken from boundary p in direction d
+  function automatic logic [7:0] taken(input logic [2:0] p, input logic d, input logic [3:0] cells);
+    return rotate(thermometer(cells), d ? p : p - cells[2:0]);
+  endfunction
+
+  function automatic logic [2:0] moved(input logic [2:0] p, input logic d, input logic [3:0] cells);
+    return d ? p + cells[2:0] : p - cells[2:0];
+  endfunction
+
+  // One sample of complex element rotation
+  logic       run_i_ring;
+  logic       run_i_forward;
+  logic [7:0] run_i_cells;
+  logic [7:0] run_q_cells;
+  logic [2:0] run_i_pointer;
+  logic [2:0] run_q_pointer;
+  logic [15:0] run_ch;
+  logic [15:0] run_pol;
+
+  always_comb begin
+    sample        = phase == RUN || phase == APPLY && count == 4'(APPLY_CYCLES - 1);
+    run_i_ring    = ~i_ring;
+    run_i_forward = ~forward[run_i_ring];
+    run_i_cells   = taken(pointer[run_i_ring], run_i_forward, clamp(di));
+    run_q_cells   = taken(pointer[~run_i_ring], forward[~run_i_ring], clamp(dq));
+    run_i_pointer = moved(pointer[run_i_ring], run_i_forward, clamp(di));
+    run_q_pointer = moved(pointer[~run_i_ring], forward[~run_i_ring], clamp(dq));
+    run_ch        = run_i_ring ? 16'hff00 : 16'h00ff;
+    run_pol       = run_i_ring ? {run_i_cells, run_q_cells} : {run_q_cells, run_i_cells};
+  end
+
+  // Decision of the running search
+  logic       short_of_reference;
+  logic [4:0] decided;
+  logic [5:0] half_steps;
+  logic       railed;
+  logic       spread;
+
+  always_comb begin
+    short_of_reference = comp ^ swap;
+    decided            = short_of_reference ? trial : trial & ~(5'd1 << bit_index);
+    half_steps         = {1'b0, first_code} + {1'b0, decided} + 6'd1;
+    railed             = decided == 5'd0 || decided == 5'd31 || first_code == 5'd0 || first_code == 5'd31;
+    spread             = (first_code > decided ? first_code - decided : decided - first_code) > 5'(FAULT_SPREAD);
+  end
+
+  always_ff @(negedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      phase       <= IDLE;
+      count       <= '0;
+      cycle       <= '0;
+      bit_index   <= '0;
+      second_ring <= 1'b0;
+      trial       <= '0;
+      first_code  <= '0;
+      pointer     <= '0;
+      forward     <= 2'b11;
+      i_ring      <= 1'b1;
+      ch          <= CH_IDLE;
+      pol         <= POL_IDLE;
+      trim1       <= TRIM_MID;
+      trim2       <= TRIM_MID;
+      cmpclk      <= 1'b0;
+      swap        <= 1'b0;
+      drven       <= 1'b1;
+      refen       <= 1'b0;
+      ready       <= 1'b0;
+      fault       <= 1'b0;
+    end else if (!en) begin
+      // Stop, and restart from the first search at the next enable
+      phase       <= IDLE;
+      pointer     <= '0;
+      forward     <= 2'b11;
+      i_ring      <= 1'b1;
+      ch          <= CH_IDLE;
+      pol         <= POL_IDLE;
+      trim1       <= TRIM_MID;
+      trim2       <= TRIM_MID;
+      cmpclk      <= 1'b0;
+      swap        <= 1'b0;
+      drven       <= 1'b1;
+      refen       <= 1'b0;
+      ready       <= 1'b0;
+    end else begin
+      unique case (phase)
+        IDLE: begin
+          // Ring 1 on I at full scale, ring 2 on Q at mid scale
+          phase       <= SETTLE;
+          count       <= '0;
+          second_ring <= 1'b0;
+          ch          <= CH_IDLE;
+          pol         <= 16'h0fff;
+          trim1       <= TRIM_MID;
+          trim2       <= TRIM_MID;
+          refen       <= 1'b1;
+          drven       <= 1'b1;
+          fault       <= 1'b0;
+        end
+
+        SETTLE: begin
+          count <= count + 4'd1;
+          if (count >= 4'd1)
+            drven <= 1'b0;
+          if (count == 4'(SETTLE_CYCLES - 1)) begin
+            phase     <= SEARCH;
+            cycle     <= '0;
+            bit_index <= 3'd4;
+            trial     <= 5'd16;
+            swap      <= 1'b0;
+            trim1     <= TRIM_MID;
+          end
+        end
+
+        SEARCH: begin
+          if (cycle == 3'd1)
+            drven <= 1'b0;
+          if (cycle == 3'd4)
+            cmpclk <= 1'b1;
+          if (cycle != 3'd5) begin
+            cycle <= cycle + 3'd1;
+          end else begin
+            cmpclk <= 1'b0;
+            cycle  <= '0;
+            if (bit_index != 3'd0) begin
+              // Next trial bit
+              bit_index <= bit_index - 3'd1;
+              trial     <= decided | (5'd1 << (bit_index - 3'd1));
+              if (second_ring)
+                trim2 <= {1'b0, decided | (5'd1 << (bit_index - 3'd1))};
+              else
+                trim1 <= {1'b0, decided | (5'd1 << (bit_index - 3'd1))};
+            end else if (!swap) begin
+              // Same ring again with the comparator inputs exchanged
+              first_code <= decided;
+              swap       <= 1'b1;
+              bit_index  <= 3'd4;
+              trial      <= 5'd16;
+              if (second_ring)
+                trim2 <= TRIM_MID;
+              else
+                trim1 <= TRIM_MID;
+            end else begin
+              // Mean of both searches plus half a step: T from the upper bits, H from bit 0
+              if (railed || spread)
+                fault <= 1'b1;
+              swap      <= 1'b0;
+              bit_index <= 3'd4;
+              trial     <= 5'd16;
+              if (!second_ring) begin
+                trim1       <= {half_steps[0], half_steps[5:1]};
+                trim2       <= TRIM_MID;
+                second_ring <= 1'b1;
+                ch          <= 16'hff00;
+                pol         <= 16'hff0f;
+                drven       <= 1'b1;
+              end else begin
+                trim2  <= {half_steps[0], half_steps[5:1]};
+                phase  <= APPLY;
+                count  <= '0;
+                drven  <= 1'b1;
+              end
+            end
+          end
+        end
+
+        APPLY: begin
+          count <= count + 4'd1;
+          if (count == 4'(APPLY_CYCLES - 1)) begin
+            phase <= RUN;
+            refen <= 1'b0;
+            ready <= 1'b1;
+          end
+        end
+
+        RUN: ;
+
+        default: phase <= IDLE;
+      endcase
+
+      // Normal operation from the edge that raises READY
+      if (sample) begin
+        i_ring               <= run_i_ring;
+        forward[run_i_ring]  <= run_i_forward;
+        pointer[run_i_ring]  <= run_i_pointer;
+        pointer[~run_i_ring] <= run_q_pointer;
+        ch                   <= run_ch;
+        pol                  <= run_pol;
+      end
+    end
+  end
+
+endmodule

@@ -1,0 +1,158 @@
+"""Known answers of the bench figures."""
+
+import math
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import figures  # noqa: E402
+import stimuli  # noqa: E402
+
+
+def test_unit_error_of_a_known_cell():
+    currents = [40.4e-6] + [40e-6] * 7
+    assert figures.unit_error_pct(currents) == pytest.approx(1.0 * math.sqrt(7 / 8), rel=1e-9)
+
+
+def test_unit_error_sign_and_reference_cells():
+    low = figures.unit_error_pct([39.6e-6] + [40e-6] * 7)
+    assert low == pytest.approx(-math.sqrt(7 / 8), rel=1e-9)
+    # A neighbour off by 0.7 % moves the mean of seven by 0.1 %
+    assert figures.unit_error_pct([40e-6, 40.28e-6] + [40e-6] * 6) == pytest.approx(-0.1 * math.sqrt(7 / 8), rel=1e-3)
+
+
+@pytest.mark.parametrize("currents", [[40e-6] * 7, [40e-6] * 7 + [0.0], [40e-6] * 7 + [math.nan]])
+def test_unit_error_refuses_bad_currents(currents):
+    with pytest.raises(figures.MeasureError):
+        figures.unit_error_pct(currents)
+
+
+def test_fs_error_picks_the_worse_ring_in_both_orders():
+    reference = 320e-6
+    assert figures.fs_error_pct([321.6e-6, 319.0e-6], reference)[1] == pytest.approx(0.5)
+    assert figures.fs_error_pct([319.0e-6, 321.6e-6], reference)[1] == pytest.approx(0.5)
+    assert figures.fs_error_pct([317.6e-6, 320.5e-6], reference)[1] == pytest.approx(-0.75)
+
+
+def test_fs_error_refuses_a_missing_reference():
+    with pytest.raises(figures.MeasureError):
+        figures.fs_error_pct([320e-6], 0.0)
+
+
+def test_lsb_and_code_sign():
+    lsb = figures.lsb_volts(1000.0)
+    assert lsb == pytest.approx(0.08)
+    # Code 8: every cell on the + side pulls OUTIP down by 8 x 40 uA x 1 kOhm
+    assert figures.sampled_code(1.2 - 0.32, 1.2, lsb) == pytest.approx(8.0)
+    assert figures.sampled_code(1.2, 1.2 - 0.32, lsb) == pytest.approx(0.0)
+    assert figures.sampled_code(1.2 - 0.16, 1.2 - 0.16, lsb) == pytest.approx(4.0)
+
+
+def test_crossings_and_interpolation():
+    time = [0.0, 1.0, 2.0, 3.0, 4.0]
+    values = [0.0, 1.0, 0.0, 1.0, 0.0]
+    assert figures.crossings(time, values, 0.5) == pytest.approx([0.5, 2.5])
+    assert figures.crossings(time, values, 0.5, rising=False) == pytest.approx([1.5, 3.5])
+    assert figures.value_at(time, values, 0.25) == pytest.approx(0.25)
+    with pytest.raises(figures.MeasureError):
+        figures.value_at(time, values, 5.0)
+
+
+def outputs_for(codes, start, period=10e-9, step=0.1e-9, vdd=1.2, offset_lsb=0.0):
+    """Ideal waveforms: the code sampled at a falling edge reaches the outputs at the next rising edge."""
+    lsb = 0.08
+    count = int((start + period * (len(codes) + 2)) / step)
+    waves = {name: [] for name in ("time", "clk", "ready", "outip", "outin", "outqp", "outqn")}
+    for index in range(count):
+        moment = index * step
+        phase = (moment % period) / period
+        waves["time"].append(moment)
+        waves["clk"].append(vdd if phase < 0.5 else 0.0)
+        waves["ready"].append(vdd if moment >= start + 0.3e-9 else 0.0)
+        shown = int((moment - start - period / 2) // period)
+        code_i, code_q = codes[shown] if 0 <= shown < len(codes) else (4, 4)
+        for plus, minus, code in (("outip", "outin", code_i), ("outqp", "outqn", code_q)):
+            measured = code + offset_lsb * (plus == "outip")
+            waves[plus].append(vdd - lsb / 2 * measured)
+            waves[minus].append(vdd - lsb / 2 * (8 - measured))
+    return waves
+
+
+def test_sample_errors_of_ideal_outputs_and_of_an_offset():
+    codes = [(8, 0), (0, 8), (4, 6), (2, 1)]
+    start = 35e-9
+
+    def code_at(moment):
+        index = round((moment - start) / 10e-9)
+        return codes[index] if 0 <= index < len(codes) else (4, 4)
+
+    results = figures.sample_errors(outputs_for(codes, start), 0.08, code_at, 0.6)
+    assert [result[2] for result in results[:8]] == [8, 0, 0, 8, 4, 6, 2, 1]
+    assert abs(figures.worst_error(results)[4]) < 1e-6
+    shifted = figures.sample_errors(outputs_for(codes, start, offset_lsb=0.3), 0.08, code_at, 0.6)
+    assert figures.worst_error(shifted)[4] == pytest.approx(0.3, abs=1e-6)
+    assert figures.worst_error(shifted)[1] == "I"
+
+
+def test_sample_errors_without_ready_fail():
+    waves = outputs_for([(4, 4)], 5e-9)
+    waves["ready"] = [0.0] * len(waves["time"])
+    with pytest.raises(figures.MeasureError):
+        figures.sample_errors(waves, 0.08, lambda moment: (4, 4), 0.6)
+
+
+def test_settle_error_of_an_exponential_step():
+    tau, step = 0.5e-9, 0.64
+    time = [index * 0.01e-9 for index in range(2000)]
+    rising = [step * (1 - math.exp(-moment / tau)) for moment in time]
+    waves = {"time": time, "outip": rising, "outin": [0.0] * len(time), "outqp": [0.0] * len(time), "outqn": [0.0] * len(time)}
+    errors = figures.settle_errors(waves, [0.0], 0.08, after=4e-9, final=19e-9)
+    assert errors[0] == pytest.approx(step * math.exp(-8) / 0.08, rel=1e-3)
+    assert errors[1] == 0.0
+
+
+def test_read_table(tmp_path):
+    good = tmp_path / "good.txt"
+    good.write_text("time v(a) v(b)\n0 1 2\n1e-9 3 4\n2e-9 5 6\n")
+    table = figures.read_table(good)
+    assert table["v(b)"] == [2.0, 4.0, 6.0]
+    garbled = tmp_path / "garbled.txt"
+    garbled.write_text("time v(a)\n0 1\n1e-9 x\n2e-9 3\n")
+    with pytest.raises(figures.MeasureError):
+        figures.read_table(garbled)
+    with pytest.raises(figures.MeasureError):
+        figures.read_table(tmp_path / "missing.txt")
+    short = tmp_path / "short.txt"
+    short.write_text("time v(a)\n0 1 2\n1e-9 3\n")
+    with pytest.raises(figures.MeasureError):
+        figures.read_table(short)
+
+
+def test_printed_value():
+    log = "Note: x\ncell_current_0 = 4.01e-05\nload_ohms = 1.0e+03\nload_ohms = 9.96e+02\n"
+    assert figures.printed(log, "cell_current_0") == pytest.approx(40.1e-6)
+    assert figures.printed(log, "load_ohms") == pytest.approx(996.0)
+    with pytest.raises(figures.MeasureError):
+        figures.printed(log, "missing")
+
+
+def test_sta_power_report():
+    report = """Group                  Internal  Switching    Leakage      Total
+Sequential             3.97e-04   4.17e-06   3.36e-08   4.02e-04  71.3%
+Total                  4.79e-04   8.40e-05   9.98e-08   5.63e-04 100.0%
+"""
+    assert figures.sta_total_power(report) == pytest.approx(5.63e-4)
+    with pytest.raises(figures.MeasureError):
+        figures.sta_total_power("Error: no design")
+
+
+def test_stimulus_codes_follow_the_stream():
+    stream = stimuli.fs4_stream()
+    assert len(stream) == stimuli.STREAM_SAMPLES
+    assert all(0 <= code <= 8 for pair in stream for code in pair)
+    edge, pair = stimuli.codes("whole")[stimuli.READY_MARGIN]
+    assert pair == stream[0]
+    assert stimuli.code_at("whole", stimuli.rise(edge) + stimuli.CODE_DELAY + 1e-12) == stream[0]
+    assert stimuli.code_at("whole", stimuli.rise(edge)) == (4, 4)

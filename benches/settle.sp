@@ -3,7 +3,7 @@ WADQ settling: full-scale steps through the drivers, clock gate, array and loads
 .include ../spice/wadq_core.spice
 .include settle_stimulus.inc
 * The bridges would otherwise cut trtol to 1 and triple the time points
-.option method=gear xtrtol=7
+.option method=gear xtrtol=7 klu
 
 Vdd vdd 0 {vdd}
 Ibias ibias 0 40u
@@ -63,7 +63,7 @@ xcomp comp_out comp vdd 0 sg13g2_buf_1
 xreplica vdd replica 0 rsil w=2.5e-6 l=358.7e-6 m=1 b=0
 Ireplica replica 0 160u
 
-.tran 10p {tstop}
+.tran 0.2n {tstop}
 
 .control
 set num_threads=1

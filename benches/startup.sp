@@ -3,7 +3,7 @@ WADQ start-up: trim from enable, then code 8 on I to show each ring's full scale
 .include ../spice/wadq.spice
 .include startup_stimulus.inc
 * The bridges would otherwise cut trtol to 1 and triple the time points
-.option method=gear xtrtol=7
+.option method=gear xtrtol=7 klu
 
 * Supply and bench references, each with 100 MOhm
 Vdd vdd 0 {vdd}
@@ -22,7 +22,7 @@ xready ready_out ready vdd 0 sg13g2_buf_1
 xrefen refen_out refen vdd 0 sg13g2_buf_1
 xfault fault_out fault vdd 0 sg13g2_buf_1
 
-.tran 50p {tstop}
+.tran 1n {tstop}
 
 .control
 set num_threads=1

@@ -49,14 +49,17 @@ def main():
         after = [moment for moment in rises if moment > edge]
         if not after or after[0] + 9e-9 > time[-1]:
             break
-        trimmed[index % 2 + 1] = currents_at(waves, after[0] + 9e-9)
+        trimmed[index % 2 + 1] = currents_at(waves, after[0] + 9e-9)[0]
     if sorted(trimmed) != [1, 2]:
         raise figures.MeasureError("no full-scale sample of both rings after READY")
-    errors = [figures.fs_error_pct([trimmed[ring][0]], trimmed[ring][1])[1] for ring in (1, 2)]
+
+    # The reference is off after READY, so its current is the one delivered at the last comparison
+    reference = currents_at(waves, compares[-1] - 0.2e-9)[1]
+    errors = [figures.fs_error_pct([trimmed[ring]], reference)[1] for ring in (1, 2)]
     for ring, error in enumerate(errors, 1):
-        print(f"fs_current_ring{ring}_ua = {trimmed[ring][0] * 1e6:.4f}")
+        print(f"fs_current_ring{ring}_ua = {trimmed[ring] * 1e6:.4f}")
         print(f"fs_error_ring{ring}_pct = {error:.4f}")
-    print(f"reference_current_ua = {trimmed[1][1] * 1e6:.4f}")
+    print(f"reference_current_ua = {reference * 1e6:.4f}")
     print(f"fs_error_pct = {max(map(abs, errors)):.4f}")
 
 

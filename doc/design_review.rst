@@ -19,8 +19,9 @@ part stands in ``signoff/pending``.
      - The pointer rules as printed, and "clockwise at even samples, counter-clockwise at odd ones",
        left the in-band error at +fs/4 within 4 dB of thermometer selection (random codes, 1 % cells).
      - blocks the in-band row
-     - The I ring reverses and starts on its last cell; the Q ring carries on. Derived from the
-       rotation paper's equations (23) to (28).
+     - The I ring reverses and starts on its last cell, and the Q ring carries on, as derived from
+       equations (23) to (28) of *A Noise-Shaping Algorithm of Multi-bit DAC Nonlinearities in Complex
+       Bandpass Delta-Sigma AD Modulators*, section 3.
      - ``tests/test_controller.py``: RTL against the cycle reference on 1,104 written vectors, and the
        rule checked by hand. The model's notch test is not built yet.
    * - P2
@@ -52,8 +53,10 @@ part stands in ``signoff/pending``.
      - OUTIP has 0.33 pF and TREF tens of fF, so kickback moved TREF more than OUTIP with the same sign
        in both input orders, tens of mV against a 1.6 mV step.
      - blocks fs_error
-     - TREF is a fifth identical load branch; idle comparator copies load the other outputs.
-     - ``comparator`` bench (offset in both input orders by transient, through the real load);
+     - TREF is a fifth identical load branch, idle comparator copies load the other outputs, and
+       eight idle units give TREF the array's drain capacitance (Design failures, "Trim biased high by
+       comparator kickback").
+     - ``comparator`` bench (offset in both input orders by transient, through the load branches);
        ``startup`` bench.
    * - O5
      - A 320 uA source with 1 MOhm in parallel delivers 0.28 % less, and a voltage ratio measures Rref

@@ -40,3 +40,16 @@ across a resistor of unknown mismatch, which is the voltage-ratio figure that th
 rejected. The loads and Rref are the next stage of the DAC, so ``wadq_load`` is now placed by the
 benches at the DAC's pins, and the start-up bench measures the ring current and the current
 delivered into Rref with probes in series with their load branches.
+
+Trim biased high by comparator kickback
+---------------------------------------
+
+The first start-up run at tt (``signoff sim signoff/wadq.toml startup --corner tt``, schematic) trimmed
+ring 1 to +0.53 % and ring 2 to +0.28 %, against +0.28 % for both before the trim. At code 16 each ring
+was 0.9 mV strong, yet the first decision of three of the four searches read it as weak, in both input
+orders. A probe of that decision showed OUTIP and TREF both kicked down by about 10 mV when the
+comparator's input switches closed, with 0.6 mV more on TREF. OUTIP carries the drains of the sixteen
+array switches, 44 to 51 fF between 0.1 and 1 GHz (small-signal run of bias, trim DACs and array), and
+TREF carried none, so the identical load branches did not make the kickback common. The error is the
+same in both input orders, so the mean of the two searches keeps it. The fix puts eight idle units on
+TREF in ``wadq_core``, each with one switch on and its source off, which give TREF 52 fF.

@@ -48,6 +48,17 @@ xarray VG1 VG2 VCAS
 
 * Trim comparator; the loads and Rref are the next stage, in wadq_load
 xcmp VDD VSS CMPCLK SWAP OUTIP TREF COMP wadq_comparator
+* Drain load of one ring on TREF
+* Idle units with one switch on give TREF 52 fF against 44 to 51 fF on OUTIP, so that comparator
+* kickback moves both inputs alike.
+xtrefload0 VSS VCAS VDD VSS VSS VSS TREF TREF TREF TREF VSS wadq_unit
+xtrefload1 VSS VCAS VDD VSS VSS VSS TREF TREF TREF TREF VSS wadq_unit
+xtrefload2 VSS VCAS VDD VSS VSS VSS TREF TREF TREF TREF VSS wadq_unit
+xtrefload3 VSS VCAS VDD VSS VSS VSS TREF TREF TREF TREF VSS wadq_unit
+xtrefload4 VSS VCAS VDD VSS VSS VSS TREF TREF TREF TREF VSS wadq_unit
+xtrefload5 VSS VCAS VDD VSS VSS VSS TREF TREF TREF TREF VSS wadq_unit
+xtrefload6 VSS VCAS VDD VSS VSS VSS TREF TREF TREF TREF VSS wadq_unit
+xtrefload7 VSS VCAS VDD VSS VSS VSS TREF TREF TREF TREF VSS wadq_unit
 * Idle copies of the comparator give the other outputs the same load
 xcmpdummy1 VDD VSS VSS VSS OUTIN OUTQP COMPDUMMY1 wadq_comparator
 xcmpdummy2 VDD VSS VSS VSS OUTQN VDD COMPDUMMY2 wadq_comparator

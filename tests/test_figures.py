@@ -156,3 +156,18 @@ def test_stimulus_codes_follow_the_stream():
     assert pair == stream[0]
     assert stimuli.code_at("whole", stimuli.rise(edge) + stimuli.CODE_DELAY + 1e-12) == stream[0]
     assert stimuli.code_at("whole", stimuli.rise(edge)) == (4, 4)
+
+
+def test_stimulus_files_are_current(tmp_path):
+    import subprocess
+    root = Path(__file__).resolve().parents[1]
+    for bench in ("whole", "startup", "settle"):
+        fresh = tmp_path / f"{bench}.inc"
+        subprocess.run([sys.executable, str(root / "benches/stimuli.py"), bench, str(fresh)], check=True, capture_output=True)
+        assert fresh.read_text() == (root / f"benches/{bench}_stimulus.inc").read_text(), bench
+
+
+def test_settle_steps_move_every_cell():
+    selection = stimuli.settle_selection()
+    for (_, before), (_, after) in zip(selection, selection[1:]):
+        assert before[0] ^ after[0] == 0xFFFF

@@ -2,6 +2,7 @@
 
 import math
 import re
+import sys
 from pathlib import Path
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
@@ -169,3 +170,14 @@ def sta_total_power(report):
     if not match:
         raise MeasureError("report_power has no Total line")
     return float(match[4])
+
+
+# Post scripts
+
+def run_post(main, name):
+    """Run a post script; a figure that can't be computed ends it with an error."""
+    try:
+        main()
+    except (MeasureError, OSError, KeyError) as error:
+        print(f"{name}: {error}")
+        sys.exit(1)

@@ -30,8 +30,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (figures.MeasureError, OSError) as error:
-        print(f"settle_post: {error}")
-        sys.exit(1)
+    figures.run_post(main, "settle_post")

@@ -64,8 +64,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (figures.MeasureError, OSError, KeyError) as error:
-        print(f"startup_post: {error}")
-        sys.exit(1)
+    figures.run_post(main, "startup_post")

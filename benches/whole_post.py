@@ -82,8 +82,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (figures.MeasureError, OSError, KeyError) as error:
-        print(f"whole_post: {error}")
-        sys.exit(1)
+    figures.run_post(main, "whole_post")

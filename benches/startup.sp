@@ -22,7 +22,7 @@ xready ready_out ready vdd 0 sg13g2_buf_1
 xrefen refen_out refen vdd 0 sg13g2_buf_1
 xfault fault_out fault vdd 0 sg13g2_buf_1
 
-.tran 2n {tstop}
+.tran 1n {tstop}
 
 .control
 set num_threads=1

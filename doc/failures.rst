@@ -52,4 +52,29 @@ comparator's input switches closed, with 0.6 mV more on TREF. OUTIP carries the 
 array switches, 44 to 51 fF between 0.1 and 1 GHz (small-signal run of bias, trim DACs and array), and
 TREF carried none, so the identical load branches did not make the kickback common. The error is the
 same in both input orders, so the mean of the two searches keeps it. The fix puts eight idle units on
-TREF in ``wadq_core``, each with one switch on and its source off, which give TREF 52 fF.
+TREF in ``wadq_core``, each with one switch on and its source off, which give TREF 52 fF. The same
+deck then trimmed both rings to -0.23 %, and the CI run's worst ring over the 24 mismatch samples was
+0.56 %.
+
+Decks far slower than their budget
+----------------------------------
+
+The first start-up deck at tt ran 100 ns in 9 minutes. Three causes were found with ``rusage all`` on
+short copies of the deck. The transient's step (50 ps) also set its largest step, the XSPICE bridges
+made ngspice cut trtol from 7 to 1, and the 104-transistor driver put 1,664 of about 2,400 PSP devices
+in the drivers alone, at about 17 us a device and Newton iteration. The decks now set the largest step
+through the print step (1 ns in the start-up and whole-circuit decks, 0.2 ns in the settle deck),
+restore trtol with ``xtrtol=7``, and use KLU; the driver was redrawn with 48 transistors. A 20 ns
+window went from 770 to 143 accepted time points, and the start-up deck at tt from more than 2 hours
+(estimated from 100 ns in 9 minutes) to 12 minutes. It still misses its 5-minute budget, and the
+whole-circuit deck and CI miss theirs (see the README's run times). A largest step of 2 ns saved a
+quarter of the start-up deck's time alone on the machine but little with all cores busy, and it
+stopped the whole-circuit deck at ff_cold with 'timestep too small' at node IBIAS after 1.30 us, so
+the decks keep 1 ns.
+
+Reference current read after the reference was off
+--------------------------------------------------
+
+The first start-up post script divided the trimmed ring currents by the current in Rref after READY,
+when REFEN has switched the reference off (0.012 uA), and printed 2.7e6 %. The reference current is
+now taken at the last comparison of the trim.

@@ -36,7 +36,31 @@ for the bridges, estimated wire loads) and was made by the run named beside it. 
 from a layout yet, and no figure comes from the model yet. The row names are those of the
 specification's locked limits.
 
-RESULTS_TABLE
+| row | figure | limit | corners | source | run |
+|---|---|---|---|---|---|
+| unit_mismatch | 0.66, 0.76, 0.55, 0.78 % (sigma of 16 samples) | at most 1.0 % | tt, ss_cold, ss_hot, ff_cold | schematic | CI |
+| settling | 0.0008, 0.0026, 0.042, 0.0002 LSB | at most 0.1 LSB | tt, ss_cold, ss_hot, ff_cold | schematic | CI |
+| fs_error | 0.23, 0.18, 0.10, 0.20 % | within 1 % | tt, ss_cold, ss_hot, ff_cold | schematic | CI |
+| fs_error_mismatch | 0.56 % worst (ss_hot, sample 2), 24 samples | within 1 % | 6 samples at each corner | schematic | CI |
+| startup | 136.46 cycles | at most 160 | every corner | schematic | CI |
+| function_tt | 0.009 LSB | at most 0.5 LSB | tt | schematic | CI |
+| function | 0.009, 0.0076, 0.0038, 0.0081 LSB | at most 0.5 LSB | tt, ss_cold, ss_hot, ff_cold | schematic | CI |
+| power | 1.92 mW (supply 1.32 mW, controller 0.60 mW) | at most 2.0 mW | tt | schematic, controller from OpenSTA on the synthesised netlist | CI |
+| full-scale error before trim (reported) | 0.28 % at tt, up to 3.4 % over the mismatch samples | none | every corner | schematic | CI |
+| inband_error, model_agreement, image | not built yet | 20 dB, 1 %, -50 dBc (stretch) | | model | |
+| logic_bench, logic_reset, route, setup and hold slack | not built yet | 0, 0, 0, 0 ns | | logic and flow | |
+
+CI is `bash .ci/run` on a clean clone of commit f60c7b1 with an empty HOME, whose `signoff run
+signoff/wadq.toml` ended in SIGNOFF OPEN, with every unmet item listed in `signoff/pending`. The decks
+and circuits have not changed since that commit, and the post scripts, since only restructured, give the
+same figures from that run's files. A trial with a largest transient step of 2 ns in place
+of 1 ns stopped the whole-circuit deck at ff_cold with 'timestep too small' at 1.30 us, so the decks keep
+1 ns.
+
+The comparator bench, which no locked row uses, gave trip points within 0.02 mV of zero in both input orders at tt
+and a decision 3.9 ns after its clock (`signoff sim signoff/wadq.toml comparator --corner tt --samples 0`).
+The power figure takes the controller's share from OpenSTA on the synthesised netlist at the typical
+Liberty corner with the run's input activity; it has no clock tree or routed wiring yet.
 
 ## Set-up and use
 
@@ -52,17 +76,29 @@ fs/4 code stream), which prints the trim codes and every sample:
 make && signoff sim signoff/wadq.toml whole --corner tt --samples 0
 ```
 
-To pass the project's tests:
+To pass the project's tests (the controller against its cycle reference, and the bench figures
+against known answers):
 
 ```
-make test
+python3 -m pip install pytest && make test
 ```
 
-`bash .ci/run` does both of these and then runs `signoff run` on every configuration in `signoff/`.
+`bash .ci/run` builds everything, runs the test command above and then `signoff run` on every
+configuration in `signoff/`, which runs the whole-circuit bench among the others.
 
 ## Run times
 
-RUN_TIMES
+Times are wall-clock times of one ngspice thread while the CI run kept all 8 cores busy.
+
+| deck | time at tt | slowest corner | budget |
+|---|---|---|---|
+| start-up | 12.1 min | 12.7 min (ff_cold) | 5 min |
+| whole circuit | 27.5 min | 28.2 min (ff_cold) | 20 min |
+| CI, `bash .ci/run` | 70 min | | 35 min |
+
+Both decks and CI miss their budgets. Each Newton iteration of the whole circuit costs about 28 ms,
+so the start-up deck's 150 cycles at about 42 time points a cycle take most of that time, with the
+sixteen drivers still the largest share of the devices.
 
 ## Controller
 

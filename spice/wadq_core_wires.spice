@@ -1,6 +1,6 @@
 * WADQ estimated wire loads
 
-.subckt wadq_core_wires VSS OUTIP OUTIN OUTQP OUTQN TREF VG1 VG2 VCAS DCLK
+.subckt wadq_core_wires VSS OUTIP OUTIN OUTQP OUTQN TREF VG1 VG2 VCAS
 + G1_0IP G1_0IN G1_0QP G1_0QN G1_1IP G1_1IN G1_1QP G1_1QN G1_2IP G1_2IN G1_2QP G1_2QN G1_3IP G1_3IN G1_3QP G1_3QN G1_4IP G1_4IN G1_4QP G1_4QN G1_5IP G1_5IN G1_5QP G1_5QN G1_6IP G1_6IN G1_6QP G1_6QN G1_7IP G1_7IN G1_7QP G1_7QN
 + G2_0IP G2_0IN G2_0QP G2_0QN G2_1IP G2_1IN G2_1QP G2_1QN G2_2IP G2_2IN G2_2QP G2_2QN G2_3IP G2_3IN G2_3QP G2_3QN G2_4IP G2_4IN G2_4QP G2_4QN G2_5IP G2_5IN G2_5QP G2_5QN G2_6IP G2_6IN G2_6QP G2_6QN G2_7IP G2_7IN G2_7QP G2_7QN
 
@@ -15,9 +15,6 @@ xwTREF TREF VSS cparasitic c=20f
 xwVG1 VG1 VSS cparasitic c=10f
 xwVG2 VG2 VSS cparasitic c=10f
 xwVCAS VCAS VSS cparasitic c=15f
-
-* Gated clock to the sixteen drivers
-xwDCLK DCLK VSS cparasitic c=30f
 
 * Driver to switch gate, 15 um each
 xwG1_0IP G1_0IP VSS cparasitic c=3f

@@ -79,12 +79,45 @@ def crossings(time, values, level, rising=True):
 
 # Unit cells
 
-def unit_error_pct(currents):
-    """Cell 0 against the mean of the other seven of its ring, scaled by sqrt(7/8) to one cell's sigma."""
+CELL_NAMES = [f"r{ring}c{cell}" for ring in (1, 2) for cell in range(8)]
+CELL_LIMIT_PCT = 5.0
+
+
+def unit_error_pct(currents, cell=0):
+    """One cell against the mean of the other seven of its ring, scaled by sqrt(7/8) to one cell's sigma."""
     if len(currents) != 8 or any(not math.isfinite(current) or current <= 0 for current in currents):
         raise MeasureError(f"eight positive cell currents are needed, got {currents}")
-    others = sum(currents[1:]) / 7
-    return 100 * (currents[0] - others) / others * math.sqrt(7 / 8)
+    others = (sum(currents) - currents[cell]) / 7
+    return 100 * (currents[cell] - others) / others * math.sqrt(7 / 8)
+
+
+def ring_errors(currents):
+    """Every cell's error against its own ring, by name; a cell far from its ring's median is refused.
+
+    A dead or gross cell would move the sigma over samples only a little, so it is refused here instead.
+    """
+    if sorted(currents) != sorted(CELL_NAMES):
+        raise MeasureError(f"currents of the sixteen cells are needed, got {sorted(currents)}")
+    errors = {}
+    for ring in ("r1", "r2"):
+        names = [name for name in CELL_NAMES if name.startswith(ring)]
+        values = [currents[name] for name in names]
+        median = sorted(values)[3:5]
+        median = (median[0] + median[1]) / 2
+        for name, value in zip(names, values):
+            if not math.isfinite(value) or abs(value / median - 1) * 100 > CELL_LIMIT_PCT:
+                raise MeasureError(f"cell {name} carries {value:.4g} A, more than {CELL_LIMIT_PCT} % from its ring's median {median:.4g} A")
+        for index, name in enumerate(names):
+            errors[name] = unit_error_pct(values, index)
+    return errors
+
+
+def worst_cell(errors):
+    """The name and error of the cell furthest from its ring."""
+    if not errors:
+        raise MeasureError("no cell errors")
+    name = max(errors, key=lambda name: abs(errors[name]))
+    return name, errors[name]
 
 
 # Full scale against the reference
@@ -149,16 +182,32 @@ def worst_error(results):
 
 # Settling
 
-def settle_errors(waves, edges, lsb, after=4e-9, final=9.8e-9):
-    """For each clock edge, |v(edge + after) - v(edge + final)| of both differential outputs, in LSB."""
-    time, errors = waves["time"], []
-    for edge in edges:
-        for plus, minus in (("outip", "outin"), ("outqp", "outqn")):
-            early = value_at(time, waves[plus], edge + after) - value_at(time, waves[minus], edge + after)
-            late = value_at(time, waves[plus], edge + final) - value_at(time, waves[minus], edge + final)
-            errors.append(abs(early - late) / lsb)
-    if not errors:
-        raise MeasureError("no clock edge to judge")
+def differential(waves, channel, moment):
+    plus, minus = ("outip", "outin") if channel == "I" else ("outqp", "outqn")
+    return value_at(waves["time"], waves[plus], moment) - value_at(waves["time"], waves[minus], moment)
+
+
+def settle_errors(waves, edges, steps, settled, lsb, after=4e-9, final=9.8e-9, before=0.1e-9):
+    """Error in LSB 4 ns after each edge against the settled level of the code it steps to.
+
+    steps[k] is the (I, Q) code taken at edges[k] and steps[k - 1] the one before it.
+    settled maps (channel, code) to that code's settled differential output. A step
+    whose output did not start at the previous code's level, or did not reach its own
+    code within 0.5 LSB before the next edge, is refused.
+    """
+    if len(edges) != len(steps) - 1:
+        raise MeasureError(f"{len(edges)} clock edges for {len(steps) - 1} steps")
+    errors = []
+    for edge, previous, code in zip(edges, steps, steps[1:]):
+        for index, channel in enumerate("IQ"):
+            start = sampled_code(differential(waves, channel, edge - before), 0, lsb)
+            end = sampled_code(differential(waves, channel, edge + final), 0, lsb)
+            if abs(start - previous[index]) > 0.5:
+                raise MeasureError(f"{channel} at {edge * 1e9:.2f} ns started from code {start:.2f}, not {previous[index]}")
+            if abs(end - code[index]) > 0.5:
+                raise MeasureError(f"{channel} at {edge * 1e9:.2f} ns ended at code {end:.2f}, not {code[index]}")
+            level = settled[(channel, code[index])]
+            errors.append(abs(differential(waves, channel, edge + after) - level) / lsb)
     return errors
 
 

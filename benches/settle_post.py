@@ -16,14 +16,20 @@ def main():
     waves = figures.read_table(folder / "settle.txt")
     waves = {name.replace("v(", "").replace(")", ""): values for name, values in waves.items()}
     lsb = figures.lsb_volts(figures.printed(log, "load_ohms"))
+    steps = stimuli.SETTLE_STEPS
 
     # Edges that take a new selection, measured at the CLK pin
     first = stimuli.rise(stimuli.SETTLE_FIRST_EDGE) + stimuli.PERIOD / 2
-    edges = [edge for edge in figures.crossings(waves["time"], waves["clk"], level) if edge > first]
-    edges = edges[:len(stimuli.SETTLE_STEPS) - 1]
-    if len(edges) != len(stimuli.SETTLE_STEPS) - 1:
-        raise figures.MeasureError(f"{len(edges)} clock edges, not {len(stimuli.SETTLE_STEPS) - 1}")
-    errors = figures.settle_errors(waves, edges, lsb)
+    edges = [edge for edge in figures.crossings(waves["time"], waves["clk"], level) if edge > first][:len(steps) - 1]
+
+    # Settled levels at the ends of the first and the last hold
+    settled = {}
+    for moment, codes in ((edges[0] - 0.1e-9 if edges else first, steps[0]), (waves["time"][-1], steps[-1])):
+        for index, channel in enumerate("IQ"):
+            settled[(channel, codes[index])] = figures.differential(waves, channel, moment)
+    print("settle: settled levels " + ", ".join(f"{channel} code {code}: {value * 1e3:.2f} mV" for (channel, code), value in settled.items()))
+
+    errors = figures.settle_errors(waves, edges, steps, settled, lsb)
     for index, error in enumerate(errors):
         print(f"step {index // 2 + 1} {'IQ'[index % 2]} error {error:.4f} LSB")
     print(f"error_lsb = {max(errors):.4f}")

@@ -103,14 +103,105 @@ def test_sample_errors_without_ready_fail():
         figures.sample_errors(waves, 0.08, lambda moment: (4, 4), 0.6)
 
 
+def settle_waves(steps, tau=0.5e-9, delay=0.0, scale=1.0, period=10e-9, step=0.02e-9, lsb=0.08, hold=4):
+    """Outputs that move exponentially from one code's level to the next after each edge at k x period."""
+    edges = [period * (index + 1) for index in range(len(steps) - 1)]
+    end = edges[-1] + hold * period
+    waves = {name: [] for name in ("time", "outip", "outin", "outqp", "outqn")}
+    for index in range(int(end / step) + 1):
+        moment = index * step
+        waves["time"].append(moment)
+        for channel, plus, minus in ((0, "outip", "outin"), (1, "outqp", "outqn")):
+            level = (4 - steps[0][channel]) * lsb
+            for edge, before, after in zip(edges, steps, steps[1:]):
+                if moment > edge + delay:
+                    start, target = level, (4 - after[channel]) * lsb
+                    target = start + scale * (target - start)
+                    level = target + (start - target) * math.exp(-(moment - edge - delay) / tau)
+            waves[plus].append(0.6 + level / 2)
+            waves[minus].append(0.6 - level / 2)
+    return waves, edges
+
+
+SETTLE_CASE = [(8, 8), (0, 8), (8, 0), (0, 0)]
+SETTLED = {("I", 8): -0.32, ("Q", 8): -0.32, ("I", 0): 0.32, ("Q", 0): 0.32}
+
+
 def test_settle_error_of_an_exponential_step():
-    tau, step = 0.5e-9, 0.64
-    time = [index * 0.01e-9 for index in range(2000)]
-    rising = [step * (1 - math.exp(-moment / tau)) for moment in time]
-    waves = {"time": time, "outip": rising, "outin": [0.0] * len(time), "outqp": [0.0] * len(time), "outqn": [0.0] * len(time)}
-    errors = figures.settle_errors(waves, [0.0], 0.08, after=4e-9, final=19e-9)
-    assert errors[0] == pytest.approx(step * math.exp(-8) / 0.08, rel=1e-3)
-    assert errors[1] == 0.0
+    waves, edges = settle_waves(SETTLE_CASE, tau=0.5e-9)
+    errors = figures.settle_errors(waves, edges, SETTLE_CASE, SETTLED, 0.08)
+    assert max(errors) == pytest.approx(8 * math.exp(-8), rel=0.02)
+    # A channel that holds its code shows no error
+    assert errors[1] == pytest.approx(0.0, abs=1e-9)
+    slow, edges = settle_waves(SETTLE_CASE, tau=1e-9)
+    assert max(figures.settle_errors(slow, edges, SETTLE_CASE, SETTLED, 0.08)) == pytest.approx(8 * math.exp(-4), rel=0.02)
+
+
+def test_settle_refuses_a_frozen_output():
+    waves, edges = settle_waves([SETTLE_CASE[0]] * len(SETTLE_CASE))
+    with pytest.raises(figures.MeasureError, match="ended at code"):
+        figures.settle_errors(waves, edges, SETTLE_CASE, SETTLED, 0.08)
+
+
+def test_settle_refuses_a_half_size_step():
+    waves, edges = settle_waves(SETTLE_CASE, scale=0.5)
+    with pytest.raises(figures.MeasureError):
+        figures.settle_errors(waves, edges, SETTLE_CASE, SETTLED, 0.08)
+
+
+def test_settle_refuses_a_step_from_the_wrong_level():
+    waves, edges = settle_waves([(0, 8)] + SETTLE_CASE[1:])
+    with pytest.raises(figures.MeasureError, match="started from"):
+        figures.settle_errors(waves, edges, SETTLE_CASE, SETTLED, 0.08)
+
+
+def test_settle_refuses_swapped_outputs():
+    waves, edges = settle_waves(SETTLE_CASE)
+    waves["outip"], waves["outin"] = waves["outin"], waves["outip"]
+    with pytest.raises(figures.MeasureError):
+        figures.settle_errors(waves, edges, SETTLE_CASE, SETTLED, 0.08)
+
+
+def test_settle_refuses_a_missing_edge():
+    waves, edges = settle_waves(SETTLE_CASE)
+    with pytest.raises(figures.MeasureError):
+        figures.settle_errors(waves, edges[:-1], SETTLE_CASE, SETTLED, 0.08)
+
+
+def ring_currents(**changed):
+    currents = {name: 40e-6 for name in figures.CELL_NAMES}
+    currents.update(changed)
+    return currents
+
+
+def test_ring_errors_of_a_known_cell():
+    errors = figures.ring_errors(ring_currents(r2c3=40.4e-6))
+    assert errors["r2c3"] == pytest.approx(math.sqrt(7 / 8), rel=1e-9)
+    assert errors["r1c3"] == pytest.approx(0.0, abs=1e-12)
+    assert errors["r2c0"] == pytest.approx(100 * (40 / ((6 * 40 + 40.4) / 7) - 1) * math.sqrt(7 / 8), rel=1e-9)
+
+
+def test_worst_cell_in_both_orders():
+    assert figures.worst_cell({"r1c0": 0.3, "r2c5": -0.7}) == ("r2c5", -0.7)
+    assert figures.worst_cell({"r2c5": -0.7, "r1c0": 0.3}) == ("r2c5", -0.7)
+    assert figures.worst_cell({"r1c0": 0.9, "r2c5": -0.7}) == ("r1c0", 0.9)
+
+
+@pytest.mark.parametrize("changed", [{"r1c3": 1e-12}, {"r1c0": 42.4e-6}, {"r2c7": 37.6e-6}, {"r2c2": math.nan}])
+def test_ring_errors_refuse_a_dead_or_gross_cell(changed):
+    with pytest.raises(figures.MeasureError):
+        figures.ring_errors(ring_currents(**changed))
+
+
+def test_ring_errors_accept_a_cell_within_five_percent():
+    assert figures.ring_errors(ring_currents(r1c0=41.6e-6))["r1c0"] == pytest.approx(4 * math.sqrt(7 / 8), rel=1e-9)
+
+
+def test_ring_errors_refuse_a_missing_cell():
+    currents = ring_currents()
+    del currents["r2c7"]
+    with pytest.raises(figures.MeasureError):
+        figures.ring_errors(currents)
 
 
 def test_read_table(tmp_path):

@@ -70,6 +70,17 @@ def code_at(bench, time):
     return now
 
 
+def input_events(bench):
+    """(time, input, value) for the controller's reset, enable and codes, half way through each edge."""
+    events = [(RESET_END + EDGE / 2, "rst_n", 1), (rise(ENABLE_EDGE) + CODE_DELAY + EDGE / 2, "en", 1)]
+    now = (4, 4)
+    events += [(0.0, "di", now[0]), (0.0, "dq", now[1])]
+    for edge, pair in codes(bench):
+        moment = rise(edge) + CODE_DELAY + EDGE / 2
+        events += [(moment, "di", pair[0]), (moment, "dq", pair[1])]
+    return events
+
+
 def end_time(bench):
     last = codes(bench)[-1][0]
     return rise(last + 2) + PERIOD * 0.2

@@ -8,7 +8,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from controller import Controller  # noqa: E402
+from controller import FAULT_SPREAD, Controller  # noqa: E402
 
 FIELDS = "rst_n en di dq comp ch pol trim1 trim2 cmpclk swap drven refen ready fault".split()
 TRIM_CYCLES = 140
@@ -88,6 +88,20 @@ def main(path):
     writer.comment("codes of one ring more than 12 apart")
     writer.run([(4, 4)] * 3, idle, en=0)
     writer.run([(4, 4)] * TRIM_CYCLES, Comparator((16.0, 16.2), 7.0))
+
+    # Spread cases around the limit, each ending with its FAULT state checked here
+    cases = [
+        ("one search of ring 1 railed at code 0, the other 2 codes away", Comparator((1.5, 16.0), -1.0), 1),
+        (f"codes of ring 2 exactly {FAULT_SPREAD} apart", Comparator((16.0, 16.5), FAULT_SPREAD / 2), 0),
+        (f"codes of ring 2 exactly {FAULT_SPREAD + 1} apart", Comparator((16.0, 16.5), (FAULT_SPREAD + 1) / 2), 1),
+        (f"codes of ring 1 exactly {FAULT_SPREAD} apart", Comparator((16.5, 16.0), -FAULT_SPREAD / 2), 0),
+    ]
+    for text, comparator, fault in cases:
+        writer.comment(text)
+        writer.run([(4, 4)] * 3, idle, en=0)
+        writer.run([(4, 4)] * TRIM_CYCLES, comparator)
+        if writer.controller.out.fault != fault or not writer.controller.out.ready:
+            raise SystemExit(f"vector case '{text}' ends with FAULT {writer.controller.out.fault}, not {fault}")
 
     writer.comment("missing reference")
     writer.run([(4, 4)] * 3, idle, en=0)

@@ -101,7 +101,23 @@ module wadq_ctrl #(
     spread             = (first_code > decided ? first_code - decided : decided - first_code) > 5'(FAULT_SPREAD);
   end
 
-  always_ff @(negedge clk or negedge rst_n) begin
+  // Trim clock gate
+  // The trim and search registers hold still in normal operation, so their clock stops once READY
+  // is up and enable stays high. The latch is open while CLK is high, so the gated clock can't glitch.
+  logic trim_clock_enable;
+  logic trim_enable_latched;
+  logic trim_clock;
+
+  assign trim_clock_enable = phase != RUN || !en;
+
+  always_latch
+    if (clk)
+      trim_enable_latched = trim_clock_enable;
+
+  assign trim_clock = ~clk & trim_enable_latched;
+
+  // Trim sequence
+  always_ff @(posedge trim_clock or negedge rst_n) begin
     if (!rst_n) begin
       phase       <= IDLE;
       count       <= '0;
@@ -110,11 +126,6 @@ module wadq_ctrl #(
       second_ring <= 1'b0;
       trial       <= '0;
       first_code  <= '0;
-      pointer     <= '0;
-      forward     <= 2'b11;
-      i_ring      <= 1'b1;
-      ch          <= CH_IDLE;
-      pol         <= POL_IDLE;
       trim1       <= TRIM_MID;
       trim2       <= TRIM_MID;
       cmpclk      <= 1'b0;
@@ -126,11 +137,6 @@ module wadq_ctrl #(
     end else if (!en) begin
       // Stop, and restart from the first search at the next enable
       phase       <= IDLE;
-      pointer     <= '0;
-      forward     <= 2'b11;
-      i_ring      <= 1'b1;
-      ch          <= CH_IDLE;
-      pol         <= POL_IDLE;
       trim1       <= TRIM_MID;
       trim2       <= TRIM_MID;
       cmpclk      <= 1'b0;
@@ -141,12 +147,9 @@ module wadq_ctrl #(
     end else begin
       unique case (phase)
         IDLE: begin
-          // Ring 1 on I at full scale, ring 2 on Q at mid scale
           phase       <= SETTLE;
           count       <= '0;
           second_ring <= 1'b0;
-          ch          <= CH_IDLE;
-          pol         <= 16'h0fff;
           trim1       <= TRIM_MID;
           trim2       <= TRIM_MID;
           refen       <= 1'b1;
@@ -203,18 +206,15 @@ module wadq_ctrl #(
               swap      <= 1'b0;
               bit_index <= 3'd4;
               trial     <= 5'd16;
+              drven     <= 1'b1;
               if (!second_ring) begin
                 trim1       <= {half_steps[0], half_steps[5:1]};
                 trim2       <= TRIM_MID;
                 second_ring <= 1'b1;
-                ch          <= 16'hff00;
-                pol         <= 16'hff0f;
-                drven       <= 1'b1;
               end else begin
                 trim2  <= {half_steps[0], half_steps[5:1]};
                 phase  <= APPLY;
                 count  <= '0;
-                drven  <= 1'b1;
               end
             end
           end
@@ -233,16 +233,42 @@ module wadq_ctrl #(
 
         default: phase <= IDLE;
       endcase
+    end
+  end
 
-      // Normal operation from the edge that raises READY
-      if (sample) begin
-        i_ring               <= run_i_ring;
-        forward[run_i_ring]  <= run_i_forward;
-        pointer[run_i_ring]  <= run_i_pointer;
-        pointer[~run_i_ring] <= run_q_pointer;
-        ch                   <= run_ch;
-        pol                  <= run_pol;
-      end
+  // Cell selection
+  // The trim steers ring 1 to I at full scale and ring 2 to Q at mid scale, then exchanges them
+  // after both searches of ring 1. Normal operation starts at the edge that raises READY.
+  logic first_ring_done;
+
+  assign first_ring_done = phase == SEARCH && cycle == 3'd5 && bit_index == 3'd0 && swap && !second_ring;
+
+  always_ff @(negedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      pointer <= '0;
+      forward <= 2'b11;
+      i_ring  <= 1'b1;
+      ch      <= CH_IDLE;
+      pol     <= POL_IDLE;
+    end else if (!en) begin
+      pointer <= '0;
+      forward <= 2'b11;
+      i_ring  <= 1'b1;
+      ch      <= CH_IDLE;
+      pol     <= POL_IDLE;
+    end else if (sample) begin
+      i_ring               <= run_i_ring;
+      forward[run_i_ring]  <= run_i_forward;
+      pointer[run_i_ring]  <= run_i_pointer;
+      pointer[~run_i_ring] <= run_q_pointer;
+      ch                   <= run_ch;
+      pol                  <= run_pol;
+    end else if (phase == IDLE) begin
+      ch  <= CH_IDLE;
+      pol <= 16'h0fff;
+    end else if (first_ring_done) begin
+      ch  <= 16'hff00;
+      pol <= 16'hff0f;
     end
   end
 

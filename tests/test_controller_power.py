@@ -1,0 +1,89 @@
+"""Known answers of the controller's power from a replay."""
+
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import controller_power  # noqa: E402
+import figures  # noqa: E402
+
+PERIOD = 10e-9
+CHAIN = """module chain (clk, a, y);
+  input clk, a;
+  output y;
+  wire n1, n2, n3;
+  sg13g2_inv_1 i1 (.Y(n1), .A(a));
+  sg13g2_inv_4 i2 (.Y(n2), .A(n1));
+  sg13g2_inv_4 i3 (.Y(n3), .A(n2));
+  sg13g2_inv_1 i4 (.Y(y), .A(n3));
+endmodule
+"""
+
+
+def chain_power(folder, every, start=0.0, cycles=40):
+    """Power of the chain with its input toggled once every `every` clock periods."""
+    folder.mkdir(exist_ok=True)
+    netlist = folder / "chain.v"
+    netlist.write_text(CHAIN)
+    events = [(PERIOD * (1 + index * every) + 1e-9, "a", (index + 1) % 2) for index in range(int(cycles / every) + 8)]
+    bench = controller_power.testbench(events, start, start + cycles * PERIOD, PERIOD, 5e-9, "replay.vcd",
+                                       top="chain", ports={"clk": 1, "a": 1}, outputs={"y": 1})
+    vcd = controller_power.replay(netlist, bench, folder)
+    return controller_power.sta_power(netlist, vcd, PERIOD, top="chain", folder=folder)
+
+
+def assumed_power(folder, activity):
+    """OpenSTA's own figure for the chain with the input's activity set directly."""
+    script = folder / "assumed.tcl"
+    script.write_text("\n".join([
+        f"read_liberty {controller_power.pdk_file(controller_power.LIBERTY)}", f"read_verilog {folder / 'chain.v'}",
+        "link_design chain", f"create_clock -name clk -period {PERIOD * 1e9:g} [get_ports clk]",
+        f"set_power_activity -input_ports a -activity {activity} -duty 0.5", "report_power"]) + "\n")
+    done = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(script)], capture_output=True, text=True, check=True)
+    return figures.sta_total_power(done.stdout)
+
+
+def test_replayed_activity_matches_a_known_toggle_rate(tmp_path):
+    every_cycle = chain_power(tmp_path / "one", 1)
+    print(f"chain toggled every cycle: {every_cycle * 1e6:.3f} uW")
+    assert every_cycle == pytest.approx(assumed_power(tmp_path / "one", 1.0), rel=0.05)
+    every_second = chain_power(tmp_path / "two", 2)
+    assert every_second == pytest.approx(assumed_power(tmp_path / "two", 0.5), rel=0.05)
+    assert every_cycle / every_second == pytest.approx(2.0, rel=0.1)
+
+
+def test_power_window_that_starts_late(tmp_path):
+    early = chain_power(tmp_path / "early", 1)
+    late = chain_power(tmp_path / "late", 1, start=10 * PERIOD, cycles=30)
+    assert late == pytest.approx(early, rel=0.05)
+
+
+def test_replay_refuses_an_unknown_input_and_an_empty_window():
+    with pytest.raises(figures.MeasureError):
+        controller_power.testbench([(1e-9, "reset", 1)], 0.0, 1e-7, PERIOD, 5e-9, "x.vcd")
+    with pytest.raises(figures.MeasureError):
+        controller_power.testbench([], 2e-7, 1e-7, PERIOD, 5e-9, "x.vcd")
+
+
+def test_replay_refuses_a_missing_netlist(tmp_path):
+    with pytest.raises(figures.MeasureError):
+        controller_power.replay(tmp_path / "missing.v", "module tb; endmodule\n", tmp_path)
+
+
+def test_sta_refuses_a_garbled_vcd(tmp_path):
+    (tmp_path / "chain.v").write_text(CHAIN)
+    (tmp_path / "garbled.vcd").write_text("$scope module tb $end\n#0 x\n")
+    with pytest.raises(figures.MeasureError):
+        controller_power.sta_power(tmp_path / "chain.v", tmp_path / "garbled.vcd", PERIOD, top="chain", folder=tmp_path)
+
+
+def test_comp_events_follow_the_falling_edges():
+    time = [index * 0.1e-9 for index in range(400)]
+    clock = [1.2 if (moment % 10e-9) < 5e-9 else 0.0 for moment in time]
+    comp = [1.2 if moment > 12e-9 else 0.0 for moment in time]
+    events = controller_power.comp_events(time, clock, comp, 0.6)
+    assert [event[2] for event in events] == [0, 1, 1, 1]
+    assert events[0][0] == pytest.approx(3e-9, abs=0.06e-9)

@@ -78,3 +78,30 @@ Reference current read after the reference was off
 The first start-up post script divided the trimmed ring currents by the current in Rref after READY,
 when REFEN has switched the reference off (0.012 uA), and printed 2.7e6 %. The reference current is
 now taken at the last comparison of the trim.
+
+Array bench spent its time restarting the operating point
+---------------------------------------------------------
+
+Switching one cell at a time with ``alter`` and a fresh ``op`` took 29 s a run at tt
+(``signoff sim signoff/wadq.toml array --corner tt --samples 0``), because every ``op`` failed its
+direct Newton iteration and went through gmin stepping, 656 iterations and 1.6 s each. A DC sweep with
+a hard switch of the gates between points did the same at every point. The bench now sweeps one
+selector through the sixteen cells, each cell fading in over four points as the one before fades out,
+so every point starts from the last solution. The run takes 4.3 s and gives the same currents as the
+``op`` runs to six digits (40.1149 uA at tt). The trial decks were copies of the run's deck in its run
+folder and were not kept.
+
+Power report from an unreadable activity file
+---------------------------------------------
+
+The test of the controller's power with a garbled VCD passed through OpenSTA without an error:
+``read_vcd`` printed a warning, annotated no pin and ``report_power`` still gave a total from default
+activities. The replay now refuses any OpenSTA warning or error and a run that annotates no pin.
+
+Kit cell models in Icarus
+-------------------------
+
+Icarus stops on the timing blocks of the kit's standard-cell models ("ifnone with an edge-sensitive
+path is not supported"), and without them the flip-flops read the undriven ``delayed_`` copies of their
+inputs. The gate-level replay of the controller writes a functional copy of the models into its run
+folder, without the timing blocks and with each ``delayed_`` name replaced by the input itself.

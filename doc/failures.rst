@@ -1,7 +1,10 @@
 Design failures
 ===============
 
-Each entry gives what failed, its cause and the fix. Figures name the run that showed them.
+Each entry gives what failed, its cause and the fix. Figures name the run that showed them. A run named
+by its ``signoff sim`` command can be repeated from the commit. The probes, bisections, small-signal
+runs and short copies of decks named below were one-off decks made for the diagnosis and were not
+kept, so their figures stand only as recorded here.
 
 Controller in ngspice stalls at the first output edge
 -----------------------------------------------------

@@ -54,3 +54,66 @@ stimuli: $(STIMULI)
 
 benches/%_stimulus.inc: benches/stimuli.py model/controller.py
 	$(PYTHON) benches/stimuli.py $* $@
+
+# Crossed corners: the shortest bench of each block where supply, temperature, process and
+# passives cross, outside CI. Run with make -j2 crossed; every run's log stays in build/crossed.
+CROSSED_CORNERS := ss_high_cold ff_low_hot sf_low_hot ss_bcs_cold
+CROSSED_BENCHES := array settle trim comparator
+CROSSED_LOGS    := $(foreach bench,$(CROSSED_BENCHES),$(foreach corner,$(CROSSED_CORNERS),build/crossed/$(bench).$(corner).log))
+
+define CROSSED_CONFIG
+include = "signoff/wadq.toml"
+name = "wadq_crossed"
+
+[[corner]]
+name = "ss_high_cold"
+process = "ss"
+vdd = 1.32
+temp = -20
+res = "wcs"
+cap = "wcs"
+hbt = "wcs"
+
+[[corner]]
+name = "ff_low_hot"
+process = "ff"
+vdd = 1.08
+temp = 85
+res = "wcs"
+cap = "wcs"
+hbt = "wcs"
+
+[[corner]]
+name = "sf_low_hot"
+process = "sf"
+vdd = 1.08
+temp = 85
+res = "wcs"
+cap = "wcs"
+hbt = "wcs"
+
+[[corner]]
+name = "ss_bcs_cold"
+process = "ss"
+vdd = 1.08
+temp = -20
+res = "bcs"
+cap = "bcs"
+hbt = "bcs"
+endef
+export CROSSED_CONFIG
+
+.PHONY: crossed
+
+crossed: $(CROSSED_LOGS)
+	@grep -H -E "^(row|[a-z_]+ [a-z_]+:)" $(CROSSED_LOGS) || true
+
+build/crossed/wadq_crossed.toml: Makefile
+	@mkdir -p $(@D)
+	@echo "$$CROSSED_CONFIG" > $@
+
+# A failing row is a result here, so a run's exit status is kept in its log and never stops make
+build/crossed/%.log: build/crossed/wadq_crossed.toml all
+	@echo "crossed: $(basename $*) at $(subst .,,$(suffix $*))"
+	@signoff sim $< $(basename $*) --corner $(subst .,,$(suffix $*)) --samples 0 -j 1 \
+	  --out build/crossed/$* > $@ 2>&1; echo "exit status $$?" >> $@

@@ -1,7 +1,9 @@
 WADQ trim: the start-up search of both rings on the analog core
 .param vdd=1.2
 .include ../spice/wadq_core.spice
-.option method=gear klu noinit
+* The sparse solver and a 1 TOhm shunt on every node, because KLU at ss_cold and the bare sparse
+* solver at tt each stopped with 'timestep too small' while the comparator regenerated
+.option method=gear noinit rshunt=1e12
 
 * Supply and bench references, each with 100 MOhm
 Vdd vdd 0 {vdd}

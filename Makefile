@@ -106,7 +106,7 @@ export CROSSED_CONFIG
 .PHONY: crossed
 
 crossed: $(CROSSED_LOGS)
-	@grep -H -E "^(row|[a-z_]+ [a-z_]+:)" $(CROSSED_LOGS) || true
+	@grep -H -E "^(row|exit status|[a-z_]+ [a-z_]+:)" $(CROSSED_LOGS) || true
 
 build/crossed/wadq_crossed.toml: Makefile
 	@mkdir -p $(@D)
@@ -115,5 +115,6 @@ build/crossed/wadq_crossed.toml: Makefile
 # A failing row is a result here, so a run's exit status is kept in its log and never stops make
 build/crossed/%.log: build/crossed/wadq_crossed.toml all
 	@echo "crossed: $(basename $*) at $(subst .,,$(suffix $*))"
-	@signoff sim $< $(basename $*) --corner $(subst .,,$(suffix $*)) --samples 0 -j 1 \
-	  --out build/crossed/$* > $@ 2>&1; echo "exit status $$?" >> $@
+	@start=$$(date +%s); signoff sim $< $(basename $*) --corner $(subst .,,$(suffix $*)) --samples 0 -j 1 \
+	  --out build/crossed/$* > $@ 2>&1; status=$$?; \
+	  echo "exit status $$status after $$(( $$(date +%s) - start )) s" >> $@

@@ -5,13 +5,14 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "model"))
 import figures  # noqa: E402
+from controller import FAULT_SPREAD  # noqa: E402
 
 RINGS = (1, 2)
 ORDERS = (0, 1)
 BITS = (4, 3, 2, 1, 0)
 START = 16
-FAULT_SPREAD = 12
 FIRST_STEP = 10e-9
 DECISION_PERIOD = 60e-9
 DECISION_READ = 59e-9

@@ -3,7 +3,7 @@
 module wadq_ctrl #(
   parameter int SETTLE_CYCLES = 12,
   parameter int APPLY_CYCLES  = 4,
-  parameter int FAULT_SPREAD  = 12
+  parameter int FAULT_SPREAD  = 13
 ) (
   input  logic        clk,
   input  logic        rst_n,

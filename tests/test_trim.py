@@ -98,7 +98,8 @@ def test_frozen_comparator_is_refused():
         list(trim_post.trim_figures(make_log(TRIPS, levels=frozen)))
 
 
-@pytest.mark.parametrize("first, second, faulty", [(10, 22, False), (10, 23, True), (1, 5, False), (0, 5, True), (30, 31, True)])
+@pytest.mark.parametrize("first, second, faulty", [(10, 10 + trim_post.FAULT_SPREAD, False), (10, 11 + trim_post.FAULT_SPREAD, True),
+                                                    (1, 5, False), (0, 5, True), (30, 31, True)])
 def test_fault_rule(first, second, faulty):
     assert trim_post.fault(first, second) == faulty
     assert trim_post.fault(second, first) == faulty
@@ -106,7 +107,7 @@ def test_fault_rule(first, second, faulty):
 
 def test_spread_over_the_limit_is_refused():
     trips = dict(TRIPS)
-    trips[2, 0], trips[2, 1] = 9, 23
+    trips[2, 0], trips[2, 1] = 9, 10 + trim_post.FAULT_SPREAD
     with pytest.raises(figures.MeasureError, match="FAULT"):
         list(trim_post.trim_figures(make_log(trips)))
 

@@ -48,7 +48,7 @@ build/syn/wadq_ctrl.v: rtl/wadq_ctrl.sv
 	  dfflibmap -liberty $(LIBERTY_TYP); abc -liberty $(LIBERTY_TYP); opt_clean; \
 	  stat -liberty $(LIBERTY_TYP); write_verilog -noattr $@"
 
-STIMULI := benches/whole_stimulus.inc benches/startup_stimulus.inc benches/settle_stimulus.inc
+STIMULI := benches/whole_stimulus.inc benches/settle_stimulus.inc
 
 stimuli: $(STIMULI)
 

@@ -9,8 +9,7 @@ Vdd vdd 0 {vdd}
 Ibias ibias 0 40u
 Rbias ibias 0 100Meg
 
-* Clock, static controls and trim code 16, each through a kit cell as in wadq
-xbclk clk_b clk vdd 0 sg13g2_buf_2
+* Static controls and trim code 16, each through a kit cell as in wadq; the clock goes straight to the drivers
 Vhigh high 0 {vdd}
 xbdrven drven high vdd 0 sg13g2_buf_1
 xbcmpclk cmpclk 0 vdd 0 sg13g2_buf_1
@@ -19,41 +18,27 @@ xbt4 t4 high vdd 0 sg13g2_buf_1
 xbt0 t0 0 vdd 0 sg13g2_buf_1
 
 * Cell selections from the controller's buffers, changing on the falling edge
-xbch0 ch0_b ch0 vdd 0 sg13g2_buf_1
-xbpol0 pol0_b pol0 vdd 0 sg13g2_buf_1
 xbch1 ch1_b ch1 vdd 0 sg13g2_buf_1
-xbpol1 pol1_b pol1 vdd 0 sg13g2_buf_1
 xbch2 ch2_b ch2 vdd 0 sg13g2_buf_1
+xbpol0 pol0_b pol0 vdd 0 sg13g2_buf_1
+xbpol1 pol1_b pol1 vdd 0 sg13g2_buf_1
 xbpol2 pol2_b pol2 vdd 0 sg13g2_buf_1
-xbch3 ch3_b ch3 vdd 0 sg13g2_buf_1
 xbpol3 pol3_b pol3 vdd 0 sg13g2_buf_1
-xbch4 ch4_b ch4 vdd 0 sg13g2_buf_1
 xbpol4 pol4_b pol4 vdd 0 sg13g2_buf_1
-xbch5 ch5_b ch5 vdd 0 sg13g2_buf_1
 xbpol5 pol5_b pol5 vdd 0 sg13g2_buf_1
-xbch6 ch6_b ch6 vdd 0 sg13g2_buf_1
 xbpol6 pol6_b pol6 vdd 0 sg13g2_buf_1
-xbch7 ch7_b ch7 vdd 0 sg13g2_buf_1
 xbpol7 pol7_b pol7 vdd 0 sg13g2_buf_1
-xbch8 ch8_b ch8 vdd 0 sg13g2_buf_1
 xbpol8 pol8_b pol8 vdd 0 sg13g2_buf_1
-xbch9 ch9_b ch9 vdd 0 sg13g2_buf_1
 xbpol9 pol9_b pol9 vdd 0 sg13g2_buf_1
-xbch10 ch10_b ch10 vdd 0 sg13g2_buf_1
 xbpol10 pol10_b pol10 vdd 0 sg13g2_buf_1
-xbch11 ch11_b ch11 vdd 0 sg13g2_buf_1
 xbpol11 pol11_b pol11 vdd 0 sg13g2_buf_1
-xbch12 ch12_b ch12 vdd 0 sg13g2_buf_1
 xbpol12 pol12_b pol12 vdd 0 sg13g2_buf_1
-xbch13 ch13_b ch13 vdd 0 sg13g2_buf_1
 xbpol13 pol13_b pol13 vdd 0 sg13g2_buf_1
-xbch14 ch14_b ch14 vdd 0 sg13g2_buf_1
 xbpol14 pol14_b pol14 vdd 0 sg13g2_buf_1
-xbch15 ch15_b ch15 vdd 0 sg13g2_buf_1
 xbpol15 pol15_b pol15 vdd 0 sg13g2_buf_1
 
-xcore vdd 0 ibias tref clk_b drven cmpclk swap comp t0 t4 t0 t0 t0 t0 t0 t4 t0 t0 t0 t0
-+ ch0_b ch1_b ch2_b ch3_b ch4_b ch5_b ch6_b ch7_b ch8_b ch9_b ch10_b ch11_b ch12_b ch13_b ch14_b ch15_b
+xcore vdd 0 ibias tref clk drven cmpclk swap comp t0 t4 t0 t0 t0 t0 t0 t4 t0 t0 t0 t0
++ ch1_b ch2_b
 + pol0_b pol1_b pol2_b pol3_b pol4_b pol5_b pol6_b pol7_b pol8_b pol9_b pol10_b pol11_b pol12_b pol13_b pol14_b pol15_b
 + outip outin outqp outqn wadq_core
 xload vdd 0 outip outin outqp outqn tref wadq_load

@@ -32,12 +32,15 @@ actrl [d_comp d_dq3 d_dq2 d_dq1 d_dq0 d_di3 d_di2 d_di1 d_di0 d_en d_rst d_clk]
 + d_ch4 d_ch3 d_ch2 d_ch1 d_ch0 d_fault d_ready d_refen d_drven d_swap
 + d_cmpclk d_h2 d_t2_4 d_t2_3 d_t2_2 d_t2_1 d_t2_0 d_h1 d_t1_4 d_t1_3
 + d_t1_2 d_t1_1 d_t1_0 d_pol15 d_pol14 d_pol13 d_pol12 d_pol11 d_pol10 d_pol9] wadq_ctrl_cosim
-adac [d_pol8 d_pol7 d_pol6 d_pol5 d_pol4 d_pol3 d_pol2 d_pol1 d_pol0 d_ch15 d_ch14 d_ch13 d_ch12 d_ch11 d_ch10 d_ch9 d_ch8 d_ch7 d_ch6 d_ch5 d_ch4 d_ch3 d_ch2 d_ch1 d_ch0
+adac [d_pol8 d_pol7 d_pol6 d_pol5 d_pol4 d_pol3 d_pol2 d_pol1 d_pol0 d_ch8 d_ch0
 + d_fault d_ready d_refen d_drven d_swap d_cmpclk d_h2 d_t2_4 d_t2_3 d_t2_2 d_t2_1 d_t2_0 d_h1 d_t1_4 d_t1_3 d_t1_2 d_t1_1 d_t1_0 d_pol15 d_pol14 d_pol13 d_pol12 d_pol11 d_pol10 d_pol9]
-+ [POL8_A POL7_A POL6_A POL5_A POL4_A POL3_A POL2_A POL1_A POL0_A CH15_A CH14_A CH13_A CH12_A CH11_A CH10_A CH9_A CH8_A CH7_A CH6_A CH5_A CH4_A CH3_A CH2_A CH1_A CH0_A
++ [POL8_A POL7_A POL6_A POL5_A POL4_A POL3_A POL2_A POL1_A POL0_A CH8_A CH0_A
 + FAULT_A READY_A REFEN_A DRVEN_A SWAP_A CMPCLK_A H2_A T2_4_A T2_3_A T2_2_A T2_1_A T2_0_A H1_A T1_4_A T1_3_A T1_2_A T1_1_A T1_0_A POL15_A POL14_A POL13_A POL12_A POL11_A POL10_A POL9_A] wadq_dac
 
 * Output buffers to the core and the pins
+* A ring's CH bits are always equal, so bits 0 and 8 alone are bridged, as CH1 and CH2
+xbch1 CH1 CH0_A VDD VSS sg13g2_buf_1
+xbch2 CH2 CH8_A VDD VSS sg13g2_buf_1
 xbpol8 POL8 POL8_A VDD VSS sg13g2_buf_1
 xbpol7 POL7 POL7_A VDD VSS sg13g2_buf_1
 xbpol6 POL6 POL6_A VDD VSS sg13g2_buf_1
@@ -47,22 +50,6 @@ xbpol3 POL3 POL3_A VDD VSS sg13g2_buf_1
 xbpol2 POL2 POL2_A VDD VSS sg13g2_buf_1
 xbpol1 POL1 POL1_A VDD VSS sg13g2_buf_1
 xbpol0 POL0 POL0_A VDD VSS sg13g2_buf_1
-xbch15 CH15 CH15_A VDD VSS sg13g2_buf_1
-xbch14 CH14 CH14_A VDD VSS sg13g2_buf_1
-xbch13 CH13 CH13_A VDD VSS sg13g2_buf_1
-xbch12 CH12 CH12_A VDD VSS sg13g2_buf_1
-xbch11 CH11 CH11_A VDD VSS sg13g2_buf_1
-xbch10 CH10 CH10_A VDD VSS sg13g2_buf_1
-xbch9 CH9 CH9_A VDD VSS sg13g2_buf_1
-xbch8 CH8 CH8_A VDD VSS sg13g2_buf_1
-xbch7 CH7 CH7_A VDD VSS sg13g2_buf_1
-xbch6 CH6 CH6_A VDD VSS sg13g2_buf_1
-xbch5 CH5 CH5_A VDD VSS sg13g2_buf_1
-xbch4 CH4 CH4_A VDD VSS sg13g2_buf_1
-xbch3 CH3 CH3_A VDD VSS sg13g2_buf_1
-xbch2 CH2 CH2_A VDD VSS sg13g2_buf_1
-xbch1 CH1 CH1_A VDD VSS sg13g2_buf_1
-xbch0 CH0 CH0_A VDD VSS sg13g2_buf_1
 xbswap SWAP SWAP_A VDD VSS sg13g2_buf_1
 xbcmpclk CMPCLK CMPCLK_A VDD VSS sg13g2_buf_1
 xbh2 H2 H2_A VDD VSS sg13g2_buf_1
@@ -89,8 +76,9 @@ xbrefen REFEN REFEN_A VDD VSS sg13g2_buf_1
 xbfault FAULT FAULT_A VDD VSS sg13g2_buf_1
 xbdrven DRVEN DRVEN_A VDD VSS sg13g2_buf_1
 
-xcore VDD VSS IBIAS TREF CLK_B DRVEN CMPCLK SWAP COMP H1 T1_4 T1_3 T1_2 T1_1 T1_0 H2 T2_4 T2_3 T2_2 T2_1 T2_0
-+ CH0 CH1 CH2 CH3 CH4 CH5 CH6 CH7 CH8 CH9 CH10 CH11 CH12 CH13 CH14 CH15
+* The drivers take the clock pin itself, to keep their clock path short
+xcore VDD VSS IBIAS TREF CLK DRVEN CMPCLK SWAP COMP H1 T1_4 T1_3 T1_2 T1_1 T1_0 H2 T2_4 T2_3 T2_2 T2_1 T2_0
++ CH1 CH2
 + POL0 POL1 POL2 POL3 POL4 POL5 POL6 POL7 POL8 POL9 POL10 POL11 POL12 POL13 POL14 POL15
 + OUTIP OUTIN OUTQP OUTQN wadq_core
 .ends wadq

@@ -4,35 +4,21 @@
 
 * Cell drivers and their gated clock
 .subckt wadq_drivers VDD VSS CLK DRVEN
-+ CH0 CH1 CH2 CH3 CH4 CH5 CH6 CH7 CH8 CH9 CH10 CH11 CH12 CH13 CH14 CH15
++ CH1 CH2
 + POL0 POL1 POL2 POL3 POL4 POL5 POL6 POL7 POL8 POL9 POL10 POL11 POL12 POL13 POL14 POL15
 + G1_0IP G1_0IN G1_0QP G1_0QN G1_1IP G1_1IN G1_1QP G1_1QN G1_2IP G1_2IN G1_2QP G1_2QN G1_3IP G1_3IN G1_3QP G1_3QN
 + G1_4IP G1_4IN G1_4QP G1_4QN G1_5IP G1_5IN G1_5QP G1_5QN G1_6IP G1_6IN G1_6QP G1_6QN G1_7IP G1_7IN G1_7QP G1_7QN
 + G2_0IP G2_0IN G2_0QP G2_0QN G2_1IP G2_1IN G2_1QP G2_1QN G2_2IP G2_2IN G2_2QP G2_2QN G2_3IP G2_3IN G2_3QP G2_3QN
 + G2_4IP G2_4IN G2_4QP G2_4QN G2_5IP G2_5IN G2_5QP G2_5QN G2_6IP G2_6IN G2_6QP G2_6QN G2_7IP G2_7IN G2_7QP G2_7QN
 
-* Driver clock, stopped while the trim holds a static selection
-xcg DCLK_G CLK DRVEN VDD VSS sg13g2_lgcp_1
-xbdclk DCLK DCLK_G VDD VSS sg13g2_buf_4
-xwDCLK DCLK VSS cparasitic c=30f
+* Clock line to both ring drivers; each gates it with DRVEN
+xwCLK CLK VSS cparasitic c=40f
 
-* Ring 1 cells 0-7, then ring 2 cells 0-7
-xdrv0 VDD VSS DCLK CH0 POL0 G1_0IP G1_0IN G1_0QP G1_0QN wadq_driver
-xdrv1 VDD VSS DCLK CH1 POL1 G1_1IP G1_1IN G1_1QP G1_1QN wadq_driver
-xdrv2 VDD VSS DCLK CH2 POL2 G1_2IP G1_2IN G1_2QP G1_2QN wadq_driver
-xdrv3 VDD VSS DCLK CH3 POL3 G1_3IP G1_3IN G1_3QP G1_3QN wadq_driver
-xdrv4 VDD VSS DCLK CH4 POL4 G1_4IP G1_4IN G1_4QP G1_4QN wadq_driver
-xdrv5 VDD VSS DCLK CH5 POL5 G1_5IP G1_5IN G1_5QP G1_5QN wadq_driver
-xdrv6 VDD VSS DCLK CH6 POL6 G1_6IP G1_6IN G1_6QP G1_6QN wadq_driver
-xdrv7 VDD VSS DCLK CH7 POL7 G1_7IP G1_7IN G1_7QP G1_7QN wadq_driver
-xdrv8 VDD VSS DCLK CH8 POL8 G2_0IP G2_0IN G2_0QP G2_0QN wadq_driver
-xdrv9 VDD VSS DCLK CH9 POL9 G2_1IP G2_1IN G2_1QP G2_1QN wadq_driver
-xdrv10 VDD VSS DCLK CH10 POL10 G2_2IP G2_2IN G2_2QP G2_2QN wadq_driver
-xdrv11 VDD VSS DCLK CH11 POL11 G2_3IP G2_3IN G2_3QP G2_3QN wadq_driver
-xdrv12 VDD VSS DCLK CH12 POL12 G2_4IP G2_4IN G2_4QP G2_4QN wadq_driver
-xdrv13 VDD VSS DCLK CH13 POL13 G2_5IP G2_5IN G2_5QP G2_5QN wadq_driver
-xdrv14 VDD VSS DCLK CH14 POL14 G2_6IP G2_6IN G2_6QP G2_6QN wadq_driver
-xdrv15 VDD VSS DCLK CH15 POL15 G2_7IP G2_7IN G2_7QP G2_7QN wadq_driver
+* One driver for each ring, since a ring serves one channel at a time
+xdrv1 VDD VSS CLK DRVEN CH1 POL0 POL1 POL2 POL3 POL4 POL5 POL6 POL7
++ G1_0IP G1_0IN G1_0QP G1_0QN G1_1IP G1_1IN G1_1QP G1_1QN G1_2IP G1_2IN G1_2QP G1_2QN G1_3IP G1_3IN G1_3QP G1_3QN G1_4IP G1_4IN G1_4QP G1_4QN G1_5IP G1_5IN G1_5QP G1_5QN G1_6IP G1_6IN G1_6QP G1_6QN G1_7IP G1_7IN G1_7QP G1_7QN wadq_driver
+xdrv2 VDD VSS CLK DRVEN CH2 POL8 POL9 POL10 POL11 POL12 POL13 POL14 POL15
++ G2_0IP G2_0IN G2_0QP G2_0QN G2_1IP G2_1IN G2_1QP G2_1QN G2_2IP G2_2IN G2_2QP G2_2QN G2_3IP G2_3IN G2_3QP G2_3QN G2_4IP G2_4IN G2_4QP G2_4QN G2_5IP G2_5IN G2_5QP G2_5QN G2_6IP G2_6IN G2_6QP G2_6QN G2_7IP G2_7IN G2_7QP G2_7QN wadq_driver
 .ends wadq_drivers
 
 * Bias, trim, cells, comparator and the estimated wires: all but the drivers
@@ -85,11 +71,11 @@ xwires VSS OUTIP OUTIN OUTQP OUTQN TREF VG1 VG2 VCAS
 .ends wadq_core_analog
 
 .subckt wadq_core VDD VSS IBIAS TREF CLK DRVEN CMPCLK SWAP COMP H1 T1_4 T1_3 T1_2 T1_1 T1_0 H2 T2_4 T2_3 T2_2 T2_1 T2_0
-+ CH0 CH1 CH2 CH3 CH4 CH5 CH6 CH7 CH8 CH9 CH10 CH11 CH12 CH13 CH14 CH15
++ CH1 CH2
 + POL0 POL1 POL2 POL3 POL4 POL5 POL6 POL7 POL8 POL9 POL10 POL11 POL12 POL13 POL14 POL15
 + OUTIP OUTIN OUTQP OUTQN
 xdrivers VDD VSS CLK DRVEN
-+ CH0 CH1 CH2 CH3 CH4 CH5 CH6 CH7 CH8 CH9 CH10 CH11 CH12 CH13 CH14 CH15
++ CH1 CH2
 + POL0 POL1 POL2 POL3 POL4 POL5 POL6 POL7 POL8 POL9 POL10 POL11 POL12 POL13 POL14 POL15
 + G1_0IP G1_0IN G1_0QP G1_0QN G1_1IP G1_1IN G1_1QP G1_1QN G1_2IP G1_2IN G1_2QP G1_2QN G1_3IP G1_3IN G1_3QP G1_3QN
 + G1_4IP G1_4IN G1_4QP G1_4QN G1_5IP G1_5IN G1_5QP G1_5QN G1_6IP G1_6IN G1_6QP G1_6QN G1_7IP G1_7IN G1_7QP G1_7QN

@@ -152,16 +152,17 @@ def test_stimulus_codes_follow_the_stream():
     stream = stimuli.fs4_stream()
     assert len(stream) == stimuli.STREAM_SAMPLES
     assert all(0 <= code <= 8 for pair in stream for code in pair)
-    edge, pair = stimuli.codes("whole")[stimuli.READY_MARGIN]
+    assert [pair for _, pair in stimuli.codes("whole")[stimuli.READY_MARGIN:][:stimuli.FULL_SCALE_SAMPLES]] == [(8, 4)] * 2
+    edge, pair = stimuli.codes("whole")[stimuli.READY_MARGIN + stimuli.FULL_SCALE_SAMPLES]
     assert pair == stream[0]
     assert stimuli.code_at("whole", stimuli.rise(edge) + stimuli.CODE_DELAY + 1e-12) == stream[0]
-    assert stimuli.code_at("whole", stimuli.rise(edge)) == (4, 4)
+    assert stimuli.code_at("whole", stimuli.rise(edge)) == (8, 4)
 
 
 def test_stimulus_files_are_current(tmp_path):
     import subprocess
     root = Path(__file__).resolve().parents[1]
-    for bench in ("whole", "startup", "settle"):
+    for bench in ("whole", "settle"):
         fresh = tmp_path / f"{bench}.inc"
         subprocess.run([sys.executable, str(root / "benches/stimuli.py"), bench, str(fresh)], check=True, capture_output=True)
         assert fresh.read_text() == (root / f"benches/{bench}_stimulus.inc").read_text(), bench
@@ -171,3 +172,127 @@ def test_settle_steps_move_every_cell():
     selection = stimuli.settle_selection()
     for (_, before), (_, after) in zip(selection, selection[1:]):
         assert before[0] ^ after[0] == 0xFFFF
+
+
+# Whole-circuit trim readout
+
+import whole_post  # noqa: E402
+
+PERIOD = 10e-9
+
+
+class Waves:
+    """Piecewise-constant logic levels on a 0.5 ns grid."""
+
+    def __init__(self, stop, step=0.5e-9, vdd=1.2):
+        self.time = [index * step for index in range(int(stop / step) + 1)]
+        self.vdd = vdd
+        self.columns = {"time": self.time}
+
+    def set(self, name, moment, value, until=None):
+        column = self.columns.setdefault(name, [0.0] * len(self.time))
+        for index, now in enumerate(self.time):
+            if now >= moment and (until is None or now < until):
+                column[index] = value
+
+    def logic(self, name, moment, high, until=None):
+        self.set(name, moment, self.vdd if high else 0.0, until)
+
+
+def clock(waves):
+    for cycle in range(int(waves.time[-1] / PERIOD) + 1):
+        waves.logic("v(clk)", cycle * PERIOD + 5e-9, True, cycle * PERIOD + 10e-9)
+
+
+def trim_run(targets, start=200e-9, invert_comp=False):
+    """Four searches that end on the given codes: a trial is kept while it is at most the target."""
+    waves = Waves(start + 22 * 60e-9)
+    clock(waves)
+    for name in ["v(xdut.cmpclk)", "v(xdut.swap)", "v(xdut.comp_b)"] + [f"v(xdut.t{ring}_{bit})" for ring in (1, 2) for bit in range(5)]:
+        waves.set(name, 0, 0.0)
+    for number, target in enumerate(targets):
+        ring, swap = 1 + number // 2, number % 2
+        trial = 16
+        for step in range(5):
+            begin = start + (number * 5 + step) * 60e-9
+            for bit in range(5):
+                waves.logic(f"v(xdut.t{ring}_{bit})", begin, trial >> bit & 1)
+            waves.logic("v(xdut.swap)", begin, swap)
+            waves.logic("v(xdut.cmpclk)", begin + 40.3e-9, True, begin + 50.3e-9)
+            keep = trial <= target
+            waves.logic("v(xdut.comp_b)", begin + 44e-9, (keep != bool(swap)) != invert_comp, begin + 60e-9)
+            bit = 1 << (4 - step)
+            decided = trial if keep else trial & ~bit
+            trial = decided | (bit >> 1)
+    return waves.columns
+
+
+def test_search_codes_of_known_searches_in_both_orders():
+    codes = whole_post.search_codes(trim_run([13, 12, 17, 19]), 0.6)
+    assert codes == {"ring1_a": 13, "ring1_b": 12, "ring2_a": 17, "ring2_b": 19}
+    codes = whole_post.search_codes(trim_run([12, 13, 19, 17]), 0.6)
+    assert codes == {"ring1_a": 12, "ring1_b": 13, "ring2_a": 19, "ring2_b": 17}
+    assert whole_post.search_codes(trim_run([0, 31, 16, 15]), 0.6)["ring1_b"] == 31
+
+
+def test_search_codes_refuse_a_swapped_decision_sign():
+    with pytest.raises(figures.MeasureError):
+        whole_post.search_codes(trim_run([13, 12, 17, 19], invert_comp=True), 0.6)
+
+
+def test_search_codes_refuse_a_stuck_trim_line_and_a_missing_comparison():
+    waves = trim_run([13, 12, 17, 19])
+    waves["v(xdut.t2_1)"] = [0.0] * len(waves["time"])
+    with pytest.raises(figures.MeasureError):
+        whole_post.search_codes(waves, 0.6)
+    waves = trim_run([13, 12, 17, 19])
+    waves["v(xdut.cmpclk)"] = [0.0 if moment > 1000e-9 else value for moment, value in zip(waves["time"], waves["v(xdut.cmpclk)"])]
+    with pytest.raises(figures.MeasureError):
+        whole_post.search_codes(waves, 0.6)
+
+
+def test_trim_cycles():
+    waves = Waves(2e-6)
+    waves.logic("v(en)", 46e-9, True)
+    waves.logic("v(ready)", 46e-9 + 136.5 * PERIOD, True)
+    assert whole_post.trim_cycles(waves.columns, 0.6) == pytest.approx(136.5, abs=0.06)
+    waves.logic("v(ready)", 0, False)
+    with pytest.raises(figures.MeasureError):
+        whole_post.trim_cycles(waves.columns, 0.6)
+
+
+def full_scale_run(ring_currents, first_ring=1, ready=100e-9, stop=200e-9):
+    """Code 8 on I at the second and third samples after READY; the rings alternate on I."""
+    waves = Waves(stop)
+    clock(waves)
+    waves.logic("v(ready)", ready, True)
+    waves.set("i(vprobe_outip)", 0, 160e-6)
+    waves.set("i(vprobe_tref)", 0, 0.0)
+    waves.logic("v(xdut.ch1)", 0, True)
+    waves.logic("v(xdut.ch2)", 0, False)
+    for sample in range(6):
+        shown = ready + 5e-9 + sample * PERIOD
+        ring = first_ring if sample % 2 == 0 else 3 - first_ring
+        waves.logic("v(xdut.ch1)", shown, ring == 1, shown + PERIOD)
+        waves.logic("v(xdut.ch2)", shown, ring == 2, shown + PERIOD)
+        if sample in (1, 2):
+            waves.set("i(vprobe_outip)", shown, ring_currents[ring], shown + PERIOD)
+    full_scale = {ready + PERIOD, ready + 2 * PERIOD}
+    return waves.columns, lambda moment: (8, 4) if any(abs(moment - edge) < 1e-9 for edge in full_scale) else (4, 4)
+
+
+def test_full_scale_currents_follow_the_ring_on_i():
+    currents = {1: 321.6e-6, 2: 318.4e-6}
+    for first in (1, 2):
+        waves, code_at = full_scale_run(currents, first_ring=first)
+        assert whole_post.full_scale_currents(waves, 0.6, code_at) == pytest.approx(currents)
+
+
+def test_full_scale_currents_refuse_a_missing_ring():
+    waves, code_at = full_scale_run({1: 321.6e-6, 2: 318.4e-6})
+    waves["v(xdut.ch2)"] = [0.0] * len(waves["time"])
+    with pytest.raises(figures.MeasureError):
+        whole_post.full_scale_currents(waves, 0.6, code_at)
+    waves, _ = full_scale_run({1: 321.6e-6, 2: 318.4e-6})
+    with pytest.raises(figures.MeasureError):
+        whole_post.full_scale_currents(waves, 0.6, lambda moment: (4, 4))

@@ -19,6 +19,7 @@ ENABLE_EDGE = 4
 TRIM_EDGES = 136
 READY_MARGIN = 4
 STREAM_SAMPLES = 128
+SAMPLE_DELAY = 9e-9
 FULL_SCALE_SAMPLES = 2
 
 
@@ -67,6 +68,11 @@ def code_at(bench, time):
     return now
 
 
+def stream_start(bench):
+    """Time after the last full-scale sample is read, from which only the code stream is judged."""
+    return rise(first_code_edge() + READY_MARGIN + FULL_SCALE_SAMPLES) + SAMPLE_DELAY + PERIOD / 20
+
+
 def end_time(bench):
     last = codes(bench)[-1][0]
     return rise(last + 2) + PERIOD * 0.2
@@ -105,7 +111,9 @@ def controller_inputs(bench):
         for bit in range(4):
             points = [(0, 4 >> bit & 1)] + [(rise(edge) + CODE_DELAY, pair[channel] >> bit & 1) for edge, pair in change]
             text.append(pwl(f"{name}{bit}", f"{name}{bit}", points))
-    text.append(f".param tstop={end_time(bench):.4e}\n")
+    text.append(f".param tstop={end_time(bench):.4e}")
+    text.append(f".param stream_from={stream_start(bench):.4e}")
+    text.append(".csparam stream_from=stream_from\n")
     return "\n".join(text)
 
 

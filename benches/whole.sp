@@ -35,7 +35,13 @@ save v(clk) v(en) v(ready) v(fault) v(outip) v(outin) v(outqp) v(outqn) v(vdd) v
 save i(vprobe_outip) i(vprobe_tref) v(xdut.cmpclk) v(xdut.swap) v(xdut.comp) v(xdut.comp_b) v(xdut.ch1) v(xdut.ch2)
 save v(xdut.h1) v(xdut.t1_4) v(xdut.t1_3) v(xdut.t1_2) v(xdut.t1_1) v(xdut.t1_0)
 save v(xdut.h2) v(xdut.t2_4) v(xdut.t2_3) v(xdut.t2_2) v(xdut.t2_1) v(xdut.t2_0)
+* Loosen reltol for the code stream alone, whose samples have 0.5 LSB of margin. The trim
+* and the full-scale samples keep the default, because reltol=2e-3 moved every search code.
+stop when time > $&stream_from
 run
+option reltol=2e-3
+delete all
+resume
 
 * IP supply power after READY
 meas tran t_ready when v(ready)=0.6 rise=1

@@ -20,7 +20,9 @@ xbdq3 DQ3_B DQ3 VDD VSS sg13g2_buf_1
 xbcomp COMP_B COMP VDD VSS sg13g2_buf_1
 
 * Controller, bits from the most significant down
-.model wadq_adc adc_bridge in_low={0.45*vdd} in_high={0.55*vdd} rise_delay=1p fall_delay=1p
+* One threshold, because a time point between two thresholds gives an unknown, and the
+* controller's negedge then fires twice on a clock edge (1 to X and X to 0)
+.model wadq_adc adc_bridge in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=1p fall_delay=1p
 .model wadq_dac dac_bridge out_low=0 out_high={vdd} t_rise=100p t_fall=100p
 * A delay of 0.3 ns stands for the clock-to-output time of the synthesised registers
 .model wadq_ctrl_cosim d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/wadq_ctrl.vvp"] delay=0.3n

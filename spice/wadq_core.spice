@@ -21,6 +21,16 @@ xdrv2 VDD VSS CLK DRVEN CH2 POL8 POL9 POL10 POL11 POL12 POL13 POL14 POL15
 + G2_0IP G2_0IN G2_0QP G2_0QN G2_1IP G2_1IN G2_1QP G2_1QN G2_2IP G2_2IN G2_2QP G2_2QN G2_3IP G2_3IN G2_3QP G2_3QN G2_4IP G2_4IN G2_4QP G2_4QN G2_5IP G2_5IN G2_5QP G2_5QN G2_6IP G2_6IN G2_6QP G2_6QN G2_7IP G2_7IN G2_7QP G2_7QN wadq_driver
 .ends wadq_drivers
 
+* Off input switches of one comparator input, sized as in wadq_comparator
+* Only these load an output while the comparator rests, so the rest of a full copy is left out
+* to save simulation time. Keep the sizes equal to the comparator's input switches.
+.subckt wadq_comparator_input VDD VSS IN
+xmn_straight VSS VSS IN VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1
+xmp_straight VSS VDD IN VDD sg13_lv_pmos w=4u l=0.13u ng=1 m=1
+xmn_crossed VSS VSS IN VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1
+xmp_crossed VSS VDD IN VDD sg13_lv_pmos w=4u l=0.13u ng=1 m=1
+.ends wadq_comparator_input
+
 * Bias, trim, cells, comparator and the estimated wires: all but the drivers
 .subckt wadq_core_analog VDD VSS IBIAS TREF CMPCLK SWAP COMP
 + H1 T1_4 T1_3 T1_2 T1_1 T1_0 H2 T2_4 T2_3 T2_2 T2_1 T2_0
@@ -60,9 +70,10 @@ xtrefload4 VSS VCAS VDD VSS VSS VSS TREF TREF TREF TREF VSS wadq_unit
 xtrefload5 VSS VCAS VDD VSS VSS VSS TREF TREF TREF TREF VSS wadq_unit
 xtrefload6 VSS VCAS VDD VSS VSS VSS TREF TREF TREF TREF VSS wadq_unit
 xtrefload7 VSS VCAS VDD VSS VSS VSS TREF TREF TREF TREF VSS wadq_unit
-* Idle copies of the comparator give the other outputs the same load
-xcmpdummy1 VDD VSS VSS VSS OUTIN OUTQP COMPDUMMY1 wadq_comparator
-xcmpdummy2 VDD VSS VSS VSS OUTQN VDD COMPDUMMY2 wadq_comparator
+* The comparator's input switches on the other outputs, so that all four carry the same load
+xcmpload_outin VDD VSS OUTIN wadq_comparator_input
+xcmpload_outqp VDD VSS OUTQP wadq_comparator_input
+xcmpload_outqn VDD VSS OUTQN wadq_comparator_input
 
 * Estimated wiring, dropped once the array is drawn
 xwires VSS OUTIP OUTIN OUTQP OUTQN TREF VG1 VG2 VCAS

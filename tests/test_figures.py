@@ -296,3 +296,11 @@ def test_full_scale_currents_refuse_a_missing_ring():
     waves, _ = full_scale_run({1: 321.6e-6, 2: 318.4e-6})
     with pytest.raises(figures.MeasureError):
         whole_post.full_scale_currents(waves, 0.6, lambda moment: (4, 4))
+
+
+def test_stream_start_falls_between_the_full_scale_and_the_stream_samples():
+    first = stimuli.first_code_edge() + stimuli.READY_MARGIN
+    last_full_scale = stimuli.rise(first + stimuli.FULL_SCALE_SAMPLES) + stimuli.SAMPLE_DELAY
+    first_stream = stimuli.rise(first + stimuli.FULL_SCALE_SAMPLES + 1) + stimuli.SAMPLE_DELAY
+    assert last_full_scale < stimuli.stream_start("whole") < stimuli.rise(first + stimuli.FULL_SCALE_SAMPLES + 1) < first_stream
+    assert stimuli.code_at("whole", stimuli.fall(first + stimuli.FULL_SCALE_SAMPLES - 1)) == (8, 4)

@@ -11,7 +11,7 @@
 + G2_0IP G2_0IN G2_0QP G2_0QN G2_1IP G2_1IN G2_1QP G2_1QN G2_2IP G2_2IN G2_2QP G2_2QN G2_3IP G2_3IN G2_3QP G2_3QN
 + G2_4IP G2_4IN G2_4QP G2_4QN G2_5IP G2_5IN G2_5QP G2_5QN G2_6IP G2_6IN G2_6QP G2_6QN G2_7IP G2_7IN G2_7QP G2_7QN
 
-* Clock line to both ring drivers; each gates it with DRVEN
+* Clock line to both ring drivers, each of which gates it with DRVEN
 xwCLK CLK VSS cparasitic c=40f
 
 * One driver for each ring, since a ring serves one channel at a time

@@ -90,8 +90,12 @@ def untrimmed_currents(waves, level):
     return {ring: probe_currents(waves, compares[index] - 0.2e-9) for ring, index in ((1, 0), (2, 2 * DECISIONS))}
 
 
-def full_scale_currents(waves, level, code_at, delay=9e-9):
-    """OUTIP current of the first two code 8 samples on I after READY, by the ring that CH1 puts on I."""
+def full_scale_currents(waves, level, code_at, delay=9e-9, setup=1e-9):
+    """OUTIP current of the first two code 8 samples on I after READY, by the ring that CH1 puts on I.
+
+    The CH lines are read just before the rising edge that loads them into the drivers, because
+    by the time of the sample the controller already shows the next sample's selection.
+    """
     time = waves["time"]
     ready = figures.crossings(time, waves["v(ready)"], level)
     if not ready:
@@ -106,9 +110,9 @@ def full_scale_currents(waves, level, code_at, delay=9e-9):
         if not after or after[0] + delay > time[-1]:
             break
         moment = after[0] + delay
-        ring1_on_i, ring2_on_i = (level_at(waves, f"v(xdut.ch{ring})", moment, level) for ring in (1, 2))
+        ring1_on_i, ring2_on_i = (level_at(waves, f"v(xdut.ch{ring})", after[0] - setup, level) for ring in (1, 2))
         if ring1_on_i == ring2_on_i:
-            raise figures.MeasureError(f"both rings or neither on I at {moment * 1e9:.1f} ns")
+            raise figures.MeasureError(f"both rings or neither on I at {after[0] * 1e9:.1f} ns")
         ring = 1 if ring1_on_i else 2
         if ring in currents:
             break

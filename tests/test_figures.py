@@ -261,8 +261,12 @@ def test_trim_cycles():
         whole_post.trim_cycles(waves.columns, 0.6)
 
 
-def full_scale_run(ring_currents, first_ring=1, ready=100e-9, stop=200e-9):
-    """Code 8 on I at the second and third samples after READY; the rings alternate on I."""
+def full_scale_run(ring_currents, first_ring=1, ready=100.3e-9, stop=200e-9):
+    """Code 8 on I at the second and third samples after READY; the rings alternate on I.
+
+    As in the circuit, the controller sets CH 0.3 ns after a falling edge, and the outputs
+    follow at the next rising edge.
+    """
     waves = Waves(stop)
     clock(waves)
     waves.logic("v(ready)", ready, True)
@@ -271,13 +275,14 @@ def full_scale_run(ring_currents, first_ring=1, ready=100e-9, stop=200e-9):
     waves.logic("v(xdut.ch1)", 0, True)
     waves.logic("v(xdut.ch2)", 0, False)
     for sample in range(6):
-        shown = ready + 5e-9 + sample * PERIOD
+        selected = ready + sample * PERIOD
+        shown = selected + 4.7e-9
         ring = first_ring if sample % 2 == 0 else 3 - first_ring
-        waves.logic("v(xdut.ch1)", shown, ring == 1, shown + PERIOD)
-        waves.logic("v(xdut.ch2)", shown, ring == 2, shown + PERIOD)
+        waves.logic("v(xdut.ch1)", selected, ring == 1, selected + PERIOD)
+        waves.logic("v(xdut.ch2)", selected, ring == 2, selected + PERIOD)
         if sample in (1, 2):
             waves.set("i(vprobe_outip)", shown, ring_currents[ring], shown + PERIOD)
-    full_scale = {ready + PERIOD, ready + 2 * PERIOD}
+    full_scale = {ready - 0.3e-9 + PERIOD, ready - 0.3e-9 + 2 * PERIOD}
     return waves.columns, lambda moment: (8, 4) if any(abs(moment - edge) < 1e-9 for edge in full_scale) else (4, 4)
 
 

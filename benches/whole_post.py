@@ -1,18 +1,13 @@
 """Figures of the whole-circuit bench: trim, full scale, sample errors and power after READY."""
 
 import os
-import subprocess
 import sys
-import tempfile
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import controller_power  # noqa: E402
 import figures  # noqa: E402
 import stimuli  # noqa: E402
-
-ROOT = Path(__file__).resolve().parents[1]
-NETLIST = ROOT / "build/syn/wadq_ctrl.v"
-LIBERTY = "ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib"
 
 DECISIONS = 5
 SEARCHES = ((1, "a"), (1, "b"), (2, "a"), (2, "b"))
@@ -122,37 +117,6 @@ def full_scale_currents(waves, level, code_at, delay=9e-9, setup=1e-9):
     return currents
 
 
-def input_activity(bench, start, stop):
-    """Transitions per clock of each code input over the samples from start to stop."""
-    pairs = [stimuli.code_at(bench, stimuli.fall(edge)) for edge in range(500) if start <= stimuli.fall(edge) <= stop]
-    if len(pairs) < 2:
-        raise figures.MeasureError("too few samples for the controller's activity")
-    activity = {}
-    for channel, name in ((0, "di"), (1, "dq")):
-        for bit in range(4):
-            levels = [pair[channel] >> bit & 1 for pair in pairs]
-            activity[f"{name}[{bit}]"] = sum(a != b for a, b in zip(levels, levels[1:])) / (len(levels) - 1)
-    return activity
-
-
-def controller_power_w(activity):
-    """OpenSTA's total power of the synthesised controller at 100 MHz with these input activities."""
-    if not NETLIST.is_file():
-        raise figures.MeasureError(f"{NETLIST} is missing: run make syn")
-    lines = [f"read_liberty {os.environ['PDK_ROOT']}/{LIBERTY}", f"read_verilog {NETLIST}", "link_design wadq_ctrl",
-             f"create_clock -name clk -period {stimuli.PERIOD * 1e9:g} [get_ports clk]",
-             "set_power_activity -input -activity 0 -duty 0.5"]
-    lines += [f"set_power_activity -input_ports {{{port}}} -activity {value:.4f} -duty 0.5" for port, value in activity.items()]
-    lines.append("report_power")
-    with tempfile.NamedTemporaryFile("w", suffix=".tcl", delete=False) as script:
-        script.write("\n".join(lines) + "\n")
-    done = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", script.name], capture_output=True, text=True, timeout=300)
-    Path(script.name).unlink()
-    if done.returncode != 0:
-        raise figures.MeasureError(f"sta failed: {done.stderr.strip()[:300]}")
-    return figures.sta_total_power(done.stdout)
-
-
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
@@ -200,8 +164,11 @@ def main():
     print(f"max_error_lsb = {abs(figures.worst_error(results)[4]):.4f}")
 
     # Power after READY
+    # Replay the run's own controller inputs at gate level for the controller's share
+    print("whole: replaying the controller's inputs on its synthesised netlist")
     start, stop = figures.printed(log, "power_from"), figures.printed(log, "power_to")
-    controller_mw = 1e3 * controller_power_w(input_activity("whole", start, stop))
+    events = stimuli.input_events("whole") + controller_power.comp_events(waves["time"], waves["v(clk)"], waves["v(xdut.comp_b)"], level)
+    controller_mw = 1e3 * controller_power.controller_power_w(events, start, stop, stimuli.PERIOD, stimuli.FIRST_RISE, folder / "controller")
     supply_mw = figures.printed(log, "supply_power_mw")
     print(f"controller_power_mw = {controller_mw:.4f}")
     print(f"power_mw = {supply_mw + controller_mw:.4f}")

@@ -54,3 +54,17 @@ stimuli: $(STIMULI)
 
 benches/%_stimulus.inc: benches/stimuli.py model/controller.py
 	$(PYTHON) benches/stimuli.py $* $@
+
+# Records over mismatch (make targets, not sign-off)
+RECORDS := records/wadq_records.toml
+RECORD_RUNS := build/signoff/wadq_records.sim
+
+.PHONY: offset-record trim-record
+
+offset-record: netlists
+	signoff sim $(RECORDS) offset --corner ff_cold,ss_hot --samples 30 -j 2
+	$(PYTHON) benches/offset_record.py $(RECORD_RUNS).offset/spec/offset doc/offset_record.txt
+
+trim-record: netlists
+	signoff sim $(RECORDS) trimsteps --corner tt,ff_cold --samples 30 -j 2
+	$(PYTHON) benches/trim_record.py $(RECORD_RUNS).trimsteps/spec/trimsteps doc/trim_steps.txt tt ff_cold

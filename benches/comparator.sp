@@ -32,6 +32,25 @@ Vswap swsrc 0 0
 Rswap swsrc swa 1k
 Xbswap swap swa vbf 0 sg13g2_buf_1
 
+* replica of the input pair and tail of the schematic, in the state of integration: gates at the
+* input level, drains held just below VDD, for a .noise estimate of the input-referred noise
+Vnoisesup noisesup 0 {vdd}
+Vnoisedrain noisedrain 0 {vdd-0.15}
+Enoisecm noisecm 0 inp 0 1
+Vnoise noisegp noisecm dc 0 ac 1
+Enoiseneg noisegn noisecm noisecm noisegp 1
+Vnoisedp noisedrain noisedp 0
+Vnoisedn noisedrain noisedn 0
+Xnoise1 noisedp noisegp noisets 0 sg13_lv_nmos w=96u l=0.5u ng=24 m=1
+Xnoise2 noisedn noisegn noisets 0 sg13_lv_nmos w=96u l=0.5u ng=24 m=1
+Xnoise0 noisets noisesup 0 0 sg13_lv_nmos w=3u l=1u ng=1 m=1
+
+* difference of the drain currents onto a noiseless capacitor, so that .noise has a voltage to read
+Fnoisep noisediff 0 Vnoisedp 1
+Fnoisen 0 noisediff Vnoisedn 1
+Cnoise noisediff 0 1p
+Rnoise noisediff 0 1G
+
 * compare and drive one buffer
 xcmp vdd 0 clk swap inp inn out wadq_comparator
 Xbout outbuf out vbf 0 sg13g2_buf_1
@@ -42,7 +61,7 @@ Xbout outbuf out vbf 0 sg13g2_buf_1
 
 .control
 set num_threads=1
-save v(vdd) v(inp) v(inn) v(clk) v(out) i(VDD) i(Vld) i(Vbf)
+save v(vdd) v(inp) v(inn) v(clk) v(out) i(VDD) i(Vld) i(Vbf) v(xcmp.evalt) v(xcmp.dp) v(xcmp.dn) v(xcmp.qp) v(xcmp.qn)
 
 * read the supply and set the search range
 op
@@ -126,9 +145,45 @@ foreach order 0 1
     let iidle = 1e6 * iidle
     set itrim = "$&itrim"
     set iidle = "$&iidle"
+
+* kickback on the inputs during the first decision, against the level just before it
+    let vdf = v(inp) - v(inn)
+    let vcm = (v(inp) + v(inn)) / 2
+    meas tran vdfbefore find vdf at=4.9n
+    meas tran vdfhigh max vdf from=5n to=15n
+    meas tran vdflow min vdf from=5n to=15n
+    meas tran vcmbefore find vcm at=4.9n
+    meas tran vcmlow min vcm from=5n to=15n
+    let kickdiff = 1e3 * max(vdfhigh - vdfbefore, vdfbefore - vdflow)
+    let kickcm = 1e3 * (vcmbefore - vcmlow)
+    set kickdiff = "$&kickdiff"
+    set kickcm = "$&kickcm"
+
+* integration time: tail on until DP and DN have fallen by about one NMOS threshold
+    let dmean = (v(xcmp.dp) + v(xcmp.dn)) / 2
+    meas tran ttail when v(xcmp.evalt)=$vsup/2 rise=1
+    let dlevel = $vsup - 0.3
+    set dlevel = "$&dlevel"
+    meas tran tint when dmean=$dlevel fall=1
+    let tint = tint - ttail
+    set tint = "$&tint"
   end
   destroy all
 end
+
+* input-referred noise density of the replica pair in its integration state
+save all
+noise v(noisediff) vnoise lin 3 10e6 30e6
+setplot noise1
+let density = 2 * inoise_spectrum[1]
+let densitynv = 1e9 * density
+set density = "$&density"
+set densitynv = "$&densitynv"
+destroy all
+
+* integrate the white density over the integration window
+let noise = 1e3 * $density / sqrt(2 * $tint)
+let tintns = 1e9 * $tint
 
 * print the figures
 let off0 = 1e3 * $trip0
@@ -145,6 +200,11 @@ echo "resolve_quarter_step_swap1 = $ok1"
 echo "load_resistance_ohm = $rload"
 echo "supply_current_trim_ua = $itrim"
 echo "supply_current_idle_ua = $iidle"
+echo "kickback_differential_mv = $kickdiff"
+echo "kickback_common_mv = $kickcm"
+echo "integration_time_ns = $&tintns"
+echo "noise_density_nv = $densitynv"
+echo "input_noise_estimate_mv = $&noise"
 .endc
 
 .end

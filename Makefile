@@ -118,3 +118,17 @@ build/crossed/%.log: build/crossed/wadq_crossed.toml all
 	@start=$$(date +%s); signoff sim $< $(basename $*) --corner $(subst .,,$(suffix $*)) --samples 0 -j 1 \
 	  --out build/crossed/$* > $@ 2>&1; status=$$?; \
 	  echo "exit status $$status after $$(( $$(date +%s) - start )) s" >> $@
+
+# Records over mismatch (make targets, not sign-off)
+RECORDS := records/wadq_records.toml
+RECORD_RUNS := build/signoff/wadq_records.sim
+
+.PHONY: offset-record trim-record
+
+offset-record: netlists
+	signoff sim $(RECORDS) offset --corner ff_cold,ss_hot --samples 30 -j 2
+	$(PYTHON) benches/offset_record.py $(RECORD_RUNS).offset/spec/offset doc/offset_record.txt
+
+trim-record: netlists
+	signoff sim $(RECORDS) trimsteps --corner tt,ff_cold --samples 30 -j 2
+	$(PYTHON) benches/trim_record.py $(RECORD_RUNS).trimsteps/spec/trimsteps doc/trim_steps.txt tt ff_cold

@@ -25,10 +25,10 @@ xdrv2 VDD VSS CLK DRVEN CH2 POL8 POL9 POL10 POL11 POL12 POL13 POL14 POL15
 * Only these load an output while the comparator rests, so the rest of a full copy is left out
 * to save simulation time. Keep the sizes equal to the comparator's input switches.
 .subckt wadq_comparator_input VDD VSS IN
-xmn_straight VSS VSS IN VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1
-xmp_straight VSS VDD IN VDD sg13_lv_pmos w=4u l=0.13u ng=1 m=1
-xmn_crossed VSS VSS IN VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1
-xmp_crossed VSS VDD IN VDD sg13_lv_pmos w=4u l=0.13u ng=1 m=1
+xmn_straight VSS VSS IN VSS sg13_lv_nmos w=2u l=0.26u ng=1 m=1
+xmp_straight VSS VDD IN VDD sg13_lv_pmos w=8u l=0.26u ng=2 m=1
+xmn_crossed VSS VSS IN VSS sg13_lv_nmos w=2u l=0.26u ng=1 m=1
+xmp_crossed VSS VDD IN VDD sg13_lv_pmos w=8u l=0.26u ng=2 m=1
 .ends wadq_comparator_input
 
 * Bias, trim, cells, comparator and the estimated wires: all but the drivers

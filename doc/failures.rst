@@ -108,3 +108,74 @@ Icarus stops on the timing blocks of the kit's standard-cell models ("ifnone wit
 path is not supported"), and without them the flip-flops read the undriven ``delayed_`` copies of their
 inputs. The gate-level replay of the controller writes a functional copy of the models into its run
 folder, without the timing blocks and with each ``delayed_`` name replaced by the input itself.
+
+Ring driver broke before it made
+--------------------------------
+
+The first ring drivers wrote their slave latches PMOS first, so a register's output rose before its
+complement fell, and the buffered CH path lagged POL by 100 to 260 ps. Every switch gate of a cell then
+fell to 0.44 V at once, and settling at ss_hot with 80 fF on each output went from 0.087 LSB (first
+cut) to 0.125 to 0.16 LSB (``signoff sim signoff/wadq.toml settle --corner ss_hot --samples 0`` on
+copies with those wires). The slaves are now written through NMOS only with cross-coupled PMOS, the
+CH register is sized for its sixteen NOR inputs instead of buffered, and the NOR gates rise faster
+than they fall. The lowest value of a cell's highest gate during a transition is 0.96 V at ss_hot,
+and settling there is 0.0383 LSB with the floor-plan wires.
+
+Driver clock net shorted to its port
+------------------------------------
+
+A net named ``clk`` inside the ring driver was the port ``CLK``, because SPICE names are not case
+sensitive, so the local clock inverter drove the clock input. It showed as a settling figure that was
+too good (0.039 LSB). The net is now ``clk_local``.
+
+Controller clocked twice on one edge
+------------------------------------
+
+With the input bridge's thresholds at 0.45 and 0.55 of the supply, a time point between them gave an
+unknown, the controller's negedge fired twice on one clock edge, and the trim ended after 68 cycles.
+The whole bench's post script refused the run. The bridge now has one threshold at half the supply.
+
+Full scale read on the wrong ring
+---------------------------------
+
+The whole bench's post script read CH at the sample time, when the controller already shows the next
+sample's selection, so the rings' full-scale currents were exchanged. A dead ring 1 cell planted in a
+copy exposed it (``signoff sim signoff/wadq.toml whole --corner tt --samples 0``). CH is now read 1 ns
+before the edge that loads it, and a test with the circuit's timing fails on the old code.
+
+Looser tolerance moved the trim
+-------------------------------
+
+A relative tolerance of 2e-3 over the whole run saved a third of its time but moved every search code
+at tt from 15 to 16 and the full-scale error to +0.52 %. The tolerance is now loosened only after the
+second full-scale sample, for the code stream, which leaves the trim and full-scale figures unchanged.
+
+Larger comparator pair that did not lower the offset
+----------------------------------------------------
+
+A larger input pair alone left the offset at 1.6 to 3 mV in 10-sample runs at ff_cold. The input
+gates, equalised at the start of each decision, reach the input difference only through the 1 kOhm
+load and its 0.3 pF, and with about 0.6 ns before evaluation every offset was multiplied by 1.2 to
+1.3. The delay chain now uses L 0.75 um, so evaluation starts 1.4 ns after the clock at tt. The kit's
+length mismatch of 2 nm a device, not scaled by area, also dominated the short devices, so the resets,
+latch PMOS and input switches are longer and the tail switches on after the resets release. The latch
+NMOS offset does not fall with area, because its input-referred weight rises with its size, and it
+now limits the offset (1.23 mV sigma at ff_cold, ``make offset-record``).
+
+Trim units far above their current
+----------------------------------
+
+The 1 x 3 um trim units ran 17 to 23 % high, because their weak-inversion current depends strongly on
+drain voltage and the reference diode's drain differed from the units'. The units and their diode are
+now cascoded, with a cascoded NMOS mirror in the reference branch. The range is 92.0 to 92.1 % at code
+0 and 107.5 to 107.7 % at code 31 at every corner.
+
+Trim bench too slow and stopped by the comparator
+-------------------------------------------------
+
+With a transient and its own operating point for each decision, the trim bench took 5.6 minutes at tt,
+each operating point needing 600 to 900 Newton iterations. It now runs one transient, stopped before
+each code step, about 2 minutes. With KLU it stopped at ss_cold with 'timestep too small' while the
+comparator regenerated, and so did the plain sparse solver at tt. It now runs the sparse solver with a
+1 TOhm shunt on every node. Note also that ``alter @NAME[pulse]`` silently does nothing in ngspice,
+where ``alter NAME pulse = [...]`` works. The trial decks were copies in run folders and were not kept.

@@ -47,6 +47,20 @@ def printed(text, name):
     return float(found[-1])
 
 
+def read_samples(folder, corner, read_sample):
+    """Every sample of a corner from signoff's run folders, in sample order, each read from its run.log."""
+    runs = sorted(Path(folder).glob(f"{corner}_sample_*/run.log"), key=lambda path: int(path.parent.name.rsplit("_", 1)[1]))
+    if not runs:
+        raise MeasureError(f"no samples at {corner} in {folder}")
+    samples = []
+    for path in runs:
+        try:
+            samples.append(read_sample(path.read_text(errors="replace")))
+        except MeasureError as error:
+            raise MeasureError(f"{path}: {error}") from None
+    return samples
+
+
 # Waveforms
 
 def value_at(time, values, moment):

@@ -5,7 +5,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from figures import MeasureError, printed  # noqa: E402
+from figures import MeasureError, printed, read_samples  # noqa: E402
 
 CORNERS = ("ff_cold", "ss_hot")
 CONFIDENCE = 0.95
@@ -34,17 +34,7 @@ def read_sample(text):
 
 
 def read_corner(folder, corner):
-    """Every sample of a corner from signoff's run folders, in sample order."""
-    runs = sorted(Path(folder).glob(f"{corner}_sample_*/run.log"), key=lambda path: int(path.parent.name.rsplit("_", 1)[1]))
-    if not runs:
-        raise MeasureError(f"no samples at {corner} in {folder}")
-    samples = []
-    for path in runs:
-        try:
-            samples.append(read_sample(path.read_text(errors="replace")))
-        except MeasureError as error:
-            raise MeasureError(f"{path}: {error}") from None
-    return samples
+    return read_samples(folder, corner, read_sample)
 
 
 # Statistics

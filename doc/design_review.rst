@@ -42,13 +42,14 @@ part stands in ``signoff/pending``.
        -0.69 %, 1.04 % worst with the other terms.
      - blocks fs_error at ss_hot
      - Four settle cycles per decision, 12 cycles after enable: 136 cycles against 160.
-     - ``startup`` bench at every corner (rows fs_error, startup). The controller gives five cycles of
+     - ``whole`` bench at every corner (rows fs_error, startup). The controller gives five cycles of
        settling before each comparison (``tests/cases/controller_vectors.txt``).
    * - O3
      - A binary search is one-sided and (cA + cB) >> 1 truncates, so the rings could differ by 0.75 %.
      - degrades fs_error and the image
      - Half-step unit, off during the searches; the ring applies cA + cB + 1 half steps.
-     - Vectors with codes of odd difference in ``tests/cases/controller_vectors.txt``; ``startup`` bench.
+     - Vectors with codes of odd difference in ``tests/cases/controller_vectors.txt``; ``whole`` and
+       ``trim`` benches.
    * - O4
      - OUTIP has 0.33 pF and TREF tens of fF, so kickback moved TREF more than OUTIP with the same sign
        in both input orders, tens of mV against a 1.6 mV step.
@@ -57,14 +58,15 @@ part stands in ``signoff/pending``.
        eight idle units give TREF the array's drain capacitance (Design failures, "Trim biased high by
        comparator kickback").
      - ``comparator`` bench (offset in both input orders by transient, through the load branches);
-       ``startup`` bench.
+       ``whole`` and ``trim`` benches.
    * - O5
      - A 320 uA source with 1 MOhm in parallel delivers 0.28 % less, and a voltage ratio measures Rref
        against a replica instead of the current.
      - degrades fs_error
      - Bench references have 100 MOhm in parallel; fs_error compares the ring current with the
        current delivered into Rref, both measured by series probes in the same run.
-     - ``startup`` bench and ``tests/test_figures.py`` (fs error of known currents, both orders).
+     - ``whole`` and ``trim`` benches, ``tests/test_figures.py`` (fs error of known currents, both
+       orders).
    * - L3
      - Mismatch ran at the typical corner only, and no corner took rsil below 0.975 kOhm.
      - rows could not judge the requirement
@@ -75,7 +77,7 @@ part stands in ``signoff/pending``.
      - minor
      - FAULT when a search ends at 0 or 31 or the two codes of a ring differ by more than 12.
      - Vectors for rails, spread and a missing reference in ``tests/cases/controller_vectors.txt``.
-       A start-up run with the reference absent is not built yet.
+       A start-up run with the reference absent is not built yet (``signoff/pending``).
    * - L5
      - Cell 0 against its own ring mean reads sqrt(7/8) sigma, so a true 1.07 % passes 1.0 %.
      - minor
@@ -90,7 +92,7 @@ part stands in ``signoff/pending``.
      - Power is 1.65 to 1.85 mW, not 1.4, and averaging over the trim adds the 0.38 mW reference.
      - degrades the power margin
      - Power measured after READY; controller budget 0.5 mW.
-     - ``whole`` bench, row power. The trim registers are enabled, not clock-gated (see pending).
+     - ``whole`` bench, row power. The trim and search registers are clock-gated after READY (C1).
    * - B5
      - The headroom budget asked for a switch source node under 0.45 V, which contradicts the switch
        drive.
@@ -114,3 +116,129 @@ part stands in ``signoff/pending``.
      - degrades power
      - Take the controller's power from the routed netlist with its parasitics.
      - Not built yet (controller flow); the power row uses the synthesised netlist meanwhile.
+
+Review of the first cut
+-----------------------
+
+The first cut was reviewed on the schematic at every corner, at nine crossings and over mismatch.
+Nothing here eases a row. Findings still open are marked so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 40 12 30 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - The power figure was wrong both ways: the LSB replica hung on the IP's supply (0.19 mW), and
+       OpenSTA took reset and enable at a duty of 0.5, so the controller read 0.60 mW where the run's
+       own activity gives 0.71 mW; the trim and search registers were clocked in normal operation.
+     - blocks power once measured right
+     - Replica and bench cells on a supply of their own; the controller's power from a gate-level
+       replay of the run's own inputs; the trim and search registers' clock stops after READY
+       (0.71 to 0.43 mW on the same replay).
+     - ``whole`` bench, row power (C1_FIGURE); ``tests/test_controller_power.py``: a toggle rate
+       of one and of one half a cycle against OpenSTA's own figure for that activity, a late
+       window, a garbled VCD, a missing netlist and an unknown input.
+   * - C2
+     - The settle figure compared the output 4 ns after an edge with the output 9.8 ns after it, so
+       frozen outputs read 0.0000 LSB.
+     - blocks settling as a gate
+     - Each step is judged against the settled level of its code, taken from holds of four cycles at
+       the start and the end; a step that doesn't start at the previous code or end at its own within
+       0.5 LSB is refused.
+     - ``settle`` bench; ``tests/test_figures.py``: an exponential step of known tau, a frozen output,
+       a half-size step, a wrong start, swapped outputs, a missing edge.
+   * - C3
+     - The array figure measured cell 0 only, so a dead cell 3 or a cell 0 drawn 5 % large passed.
+     - hides a drawn or netlisted cell fault
+     - All sixteen cells are measured in one DC sweep; each cell's error against its ring and the
+       worst are printed; a cell more than 5 % from its ring's median is refused.
+     - ``array`` bench; ``tests/test_figures.py``: a known cell, a dead cell, cells 6 % high and low,
+       a missing cell, the worst in both orders.
+   * - C4
+     - Settling at ss_hot held only with 20 fF on each output; a drawn array has 50 to 100 fF.
+     - blocks settling once drawn
+     - Wire loads from a floor plan of the array (47.5 fF on each output bus, 8 to 11 fF on each gate
+       line, ``spice/wadq_core_wires.spice``); ring drivers with a shorter clock path and a
+       make-before-break crossing.
+     - ``settle`` bench: 0.0383 LSB at ss_hot with the floor-plan wires (``signoff sim
+       signoff/wadq.toml settle --corner ss_hot``), C4_FIGURE. The extracted array is the next step.
+   * - C5
+     - The comparator offset was 2.9 mV sigma at ff_cold (1.24 % of full scale), so about 3 % of good
+       chips raised FAULT.
+     - degrades yield, false FAULT
+     - Larger input pair and latch, longer short devices, a later evaluation: 1.23 mV sigma at
+       ff_cold (0.52 %), upper 95 % bound 0.67 %; spread limit 13 codes.
+     - ``make offset-record`` (``doc/offset_record.txt``, 30 samples at ff_cold and ss_hot);
+       ``trim`` bench over mismatch (row fs_error_mismatch).
+   * - C6
+     - Kickback cancellation rests on OUTIP and TREF carrying equal capacitance.
+     - degrades fs_error once drawn
+     - TREF runs as a dummy bus beside OUTIP; in the floor-plan estimate the two differ by 4 fF.
+     - Open until the array is drawn: the extracted capacitances go in the README then.
+   * - C7
+     - The trim DAC's 0.5 x 0.5 um units gave the 15 to 16 step a sigma of 0.46 step.
+     - degrades fs_error
+     - Cascoded 1 x 3 um units with a reference branch of their own: sigma 0.10 step, every step
+       between 0.71 and 1.32 steps at 3 sigma.
+     - ``make trim-record`` (``doc/trim_steps.txt``, 30 samples at tt and ff_cold); ``trim`` bench.
+   * - C8
+     - Sign-off cost about 470 CPU minutes, about 4 hours on two cores.
+     - blocks every landing on a two-core machine
+     - The mismatch row of the full scale on the short trim bench, the start-up in the whole bench,
+       ring drivers, lighter dummy loads, kit inverters on the bridged outputs, a looser tolerance
+       for the code stream only.
+     - The run times in the README, from signoff's run logs (C8_FIGURE).
+   * - C9
+     - Dropping the railed-first-search term, or > turned into >= on the spread limit, passed every
+       written vector.
+     - hides a FAULT bug
+     - Vectors with one railed search and a spread of 2, and spreads of exactly 13 and 14.
+     - ``tests/test_controller.py``: both slips, planted in copies of the RTL, fail 71 and 142
+       vectors.
+   * - C10
+     - The bias diode's cascode MP2 has 0.047 V across it against 0.142 V of saturation voltage at ff,
+       1.08 V, 85 C with rsil high; the ring moves +0.68 %, which the trim absorbs.
+     - minor, watch
+     - Open: MP2 is not re-biased yet.
+     - ``make -j4 crossed`` (``doc/crossed_corners.rst``), which also shows the trim ending at 0.79 %
+       at that crossing (``signoff/pending``, crossed-ff-low-hot).
+
+Review of the changes after the first cut
+-----------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 40 12 30 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - A separate start-up deck, 24 trim samples, two array configurations and faults on long rows
+       summed to 230 to 380 CPU minutes.
+     - blocks landing on two cores
+     - The whole bench gives the start-up's figures, the trim bench takes the mismatch row, the array
+       bench sweeps its cells in one DC analysis, and the planted fault aims at the settling row.
+     - The run times in the README (C8_FIGURE).
+   * - D2
+     - TREF and its idle units drawn inside the array while its schematic has no TREF port.
+     - blocks LVS
+     - wadq_array gains a TREF port with the idle units.
+     - Open until the array is drawn (``signoff/pending``, array-layout).
+   * - D3
+     - A trim bench built from the leaves alone would lack the core's wires and the drivers' state.
+     - degrades fs_error_mismatch as a gate
+     - The trim bench runs ``wadq_core_analog`` with its wires, the gates held through kit cells.
+     - Without mismatch it ends on the whole run's search codes at D3_FIGURE (README).
+   * - D4
+     - The spread limit set from 6 samples.
+     - false FAULT
+     - Set from 30 samples at ff_cold, with the upper bound of sigma and rail trips included.
+     - ``make offset-record``.

@@ -13,9 +13,9 @@ scale against a 320 uA reference with a 5-bit current DAC and a StrongARM compar
                      |                    |                                |
   TRIM1 -> [wadq_trimdac 1]   TRIM2 -> [wadq_trimdac 2]                    |
                      | VG1                | VG2                            v
-  CLK -> [clock gate, DRVEN] -> [wadq_driver x16] -- 64 gates --> [wadq_array: ring 1, ring 2, ring references, dummies]
-                                   ^ CH[15:0], POL[15:0]                    | OUTIP OUTIN OUTQP OUTQN
-                                   |                                        v
+  CLK, DRVEN -> [wadq_driver x2, one a ring] -- 64 gates --> [wadq_array: ring 1, ring 2, ring references, dummies]
+                     ^ CH1, CH2, POL[15:0]                                  | OUTIP OUTIN OUTQP OUTQN
+                     |                                                      v
   DI, DQ, EN, RST_N -> [wadq_ctrl] <-- COMP -- [wadq_comparator] <- OUTIP, TREF     [wadq_load: 4 x (1 kOhm + 0.3 pF), Rref]
                         | TRIM1/2, CMPCLK, SWAP, DRVEN, REFEN, READY, FAULT          TREF <- 320 uA reference while REFEN
 ```
@@ -23,82 +23,85 @@ scale against a 320 uA reference with a 5-bit current DAC and a StrongARM compar
 | block | kind | file |
 |---|---|---|
 | wadq_bias, wadq_trimdac, wadq_unit, wadq_array, wadq_driver, wadq_comparator, wadq_load | xschem leaves of sg13_lv devices and kit passives | `xschem/` |
-| wadq_core | SPICE: the leaves, the driver clock gate and the estimated wire loads | `spice/wadq_core.spice`, `spice/wadq_core_wires.spice` |
+| wadq_core | SPICE: `wadq_drivers` (the two ring drivers) and `wadq_core_analog` (bias, trim DACs, array, comparator, the idle units on TREF, the comparator's input switches on the other outputs, estimated wire loads) | `spice/wadq_core.spice`, `spice/wadq_core_wires.spice` |
 | wadq | SPICE: the core, the controller through d_cosim (Icarus) and a kit cell on every bridged line | `spice/wadq.spice` |
 | wadq_ctrl | SystemVerilog: complex element rotation and the start-up trim | `rtl/wadq_ctrl.sv` |
 
 The loads stand for the integrator's input, so the benches place `wadq_load` at the DAC's pins.
 
+Each ring has one driver. It holds one CH register for the ring (a ring always serves one channel) and
+eight POL registers, all edge-triggered on the rising edge of CLK, and a NOR gate for each of the 32
+switches, sized to rise faster than it falls so that one switch of a cell conducts at every instant.
+The drivers' clock is a NAND of CLK and DRVEN inside each driver, which is free of glitches because
+the controller changes DRVEN on the falling edge, while CLK is low.
+
 ## Results
 
 Every figure below comes from the schematic (xschem netlists of the leaves, the kit's standard cells
-for the bridges, estimated wire loads) and was made by the run named beside it. Nothing is extracted
-from a layout yet, and no figure comes from the model yet. The row names are those of the
-specification's locked limits.
+for the bridges, wire loads estimated from a floor plan of the array), from the CI run named in the
+last column. Nothing is extracted from a layout yet, and no figure comes from the model yet. The row
+names are those of the specification's locked limits.
 
-| row | figure | limit | corners | source | run |
-|---|---|---|---|---|---|
-| unit_mismatch | 0.66, 0.76, 0.55, 0.78 % (sigma of 16 samples) | at most 1.0 % | tt, ss_cold, ss_hot, ff_cold | schematic | CI |
-| settling | 0.0008, 0.0026, 0.042, 0.0002 LSB | at most 0.1 LSB | tt, ss_cold, ss_hot, ff_cold | schematic | CI |
-| fs_error | 0.23, 0.18, 0.10, 0.20 % | within 1 % | tt, ss_cold, ss_hot, ff_cold | schematic | CI |
-| fs_error_mismatch | 0.56 % worst (ss_hot, sample 2), 24 samples | within 1 % | 6 samples at each corner | schematic | CI |
-| startup | 136.46 cycles | at most 160 | every corner | schematic | CI |
-| function_tt | 0.009 LSB | at most 0.5 LSB | tt | schematic | CI |
-| function | 0.009, 0.0076, 0.0038, 0.0081 LSB | at most 0.5 LSB | tt, ss_cold, ss_hot, ff_cold | schematic | CI |
-| power | 1.92 mW (supply 1.32 mW, controller 0.60 mW) | at most 2.0 mW | tt | schematic, controller from OpenSTA on the synthesised netlist | CI |
-| full-scale error before trim (reported) | 0.28 % at tt, up to 3.4 % over the mismatch samples | none | every corner | schematic | CI |
-| inband_error, model_agreement, image | not built yet | 20 dB, 1 %, -50 dBc (stretch) | | model | |
-| logic_bench, logic_reset, route, setup and hold slack | not built yet | 0, 0, 0, 0 ns | | logic and flow | |
+RESULTS_TABLE
 
-CI is `bash .ci/run` on a clean clone of commit f60c7b1 with an empty HOME, whose `signoff run
-signoff/wadq.toml` ended in SIGNOFF OPEN, with every unmet item listed in `signoff/pending`. The decks
-and circuits have not changed since that commit, and the post scripts, since only restructured, give the
-same figures from that run's files. A trial with a largest transient step of 2 ns in place
-of 1 ns stopped the whole-circuit deck at ff_cold with 'timestep too small' at 1.30 us, so the decks keep
-1 ns.
+CI_SENTENCE
 
-The comparator bench, which no locked row uses, gave trip points within 0.02 mV of zero in both input orders at tt
-and a decision 3.9 ns after its clock (`signoff sim signoff/wadq.toml comparator --corner tt --samples 0`).
-The power figure takes the controller's share from OpenSTA on the synthesised netlist at the typical
-Liberty corner with the run's input activity; it has no clock tree or routed wiring yet.
+The power row takes the controller's share from a gate-level replay of the run's own controller
+inputs (reset, enable, codes and the comparator's decisions) on the synthesised netlist, with the
+kit's typical Liberty in OpenSTA (`benches/controller_power.py`). It has no clock tree or routed
+wiring yet. The LSB replica and the bench's own kit cells sit on a supply of their own, so the supply
+figure holds the IP alone.
+
+### Records outside CI
+
+| record | command | result |
+|---|---|---|
+| comparator offset, 30 samples at ff_cold and at ss_hot, both input orders | `make offset-record` | RECORD_OFFSET |
+| trim DAC steps near code 16, 30 samples at tt and at ff_cold | `make trim-record` | RECORD_STEPS |
+| crossed corners, shortest bench of each block | `make -j4 crossed` | RECORD_CROSSED |
+
+The offset record sets the FAULT spread limit. With the upper 95 % bound of the offset sigma at
+ff_cold (0.668 % of full scale) and the ring error before trim there (mean 0.8 %, sigma 1.5 %), a good
+chip raises FAULT with a probability of 1.09e-4 at a limit of 12 codes and 9.7e-5 at 13, rail trips
+(9.5e-5) included, so the limit is 13. The figures are in `doc/offset_record.txt`,
+`doc/trim_steps.txt`, `doc/comparator_bench.txt` and `doc/crossed_corners.rst`.
+
+The trim bench runs the controller's search on the analog part of the core, with the gates held
+through kit cells, and without mismatch it must end on the whole-circuit run's search codes:
+
+TRIM_TABLE
 
 ## Set-up and use
 
 The machine needs the tools of the `chip` image: ngspice 45 with d_cosim, Icarus Verilog, xschem,
-Yosys, OpenSTA (`sta`) and the IHP SG13G2 kit under `$PDK_ROOT`. The project also needs `signoff`, the
-sign-off command installed on this machine. Its last line is the verdict, and only SIGNOFF PASS is
-signed off; SIGNOFF OPEN means that every failing item is listed in `signoff/pending`.
+Yosys, OpenSTA (`sta`) and the IHP SG13G2 kit under `$PDK_ROOT`, which must be set. The project also
+needs `signoff`, the sign-off command installed on this machine. Its last line is the verdict, and
+only SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failing item is listed in
+`signoff/pending`.
 
-To build everything and run the whole-circuit bench at the typical corner (start-up trim, then the
-fs/4 code stream), which prints the trim codes and every sample:
+To build everything and run the whole-circuit bench at the typical corner (start-up trim, two
+full-scale samples, then the fs/4 code stream), which prints the trim, every sample and the power:
 
 ```
 make && signoff sim signoff/wadq.toml whole --corner tt --samples 0
 ```
 
-To pass the project's tests (the controller against its cycle reference, and the bench figures
-against known answers):
+To pass the project's tests (the controller against its cycle reference, and the bench figures,
+the controller's power replay and the records against known answers):
 
 ```
-python3 -m pip install pytest && make test
+python3 -m pip install pytest
+make test
 ```
 
-`bash .ci/run` builds everything, runs the test command above and then `signoff run` on every
-configuration in `signoff/`, which runs the whole-circuit bench among the others.
+`bash .ci/run` installs pytest, builds everything, runs `make test` and then `signoff run` on every
+configuration in `signoff/`. Raise EN only once IBIAS has been applied for about 0.5 us: the trim DAC's
+reference branch takes about 300 ns to settle from a cold bias at tt, and the trim starts 12 cycles
+after EN.
 
 ## Run times
 
-Times are wall-clock times of one ngspice thread while the CI run kept all 8 cores busy.
-
-| deck | time at tt | slowest corner | budget |
-|---|---|---|---|
-| start-up | 12.1 min | 12.7 min (ff_cold) | 5 min |
-| whole circuit | 27.5 min | 28.2 min (ff_cold) | 20 min |
-| CI, `bash .ci/run` | 70 min | | 35 min |
-
-Both decks and CI miss their budgets. Each Newton iteration of the whole circuit costs about 28 ms,
-so the start-up deck's 150 cycles at about 42 time points a cycle take most of that time, with the
-sixteen drivers still the largest share of the devices.
+RUN_TIMES
 
 ## Controller
 
@@ -109,18 +112,19 @@ sixteen drivers still the largest share of the devices.
 | en | in | a rise starts the trim; a fall stops it, and the next rise restarts it from the first search |
 | di, dq | in | 4-bit codes; codes above 8 are taken as 8 |
 | comp | in | comparator decision |
-| ch[15:0], pol[15:0] | out | cell selection: bits 0 to 7 ring 1, 8 to 15 ring 2; CH 1 is I, POL 1 is + |
+| ch[15:0], pol[15:0] | out | cell selection: bits 0 to 7 ring 1, 8 to 15 ring 2; CH 1 is I, POL 1 is +; the drivers take CH bits 0 and 8 |
 | trim1, trim2 | out | bits 4:0 the binary code T, bit 5 the half step H |
 | cmpclk, swap | out | comparator clock and input order, during the trim only |
-| drven | out | enables the drivers' clock gate |
+| drven | out | enables the drivers' clock |
 | refen | out | asks for the 320 uA reference during the trim |
 | ready | out | trim done, normal operation |
-| fault | out | a search ended at code 0 or 31, or the two codes of a ring differ by more than 12 |
+| fault | out | a search ended at code 0 or 31, or the two codes of a ring differ by more than 13 |
 
 While READY is low both channels get code 4. The trim takes 136 cycles from enable: 12 for the ring
 nodes to settle, four searches of five decisions of six cycles, and four to apply. Each ring is searched
 once with the comparator inputs in each order, and the ring then gets cA + cB + 1 half steps, the mean
-of the two codes plus half a step.
+of the two codes plus half a step. Once READY is up and EN stays high, the clock of the trim and search
+registers stops (a latch-based gate, open while CLK is high); the rotation registers keep running.
 
 In normal operation the ring that served Q in the previous sample serves I. The I ring reverses its
 direction and takes i cells from its pointer (its first cell is the last one it used), and the Q ring
@@ -133,5 +137,8 @@ there do not shape the error at +fs/4 and are not used.
 
 `signoff/pending` lists every row that is not met yet and every part of the specification that is not
 built yet (the error and noise model, the controller's sign-off bench and flow, the drawn array and its
-analog configuration, the planted faults), each with its reason and best figure. Design failures met on
-the way are in `doc/failures.rst`, and the design review in `doc/design_review.rst`.
+analog configuration, the start-up run without a reference, the remaining planted faults, and the
+crossed corner where the trim has no margin), each with its reason and best figure. The planted
+circuit fault (`tests/faults/driver_break_before_make.patch`, a ring driver whose crossing breaks
+before it makes) is caught by the settling row. Design failures met on the way are in
+`doc/failures.rst`, and the design review in `doc/design_review.rst`.

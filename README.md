@@ -42,9 +42,27 @@ for the bridges, wire loads estimated from a floor plan of the array), from the 
 last column. Nothing is extracted from a layout yet, and no figure comes from the model yet. The row
 names are those of the specification's locked limits.
 
-RESULTS_TABLE
+| row | figure | limit | corners | run |
+|---|---|---|---|---|
+| unit_mismatch | 0.77, 0.88, 0.64, 0.91 % (sigma of 16 samples) | at most 1.0 % | tt, ss_cold, ss_hot, ff_cold | CI |
+| settling | 0.0016, 0.0045, 0.0383, 0.0002 LSB | at most 0.1 LSB | tt, ss_cold, ss_hot, ff_cold | CI |
+| fs_error | 0.042, 0.17, -0.36, -0.18 % | within 1 % | tt, ss_cold, ss_hot, ff_cold | CI |
+| fs_error_mismatch | 0.68 % worst (ff_cold, sample 2), 24 samples | within 1 % | 6 samples at each corner | CI |
+| startup | 136.45 cycles | at most 160 | every corner | CI |
+| function_tt | 0.0022 LSB | at most 0.5 LSB | tt | CI |
+| function | 0.0022, 0.0070, 0.0137, 0.0079 LSB | at most 0.5 LSB | tt, ss_cold, ss_hot, ff_cold | CI |
+| power | 1.55 mW (supply 1.13 mW, controller 0.42 mW) | at most 2.0 mW | tt | CI |
+| full-scale error before trim (reported) | 0.29, -0.08, -0.08, 0.59 % | none | tt, ss_cold, ss_hot, ff_cold | CI |
+| search codes (reported) | 15, 16, 15, 14 in all four searches, FAULT low | none | tt, ss_cold, ss_hot, ff_cold | CI |
+| inband_error, model_agreement, image | not built yet | 20 dB, 1 %, -50 dBc (stretch) | | |
+| logic_bench, logic_reset, route, setup and hold slack | not built yet | 0, 0, 0, 0 ns | | |
 
-CI_SENTENCE
+CI is `bash .ci/run` on a clean clone of commit ddd1a63 with `../shared` beside it and an empty HOME.
+Its `signoff run signoff/wadq.toml` ended in SIGNOFF OPEN after 19.8 minutes on 8 cores, with 8 of
+17 rows met, every row that is not built yet listed in `signoff/pending`, and the planted circuit
+fault caught. The commits after ddd1a63 change documents and move one helper of the record scripts
+into `benches/figures.py` (`make test` rerun, 92 passed); no deck, circuit or post script of a
+sign-off bench changed.
 
 The power row takes the controller's share from a gate-level replay of the run's own controller
 inputs (reset, enable, codes and the comparator's decisions) on the synthesised netlist, with the
@@ -56,11 +74,12 @@ figure holds the IP alone.
 
 | record | command | result |
 |---|---|---|
-| comparator offset, 30 samples at ff_cold and at ss_hot, both input orders | `make offset-record` | RECORD_OFFSET |
-| trim DAC steps near code 16, 30 samples at tt and at ff_cold | `make trim-record` | RECORD_STEPS |
-| crossed corners, shortest bench of each block | `make -j4 crossed` | RECORD_CROSSED |
+| comparator offset, 30 samples at ff_cold and at ss_hot, both input orders | `make offset-record` | offset sigma 1.23 mV at ff_cold (0.52 % of full scale, upper 95 % bound 0.67 %) and 1.21 mV at ss_hot; the mean of both orders 0.28 and 0.73 mV |
+| trim DAC steps near code 16, 30 samples at tt and at ff_cold | `make trim-record` | every step from 14 to 18 between 0.71 and 1.32 steps at 3 sigma; the 15 to 16 step has a sigma of 0.10 step at ff_cold (0.46 in the first cut) |
+| crossed corners, shortest bench of each block | `make -j4 crossed` | no row failed at ss 1.32 V -20 C, ff and sf 1.08 V 85 C, ss with passives low; the trim ends at 0.79 % at ff 1.08 V 85 C (listed in `signoff/pending`) |
 
-The offset record sets the FAULT spread limit. With the upper 95 % bound of the offset sigma at
+The records were made with the comparator and trim DAC of this release (commit 32cc899, merged
+unchanged). The offset record sets the FAULT spread limit. With the upper 95 % bound of the offset sigma at
 ff_cold (0.668 % of full scale) and the ring error before trim there (mean 0.8 %, sigma 1.5 %), a good
 chip raises FAULT with a probability of 1.09e-4 at a limit of 12 codes and 9.7e-5 at 13, rail trips
 (9.5e-5) included, so the limit is 13. The figures are in `doc/offset_record.txt`,
@@ -69,7 +88,16 @@ chip raises FAULT with a probability of 1.09e-4 at a limit of 12 codes and 9.7e-
 The trim bench runs the controller's search on the analog part of the core, with the gates held
 through kit cells, and without mismatch it must end on the whole-circuit run's search codes:
 
-TRIM_TABLE
+| corner | whole-circuit run (CI) | trim bench without mismatch | trim bench fs_error_pct |
+|---|---|---|---|
+| tt | 15, 15, 15, 15 | 15, 15, 15, 15 | 0.038 % |
+| ss_cold | 16, 16, 16, 16 | 16, 16, 16, 16 | 0.165 % |
+| ss_hot | 15, 15, 15, 15 | 15, 15, 15, 15 | 0.328 % |
+| ff_cold | 14, 14, 14, 14 | 14, 14, 14, 14 | 0.179 % |
+
+The codes are ring 1 with SWAP low and high, then ring 2. The trim bench's runs are `signoff sim
+signoff/wadq.toml trim --corner tt,ss_cold,ss_hot,ff_cold --samples 0` on commit f0d1fd1, whose
+circuits are those of ddd1a63.
 
 ## Set-up and use
 
@@ -101,7 +129,24 @@ after EN.
 
 ## Run times
 
-RUN_TIMES
+The figures come from the run logs of the CI run above (the time from each run's deck to its last
+log, post script included), on 8 cores.
+
+| bench | runs | sum | longest | budget |
+|---|---|---|---|---|
+| whole | 4 | 68.4 min | 17.8 min (ss_cold) | 4 of at most 18 min |
+| trim | 24 | 57.7 min | 2.7 min | 24 of at most 1.5 min |
+| array | 64 | 5.4 min | 0.22 min | 64 of at most 0.1 min |
+| settle | 4 | 5.4 min | 1.4 min | 4 of at most 2 min |
+| planted fault (settle) | 4 | 4.1 min | 1.0 min | |
+| all sign-off runs | 100 | 141.0 CPU min | 17.8 min | 180 CPU min, no run over 20 min |
+
+On a machine with two cores the runs would take about 71 minutes (141 CPU minutes on two cores),
+within the 120 minutes that CI is given. The trim and array runs are over their planned times, but
+the sum is within its budget. The whole-circuit deck went from 27.5 to 17 minutes through ring
+drivers (a fifth fewer Newton iteration costs), the comparator's dummies cut to their input switches
+(9 %), a looser tolerance for the code stream only (8 %), kit inverters on the bridged outputs and
+150 ps clock edges at the bench's source (about a tenth fewer iterations in a 500 ns window).
 
 ## Controller
 

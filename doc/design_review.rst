@@ -76,8 +76,9 @@ part stands in ``signoff/pending``.
      - With no reference both rings trimmed to code 0 and READY rose as usual, silently.
      - minor
      - FAULT when a search ends at 0 or 31 or the two codes of a ring differ by more than 12.
-     - Vectors for rails, spread and a missing reference in ``tests/cases/controller_vectors.txt``.
-       A start-up run with the reference absent is not built yet (``signoff/pending``).
+     - Vectors for rails, spread and a missing reference in ``tests/cases/controller_vectors.txt``;
+       ``noref`` bench, the whole circuit started without the reference, row fault_without_reference
+       (every search rails at code 0, READY rises after 136.45 cycles, FAULT high).
    * - L5
      - Cell 0 against its own ring mean reads sqrt(7/8) sigma, so a true 1.07 % passes 1.0 %.
      - minor

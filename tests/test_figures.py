@@ -1,6 +1,8 @@
 """Known answers of the bench figures."""
 
 import math
+import os
+import subprocess
 import sys
 from pathlib import Path
 
@@ -400,3 +402,43 @@ def test_stream_start_falls_between_the_full_scale_and_the_stream_samples():
     first_stream = stimuli.rise(first + stimuli.FULL_SCALE_SAMPLES + 1) + stimuli.SAMPLE_DELAY
     assert last_full_scale < stimuli.stream_start("whole") < stimuli.rise(first + stimuli.FULL_SCALE_SAMPLES + 1) < first_stream
     assert stimuli.code_at("whole", stimuli.fall(first + stimuli.FULL_SCALE_SAMPLES - 1)) == (8, 4)
+
+
+# Start-up without a reference
+
+def write_table(path, columns):
+    names = list(columns)
+    rows = [" ".join(names)] + [" ".join(f"{columns[name][index]:.6g}" for name in names) for index in range(len(columns["time"]))]
+    path.write_text("\n".join(rows) + "\n")
+
+
+def noref_run(tmp_path, fault_high):
+    columns = trim_run([0, 0, 0, 0])
+    waves = Waves(columns["time"][-1])
+    waves.columns = columns
+    waves.time = columns["time"]
+    ready = 200e-9 + 20 * 60e-9 + 20e-9
+    waves.logic("v(en)", 46e-9, True)
+    waves.logic("v(ready)", ready, True)
+    waves.logic("v(fault)", ready - 0.3e-9 if fault_high else 10.0, True)
+    waves.set("v(tref)", 0, 1.2)
+    write_table(tmp_path / "noref.txt", columns)
+    done = subprocess.run([sys.executable, str(Path(__file__).resolve().parents[1] / "benches/noref_post.py")],
+                          env={**os.environ, "SIGNOFF_DIR": str(tmp_path), "SIGNOFF_VDD": "1.2"}, capture_output=True, text=True)
+    return done
+
+
+def test_noref_reads_fault_and_railed_codes(tmp_path):
+    done = noref_run(tmp_path, True)
+    assert done.returncode == 0, done.stdout
+    assert figures.printed(done.stdout, "fault") == 1
+    assert figures.printed(done.stdout, "search_code_ring2_b") == 0
+    assert figures.printed(done.stdout, "reference_level_v") == pytest.approx(1.2)
+    low = noref_run(tmp_path, False)
+    assert figures.printed(low.stdout, "fault") == 0
+
+
+def test_noref_fails_without_its_table(tmp_path):
+    done = subprocess.run([sys.executable, str(Path(__file__).resolve().parents[1] / "benches/noref_post.py")],
+                          env={**os.environ, "SIGNOFF_DIR": str(tmp_path)}, capture_output=True, text=True)
+    assert done.returncode != 0

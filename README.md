@@ -53,6 +53,7 @@ names are those of the specification's locked limits.
 | function | 0.0022, 0.0070, 0.0137, 0.0079 LSB | at most 0.5 LSB | tt, ss_cold, ss_hot, ff_cold | CI |
 | power | 1.55 mW (supply 1.13 mW, controller 0.42 mW) | at most 2.0 mW | tt | CI |
 | full-scale error before trim (reported) | 0.29, -0.08, -0.08, 0.59 % | none | tt, ss_cold, ss_hot, ff_cold | CI |
+| fault_without_reference (the project's own row) | FAULT high, all four searches at code 0, READY after 136.45 cycles | FAULT high | tt | NOREF_RUN |
 | search codes (reported) | 15, 16, 15, 14 in all four searches, FAULT low | none | tt, ss_cold, ss_hot, ff_cold | CI |
 | inband_error, model_agreement, image | not built yet | 20 dB, 1 %, -50 dBc (stretch) | | |
 | logic_bench, logic_reset, route, setup and hold slack | not built yet | 0, 0, 0, 0 ns | | |
@@ -182,7 +183,7 @@ there do not shape the error at +fs/4 and are not used.
 
 `signoff/pending` lists every row that is not met yet and every part of the specification that is not
 built yet (the error and noise model, the controller's sign-off bench and flow, the drawn array and its
-analog configuration, the start-up run without a reference, the remaining planted faults, and the
+analog configuration, the remaining planted faults, and the
 crossed corner where the trim has no margin), each with its reason and best figure. The planted
 circuit fault (`tests/faults/driver_break_before_make.patch`, a ring driver whose crossing breaks
 before it makes) is caught by the settling row. Design failures met on the way are in

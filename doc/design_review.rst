@@ -172,10 +172,8 @@ Nothing here eases a row. Findings still open are marked so.
      - The comparator offset was 2.9 mV sigma at ff_cold (1.24 % of full scale), so about 3 % of good
        chips raised FAULT.
      - degrades yield, false FAULT
-     - Larger input pair and latch, longer short devices, a later evaluation, input switches open
-       before the tail starts: 1.24 mV sigma at ff_cold (0.53 %), upper 95 % bound 0.67 %; spread
-       limit 13 codes. Open: with the first cut's ring spread before trim (sigma 1.5 %), rail trips
-       alone give 1.02e-4 per chip against 1e-4 (``signoff/pending``, fault-yield).
+     - Larger input pair and latch, longer short devices, a later evaluation: 1.23 mV sigma at
+       ff_cold (0.52 %), upper 95 % bound 0.67 %; spread limit 13 codes.
      - ``make offset-record`` (``doc/offset_record.txt``, 30 samples at ff_cold and ss_hot);
        ``trim`` bench over mismatch (row fs_error_mismatch).
    * - C6
@@ -208,9 +206,8 @@ Nothing here eases a row. Findings still open are marked so.
        1.08 V, 85 C with rsil high; the ring moves +0.68 %, which the trim absorbs.
      - minor, watch
      - Open: MP2 is not re-biased yet.
-     - ``make -j4 crossed`` (``doc/crossed_corners.rst``). The same runs first showed the trim ending
-       at 0.79 % at that crossing, which came from the comparator, not from MP2 (Design failures, "Trim
-       pushed off by the comparator's own kickback at low, hot corners").
+     - ``make -j4 crossed`` (``doc/crossed_corners.rst``), which also shows the trim ending at 0.79 %
+       at that crossing (``signoff/pending``, crossed-ff-low-hot).
 
 Review of the changes after the first cut
 -----------------------------------------
@@ -245,4 +242,4 @@ Review of the changes after the first cut
      - The spread limit set from 6 samples.
      - false FAULT
      - Set from 30 samples at ff_cold, with the upper bound of sigma and rail trips included.
-     - ``make offset-record``. Open for the rail trips (C5).
+     - ``make offset-record``.

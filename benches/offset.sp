@@ -49,8 +49,7 @@ set vsup = "$&vsup"
 set scale = "$&scale"
 destroy all
 
-* bisect the trip point in each input order, reading the decision 9.85 ns after the clock
-* as the controller does, one clock period after it raises the comparator clock
+* bisect the trip point in each input order
 foreach order 0 1
   if $order = 1
     alter vswap dc = $vsup
@@ -67,10 +66,10 @@ foreach order 0 1
     let itot = 320e-6 + mid
     set itot = "$&itot"
     alter i2 dc = $itot
-    tran 50p 18n
+    tran 50p 14n
     meas tran vp find v(inp) at=7.9n
     meas tran vn find v(inn) at=7.9n
-    meas tran dec find v(out) at=17.9n
+    meas tran dec find v(out) at=13.9n
     let above = dec gt $vsup / 2
     if $order = 1
       let above = 1 - above

@@ -179,24 +179,3 @@ each code step, about 2 minutes. With KLU it stopped at ss_cold with 'timestep t
 comparator regenerated, and so did the plain sparse solver at tt. It now runs the sparse solver with a
 1 TOhm shunt on every node. Note also that ``alter @NAME[pulse]`` silently does nothing in ngspice,
 where ``alter NAME pulse = [...]`` works. The trial decks were copies in run folders and were not kept.
-
-Trim pushed off by the comparator's own kickback at low, hot corners
---------------------------------------------------------------------
-
-At ff and sf with 1.08 V and 85 C, and less at ss_hot, every search of both rings ended on the same
-wrong code in both input orders: 0.79 % at ff, 1.08 V, 85 C and -0.33 % at ss_hot (``make -j4
-crossed``; ``signoff sim signoff/wadq.toml trim --corner ss_hot --samples 0``). The comparator's own
-bench read trip points of 0.02 mV there. A copy of the trim deck that saved the comparator's nodes
-showed the cause. The input switches stayed closed through evaluation, so when the tail turned on,
-its node fell by about 0.4 V and pulled the large input pair's gates down by about 80 mV through
-their gate-source capacitance. That charge came from OUTIP and TREF, which answered it about 10 %
-differently, and OUTIP - TREF moved by 3 to 5 mV in mid-integration, always the same way, so the
-swap could not cancel it. The gates also sat above the supply before every decision but the first,
-pumped by the reset while the switches were closed, which made the error depend on the history. The
-comparator bench has identical inputs, where the kick is common mode only. The input switches now
-open as the resets let go, one gate before the tail starts (EVALB as a third input of the switch
-NANDs, four transistors more). Without mismatch the trim then ends within 0.21 % at every locked and
-crossed corner, and the comparator's differential kickback fell from 2 to 3 mV to below 0.1 mV. The
-decision at ss_hot takes 7.9 ns instead of 5.7 ns, so the offset bench now reads it 9.85 ns after its
-clock, as the controller does. The instrumented decks were copies in a scratch folder and were not
-kept.

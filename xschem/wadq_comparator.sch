@@ -221,7 +221,7 @@ C {lab_pin.sym} 1440 150 3 0 {name=l47 sig_type=std_logic lab=DN}
 N 1440 230 1440 250 {lab=VSS}
 C {lab_pin.sym} 1440 250 1 0 {name=l48 sig_type=std_logic lab=VSS}
 T {46 fF sets integration time and noise} 1485 245 0 0 0.2 0.2 {}
-T {Input swap switches, closed from the rise of CLK until the resets let go} -60 490 0 0 0.4 0.4 {}
+T {Input swap switches, open while CLK is low} -60 490 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 600 0 0 {name=MS1N
 l=0.26u
 w=2u
@@ -358,7 +358,7 @@ C {lab_pin.sym} 2480 600 0 0 {name=l79 sig_type=std_logic lab=CRB}
 N 2540 600 2560 600 {lab=VDD}
 C {lab_pin.sym} 2560 600 2 0 {name=l80 sig_type=std_logic lab=VDD}
 T {low R, kickback mismatch stays small} 2565 645 0 0 0.2 0.2 {}
-T {Gate equalizer, closed while the comparator rests} -60 890 0 0 0.4 0.4 {}
+T {Gate equalizer, closed while the switches are open} -60 890 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1000 0 0 {name=MEQN
 l=0.13u
 w=0.5u
@@ -394,7 +394,6 @@ N 380 1000 400 1000 {lab=VDD}
 C {lab_pin.sym} 400 1000 2 0 {name=l88 sig_type=std_logic lab=VDD}
 T {passes the high common mode} 405 1045 0 0 0.2 0.2 {}
 T {Switch and evaluation clock logic} -60 1290 0 0 0.4 0.4 {}
-T {The switches open before the tail starts, so that the tail's kickback stays on the gates. Through closed switches it reached OUTIP and TREF, whose responses differ at hot, low-supply corners, and moved their difference by several mV during evaluation in both input orders.} -60 1250 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1400 0 0 {name=MNSW
 l=0.13u
 w=0.5u
@@ -445,7 +444,7 @@ N 700 1400 680 1400 {lab=CLK}
 C {lab_pin.sym} 680 1400 0 0 {name=l99 sig_type=std_logic lab=CLK}
 N 740 1400 760 1400 {lab=VSS}
 C {lab_pin.sym} 760 1400 2 0 {name=l100 sig_type=std_logic lab=VSS}
-T {keeps the equalizer open through a decision} 765 1445 0 0 0.2 0.2 {}
+T {switches close early, open late} 765 1445 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1080 1400 0 0 {name=MNENB
 l=0.13u
 w=0.5u
@@ -462,7 +461,7 @@ N 1060 1400 1040 1400 {lab=CD4}
 C {lab_pin.sym} 1040 1400 0 0 {name=l103 sig_type=std_logic lab=CD4}
 N 1100 1400 1120 1400 {lab=VSS}
 C {lab_pin.sym} 1120 1400 2 0 {name=l104 sig_type=std_logic lab=VSS}
-T {keeps the equalizer open through a decision} 1125 1445 0 0 0.2 0.2 {}
+T {switches close early, open late} 1125 1445 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1440 1400 0 0 {name=MPENA
 l=0.13u
 w=2u
@@ -479,7 +478,7 @@ N 1420 1400 1400 1400 {lab=CLK}
 C {lab_pin.sym} 1400 1400 0 0 {name=l107 sig_type=std_logic lab=CLK}
 N 1460 1400 1480 1400 {lab=VDD}
 C {lab_pin.sym} 1480 1400 2 0 {name=l108 sig_type=std_logic lab=VDD}
-T {keeps the equalizer open through a decision} 1485 1445 0 0 0.2 0.2 {}
+T {switches close early, open late} 1485 1445 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1800 1400 0 0 {name=MPENB
 l=0.13u
 w=2u
@@ -496,7 +495,7 @@ N 1780 1400 1760 1400 {lab=CD4}
 C {lab_pin.sym} 1760 1400 0 0 {name=l111 sig_type=std_logic lab=CD4}
 N 1820 1400 1840 1400 {lab=VDD}
 C {lab_pin.sym} 1840 1400 2 0 {name=l112 sig_type=std_logic lab=VDD}
-T {keeps the equalizer open through a decision} 1845 1445 0 0 0.2 0.2 {}
+T {switches close early, open late} 1845 1445 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2160 1400 0 0 {name=MNEN
 l=0.13u
 w=0.5u
@@ -543,11 +542,11 @@ N 20 1570 20 1550 {lab=STB}
 C {lab_pin.sym} 20 1550 3 0 {name=l121 sig_type=std_logic lab=STB}
 N 20 1630 20 1650 {lab=st_x}
 C {lab_pin.sym} 20 1650 1 0 {name=l122 sig_type=std_logic lab=st_x}
-N -20 1600 -40 1600 {lab=CLK}
-C {lab_pin.sym} -40 1600 0 0 {name=l123 sig_type=std_logic lab=CLK}
+N -20 1600 -40 1600 {lab=EN}
+C {lab_pin.sym} -40 1600 0 0 {name=l123 sig_type=std_logic lab=EN}
 N 20 1600 40 1600 {lab=VSS}
 C {lab_pin.sym} 40 1600 2 0 {name=l124 sig_type=std_logic lab=VSS}
-T {switches track until evaluation} 45 1645 0 0 0.2 0.2 {}
+T {switches close early, open late} 45 1645 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 360 1600 0 0 {name=MNSTB
 l=0.13u
 w=0.7u
@@ -558,13 +557,13 @@ spiceprefix=X
 }
 N 380 1570 380 1550 {lab=st_x}
 C {lab_pin.sym} 380 1550 3 0 {name=l125 sig_type=std_logic lab=st_x}
-N 380 1630 380 1650 {lab=st_y}
-C {lab_pin.sym} 380 1650 1 0 {name=l126 sig_type=std_logic lab=st_y}
+N 380 1630 380 1650 {lab=VSS}
+C {lab_pin.sym} 380 1650 1 0 {name=l126 sig_type=std_logic lab=VSS}
 N 340 1600 320 1600 {lab=SWAPB}
 C {lab_pin.sym} 320 1600 0 0 {name=l127 sig_type=std_logic lab=SWAPB}
 N 380 1600 400 1600 {lab=VSS}
 C {lab_pin.sym} 400 1600 2 0 {name=l128 sig_type=std_logic lab=VSS}
-T {switches track until evaluation} 405 1645 0 0 0.2 0.2 {}
+T {switches close early, open late} 405 1645 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 720 1600 0 0 {name=MPSTA
 l=0.13u
 w=1u
@@ -577,11 +576,11 @@ N 740 1570 740 1550 {lab=VDD}
 C {lab_pin.sym} 740 1550 3 0 {name=l129 sig_type=std_logic lab=VDD}
 N 740 1630 740 1650 {lab=STB}
 C {lab_pin.sym} 740 1650 1 0 {name=l130 sig_type=std_logic lab=STB}
-N 700 1600 680 1600 {lab=CLK}
-C {lab_pin.sym} 680 1600 0 0 {name=l131 sig_type=std_logic lab=CLK}
+N 700 1600 680 1600 {lab=EN}
+C {lab_pin.sym} 680 1600 0 0 {name=l131 sig_type=std_logic lab=EN}
 N 740 1600 760 1600 {lab=VDD}
 C {lab_pin.sym} 760 1600 2 0 {name=l132 sig_type=std_logic lab=VDD}
-T {switches track until evaluation} 765 1645 0 0 0.2 0.2 {}
+T {switches close early, open late} 765 1645 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1080 1600 0 0 {name=MPSTB
 l=0.13u
 w=1u
@@ -598,7 +597,7 @@ N 1060 1600 1040 1600 {lab=SWAPB}
 C {lab_pin.sym} 1040 1600 0 0 {name=l135 sig_type=std_logic lab=SWAPB}
 N 1100 1600 1120 1600 {lab=VDD}
 C {lab_pin.sym} 1120 1600 2 0 {name=l136 sig_type=std_logic lab=VDD}
-T {switches track until evaluation} 1125 1645 0 0 0.2 0.2 {}
+T {switches close early, open late} 1125 1645 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1440 1600 0 0 {name=MNST
 l=0.13u
 w=0.5u
@@ -645,11 +644,11 @@ N 2180 1570 2180 1550 {lab=CRB}
 C {lab_pin.sym} 2180 1550 3 0 {name=l145 sig_type=std_logic lab=CRB}
 N 2180 1630 2180 1650 {lab=cr_x}
 C {lab_pin.sym} 2180 1650 1 0 {name=l146 sig_type=std_logic lab=cr_x}
-N 2140 1600 2120 1600 {lab=CLK}
-C {lab_pin.sym} 2120 1600 0 0 {name=l147 sig_type=std_logic lab=CLK}
+N 2140 1600 2120 1600 {lab=EN}
+C {lab_pin.sym} 2120 1600 0 0 {name=l147 sig_type=std_logic lab=EN}
 N 2180 1600 2200 1600 {lab=VSS}
 C {lab_pin.sym} 2200 1600 2 0 {name=l148 sig_type=std_logic lab=VSS}
-T {switches track until evaluation} 2205 1645 0 0 0.2 0.2 {}
+T {switches close early, open late} 2205 1645 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2520 1600 0 0 {name=MNCRB
 l=0.13u
 w=0.7u
@@ -660,13 +659,13 @@ spiceprefix=X
 }
 N 2540 1570 2540 1550 {lab=cr_x}
 C {lab_pin.sym} 2540 1550 3 0 {name=l149 sig_type=std_logic lab=cr_x}
-N 2540 1630 2540 1650 {lab=cr_y}
-C {lab_pin.sym} 2540 1650 1 0 {name=l150 sig_type=std_logic lab=cr_y}
+N 2540 1630 2540 1650 {lab=VSS}
+C {lab_pin.sym} 2540 1650 1 0 {name=l150 sig_type=std_logic lab=VSS}
 N 2500 1600 2480 1600 {lab=SWAP}
 C {lab_pin.sym} 2480 1600 0 0 {name=l151 sig_type=std_logic lab=SWAP}
 N 2540 1600 2560 1600 {lab=VSS}
 C {lab_pin.sym} 2560 1600 2 0 {name=l152 sig_type=std_logic lab=VSS}
-T {switches track until evaluation} 2565 1645 0 0 0.2 0.2 {}
+T {switches close early, open late} 2565 1645 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1800 0 0 {name=MPCRA
 l=0.13u
 w=1u
@@ -679,11 +678,11 @@ N 20 1770 20 1750 {lab=VDD}
 C {lab_pin.sym} 20 1750 3 0 {name=l153 sig_type=std_logic lab=VDD}
 N 20 1830 20 1850 {lab=CRB}
 C {lab_pin.sym} 20 1850 1 0 {name=l154 sig_type=std_logic lab=CRB}
-N -20 1800 -40 1800 {lab=CLK}
-C {lab_pin.sym} -40 1800 0 0 {name=l155 sig_type=std_logic lab=CLK}
+N -20 1800 -40 1800 {lab=EN}
+C {lab_pin.sym} -40 1800 0 0 {name=l155 sig_type=std_logic lab=EN}
 N 20 1800 40 1800 {lab=VDD}
 C {lab_pin.sym} 40 1800 2 0 {name=l156 sig_type=std_logic lab=VDD}
-T {switches track until evaluation} 45 1845 0 0 0.2 0.2 {}
+T {switches close early, open late} 45 1845 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 360 1800 0 0 {name=MPCRB
 l=0.13u
 w=1u
@@ -700,7 +699,7 @@ N 340 1800 320 1800 {lab=SWAP}
 C {lab_pin.sym} 320 1800 0 0 {name=l159 sig_type=std_logic lab=SWAP}
 N 380 1800 400 1800 {lab=VDD}
 C {lab_pin.sym} 400 1800 2 0 {name=l160 sig_type=std_logic lab=VDD}
-T {switches track until evaluation} 405 1845 0 0 0.2 0.2 {}
+T {switches close early, open late} 405 1845 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 720 1800 0 0 {name=MNCR
 l=0.13u
 w=0.5u
@@ -1246,71 +1245,3 @@ C {lab_pin.sym} 1040 2800 0 0 {name=l287 sig_type=std_logic lab=OUT}
 N 1100 2800 1120 2800 {lab=VDD}
 C {lab_pin.sym} 1120 2800 2 0 {name=l288 sig_type=std_logic lab=VDD}
 T {minimum logic NOR latch} 1125 2845 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 3200 0 0 {name=MNSTC
-l=0.13u
-w=0.7u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-N 20 3170 20 3150 {lab=st_y}
-C {lab_pin.sym} 20 3150 3 0 {name=l901 sig_type=std_logic lab=st_y}
-N 20 3230 20 3250 {lab=VSS}
-C {lab_pin.sym} 20 3250 1 0 {name=l902 sig_type=std_logic lab=VSS}
-N -20 3200 -40 3200 {lab=EVALB}
-C {lab_pin.sym} -40 3200 0 0 {name=l903 sig_type=std_logic lab=EVALB}
-N 20 3200 40 3200 {lab=VSS}
-C {lab_pin.sym} 40 3200 2 0 {name=l904 sig_type=std_logic lab=VSS}
-T {opens the switches as the resets let go, sized as the other series NMOS} 45 3245 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 360 3200 0 0 {name=MPSTC
-l=0.13u
-w=1u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-N 380 3170 380 3150 {lab=STB}
-C {lab_pin.sym} 380 3150 3 0 {name=l905 sig_type=std_logic lab=STB}
-N 380 3230 380 3250 {lab=VDD}
-C {lab_pin.sym} 380 3250 1 0 {name=l906 sig_type=std_logic lab=VDD}
-N 340 3200 320 3200 {lab=EVALB}
-C {lab_pin.sym} 320 3200 0 0 {name=l907 sig_type=std_logic lab=EVALB}
-N 380 3200 400 3200 {lab=VDD}
-C {lab_pin.sym} 400 3200 2 0 {name=l908 sig_type=std_logic lab=VDD}
-T {opens the switches as the resets let go, sized as the other PMOS} 405 3245 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 720 3200 0 0 {name=MNCRC
-l=0.13u
-w=0.7u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-N 740 3170 740 3150 {lab=cr_y}
-C {lab_pin.sym} 740 3150 3 0 {name=l909 sig_type=std_logic lab=cr_y}
-N 740 3230 740 3250 {lab=VSS}
-C {lab_pin.sym} 740 3250 1 0 {name=l910 sig_type=std_logic lab=VSS}
-N 700 3200 680 3200 {lab=EVALB}
-C {lab_pin.sym} 680 3200 0 0 {name=l911 sig_type=std_logic lab=EVALB}
-N 740 3200 760 3200 {lab=VSS}
-C {lab_pin.sym} 760 3200 2 0 {name=l912 sig_type=std_logic lab=VSS}
-T {opens the switches as the resets let go, sized as the other series NMOS} 765 3245 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1080 3200 0 0 {name=MPCRC
-l=0.13u
-w=1u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-N 1100 3170 1100 3150 {lab=CRB}
-C {lab_pin.sym} 1100 3150 3 0 {name=l913 sig_type=std_logic lab=CRB}
-N 1100 3230 1100 3250 {lab=VDD}
-C {lab_pin.sym} 1100 3250 1 0 {name=l914 sig_type=std_logic lab=VDD}
-N 1060 3200 1040 3200 {lab=EVALB}
-C {lab_pin.sym} 1040 3200 0 0 {name=l915 sig_type=std_logic lab=EVALB}
-N 1100 3200 1120 3200 {lab=VDD}
-C {lab_pin.sym} 1120 3200 2 0 {name=l916 sig_type=std_logic lab=VDD}
-T {opens the switches as the resets let go, sized as the other PMOS} 1125 3245 0 0 0.2 0.2 {}

@@ -85,7 +85,9 @@ Nothing failed a row. Two results need watching, and the first stands in ``signo
   trim step is 2.1 mV there. The same difference of -1.9 mV was judged right in ring 2's first
   decision, so the error depends on the comparator's history. The comparator's own bench at that
   corner reads trip points of 0.02 mV and does not show this. The row still holds without mismatch,
-  but with no margin for it, and the cause has not been found yet.
+  but with no margin for it. The cause is the comparator's tail turning on while its input switches
+  are still closed (Design failures, "Trim pushed off by the comparator's own kickback at low, hot
+  corners"), and the one fix tried so far was reverted.
 * At ``ff_low_hot`` the cascode MP2 of the bias diode (``wadq_bias``) is in triode. Its source-drain
   voltage is 0.047 V against a saturation voltage of 0.142 V (an operating point of the array
   bench's circuit at that corner, first-cut bias, which is unchanged), with 40.0 uA through it. MP1

@@ -179,3 +179,27 @@ each code step, about 2 minutes. With KLU it stopped at ss_cold with 'timestep t
 comparator regenerated, and so did the plain sparse solver at tt. It now runs the sparse solver with a
 1 TOhm shunt on every node. Note also that ``alter @NAME[pulse]`` silently does nothing in ngspice,
 where ``alter NAME pulse = [...]`` works. The trial decks were copies in run folders and were not kept.
+
+Trim pushed off by the comparator's own kickback at low, hot corners (open)
+----------------------------------------------------------------------------
+
+At ff and sf with 1.08 V and 85 C, and less at ss_hot, every search of both rings ends on the same
+wrong code in both input orders: 0.79 % at ff, 1.08 V, 85 C and -0.33 % at ss_hot (``make -j4
+crossed``; ``signoff sim signoff/wadq.toml trim --corner ss_hot --samples 0``), where the
+comparator's own bench reads trip points of 0.02 mV. A copy of the trim deck that saved the
+comparator's nodes showed the cause. The input switches stay closed through evaluation, so when the
+tail turns on, its node falls by about 0.4 V and pulls the large input pair's gates down by about
+80 mV through their gate-source capacitance. That charge comes from OUTIP and TREF, which answer it
+about 10 % differently, and OUTIP - TREF moves by 3 to 5 mV in mid-integration, always the same way,
+so the swap can't cancel it. The gates also sit above the supply before every decision but the first,
+pumped by the reset while the switches are closed, which makes the error depend on the history. The
+comparator bench has identical inputs, where the kick is common mode only.
+
+One fix was tried: the input switches open as the resets let go, one gate before the tail starts
+(EVALB as a third input of the switch NANDs). Without mismatch the trim bench then ended within
+0.21 % at every locked and crossed corner, and the differential kickback fell below 0.1 mV. The
+offset at ff_cold stayed at 1.24 mV sigma, and the decision at ss_hot slowed from 5.7 to 7.9 ns. In
+CI of commit 9f8ac7d, though, ngspice stopped with 'timestep too small' in the whole-circuit run at
+ss_hot (at 2.5 ns) and in one trim sample at ss_cold (at node TREF), so the change was reverted
+(commit e08621d) and the case stands in ``signoff/pending``. The instrumented decks were copies in a
+scratch folder and were not kept.

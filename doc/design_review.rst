@@ -141,7 +141,7 @@ Nothing here eases a row. Findings still open are marked so.
      - Replica and bench cells on a supply of their own; the controller's power from a gate-level
        replay of the run's own inputs; the trim and search registers' clock stops after READY
        (0.71 to 0.43 mW on the same replay).
-     - ``whole`` bench, row power (1.55 mW at tt in the CI run of ddd1a63, controller 0.42 mW); ``tests/test_controller_power.py``: a toggle rate
+     - ``whole`` bench, row power (1.55 mW at tt in the CI run of e08621d, controller 0.42 mW); ``tests/test_controller_power.py``: a toggle rate
        of one and of one half a cycle against OpenSTA's own figure for that activity, a late
        window, a garbled VCD, a missing netlist and an unknown input.
    * - C2
@@ -167,7 +167,7 @@ Nothing here eases a row. Findings still open are marked so.
        line, ``spice/wadq_core_wires.spice``); ring drivers with a shorter clock path and a
        make-before-break crossing.
      - ``settle`` bench: 0.0383 LSB at ss_hot with the floor-plan wires (``signoff sim
-       signoff/wadq.toml settle --corner ss_hot``), and 0.0383 LSB at ss_hot in the CI run of ddd1a63. The extracted array is the next step.
+       signoff/wadq.toml settle --corner ss_hot``), and 0.0383 LSB at ss_hot in the CI run of e08621d. The extracted array is the next step.
    * - C5
      - The comparator offset was 2.9 mV sigma at ff_cold (1.24 % of full scale), so about 3 % of good
        chips raised FAULT.
@@ -193,7 +193,7 @@ Nothing here eases a row. Findings still open are marked so.
      - The mismatch row of the full scale on the short trim bench, the start-up in the whole bench,
        ring drivers, lighter dummy loads, kit inverters on the bridged outputs, a looser tolerance
        for the code stream only.
-     - The run times in the README, from signoff's run logs (141 CPU minutes in the CI run of ddd1a63, longest run 17.8 minutes).
+     - The run times in the README, from signoff's run logs (157 CPU minutes in the CI run of e08621d, longest run 19.3 minutes).
    * - C9
      - Dropping the railed-first-search term, or > turned into >= on the spread limit, passed every
        written vector.
@@ -227,7 +227,7 @@ Review of the changes after the first cut
      - blocks landing on two cores
      - The whole bench gives the start-up's figures, the trim bench takes the mismatch row, the array
        bench sweeps its cells in one DC analysis, and the planted fault aims at the settling row.
-     - The run times in the README (141 CPU minutes in the CI run of ddd1a63, longest run 17.8 minutes).
+     - The run times in the README (157 CPU minutes in the CI run of e08621d, longest run 19.3 minutes).
    * - D2
      - TREF and its idle units drawn inside the array while its schematic has no TREF port.
      - blocks LVS

@@ -53,17 +53,15 @@ names are those of the specification's locked limits.
 | function | 0.0022, 0.0070, 0.0137, 0.0079 LSB | at most 0.5 LSB | tt, ss_cold, ss_hot, ff_cold | CI |
 | power | 1.55 mW (supply 1.13 mW, controller 0.42 mW) | at most 2.0 mW | tt | CI |
 | full-scale error before trim (reported) | 0.29, -0.08, -0.08, 0.59 % | none | tt, ss_cold, ss_hot, ff_cold | CI |
-| fault_without_reference (the project's own row) | FAULT high, all four searches at code 0, READY after 136.45 cycles | FAULT high | tt | NOREF_RUN |
+| fault_without_reference (the project's own row) | FAULT high, all four searches at code 0, READY after 136.45 cycles | FAULT high | tt | CI |
 | search codes (reported) | 15, 16, 15, 14 in all four searches, FAULT low | none | tt, ss_cold, ss_hot, ff_cold | CI |
 | inband_error, model_agreement, image | not built yet | 20 dB, 1 %, -50 dBc (stretch) | | |
 | logic_bench, logic_reset, route, setup and hold slack | not built yet | 0, 0, 0, 0 ns | | |
 
-CI is `bash .ci/run` on a clean clone of commit ddd1a63 with `../shared` beside it and an empty HOME.
-Its `signoff run signoff/wadq.toml` ended in SIGNOFF OPEN after 19.8 minutes on 8 cores, with 8 of
-17 rows met, every row that is not built yet listed in `signoff/pending`, and the planted circuit
-fault caught. The commits after ddd1a63 change documents and move one helper of the record scripts
-into `benches/figures.py` (`make test` rerun, 92 passed); no deck, circuit or post script of a
-sign-off bench changed.
+CI is `bash .ci/run` on a clean clone of commit e08621d with `../shared` beside it and an empty HOME.
+Its `signoff run signoff/wadq.toml` ended in SIGNOFF OPEN after 24.5 minutes on 8 cores, with 9 of
+18 rows met, every row that is not built yet listed in `signoff/pending`, and the planted circuit
+fault caught. The commits after e08621d change documents and the pending list only.
 
 The power row takes the controller's share from a gate-level replay of the run's own controller
 inputs (reset, enable, codes and the comparator's decisions) on the synthesised netlist, with the
@@ -98,7 +96,7 @@ through kit cells, and without mismatch it must end on the whole-circuit run's s
 
 The codes are ring 1 with SWAP low and high, then ring 2. The trim bench's runs are `signoff sim
 signoff/wadq.toml trim --corner tt,ss_cold,ss_hot,ff_cold --samples 0` on commit f0d1fd1, whose
-circuits are those of ddd1a63.
+circuits are those of e08621d.
 
 ## Set-up and use
 
@@ -135,16 +133,19 @@ log, post script included), on 8 cores.
 
 | bench | runs | sum | longest | budget |
 |---|---|---|---|---|
-| whole | 4 | 68.4 min | 17.8 min (ss_cold) | 4 of at most 18 min |
-| trim | 24 | 57.7 min | 2.7 min | 24 of at most 1.5 min |
-| array | 64 | 5.4 min | 0.22 min | 64 of at most 0.1 min |
-| settle | 4 | 5.4 min | 1.4 min | 4 of at most 2 min |
-| planted fault (settle) | 4 | 4.1 min | 1.0 min | |
-| all sign-off runs | 100 | 141.0 CPU min | 17.8 min | 180 CPU min, no run over 20 min |
+| whole | 4 | 74.0 min | 19.3 min (ff_cold) | 4 of at most 18 min |
+| trim | 24 | 60.5 min | 2.9 min | 24 of at most 1.5 min |
+| array | 64 | 5.9 min | 0.27 min | 64 of at most 0.1 min |
+| settle | 4 | 5.0 min | 1.3 min | 4 of at most 2 min |
+| noref | 1 | 6.3 min | 6.3 min | |
+| planted fault (settle) | 4 | 4.9 min | 1.3 min | |
+| all sign-off runs | 101 | 156.6 CPU min | 19.3 min | 180 CPU min, no run over 20 min |
 
-On a machine with two cores the runs would take about 71 minutes (141 CPU minutes on two cores),
-within the 120 minutes that CI is given. The trim and array runs are over their planned times, but
-the sum is within its budget. The whole-circuit deck went from 27.5 to 17 minutes through ring
+On a machine with two cores the runs would take about 78 minutes (157 CPU minutes on two cores),
+within the 120 minutes that CI is given. The whole-circuit runs took 16.5 to 17.8 minutes in the CI
+run of ddd1a63 (same circuits, without the noref run) and 17.8 to 19.3 minutes here, so they sit at
+or above their planned 18 minutes with every core busy, and under the 20-minute cap. The trim and
+array runs are over their planned times, but the sum is within its budget. The whole-circuit deck went from 27.5 to 17 minutes through ring
 drivers (a fifth fewer Newton iteration costs), the comparator's dummies cut to their input switches
 (9 %), a looser tolerance for the code stream only (8 %), kit inverters on the bridged outputs and
 150 ps clock edges at the bench's source (about a tenth fewer iterations in a 500 ns window).

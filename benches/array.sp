@@ -14,6 +14,7 @@ Vip outip 0 {vout}
 Vin outin 0 {vout}
 Vqp outqp 0 {vout}
 Vqn outqn 0 {vout}
+Vtref tref 0 {vout}
 
 * Idle cells of ring 1 on OUTIN, of ring 2 on OUTQN
 xarray vg1 vg2 vcas
@@ -21,7 +22,7 @@ xarray vg1 vg2 vcas
 + r1c4ip r1c4idle 0 0 r1c5ip r1c5idle 0 0 r1c6ip r1c6idle 0 0 r1c7ip r1c7idle 0 0
 + r2c0ip 0 0 r2c0idle r2c1ip 0 0 r2c1idle r2c2ip 0 0 r2c2idle r2c3ip 0 0 r2c3idle
 + r2c4ip 0 0 r2c4idle r2c5ip 0 0 r2c5idle r2c6ip 0 0 r2c6idle r2c7ip 0 0 r2c7idle
-+ outip outin outqp outqn 0 wadq_array
++ outip outin outqp outqn tref vdd 0 wadq_array
 
 * Cell k is on OUTIP alone at select = k
 * Each cell fades in as the one before fades out, so every point of the sweep starts from the last.

@@ -28,12 +28,13 @@ Vip outip 0 {vout}
 Vin outin 0 {vout}
 Vqp outqp 0 {vout}
 Vqn outqn 0 {vout}
+Vtref tref 0 {vout}
 xarray vg1 vg2 vcas
 + 0 vdd 0 0 0 vdd 0 0 0 vdd 0 0 0 vdd 0 0
 + 0 vdd 0 0 0 vdd 0 0 0 vdd 0 0 0 vdd 0 0
 + 0 0 0 vdd 0 0 0 vdd 0 0 0 vdd 0 0 0 vdd
 + 0 0 0 vdd 0 0 0 vdd 0 0 0 vdd 0 0 0 vdd
-+ outip outin outqp outqn 0 wadq_array
++ outip outin outqp outqn tref vdd 0 wadq_array
 
 .control
 set num_threads=1

@@ -55,21 +55,10 @@ xarray VG1 VG2 VCAS
 + G2_2IP G2_2IN G2_2QP G2_2QN G2_3IP G2_3IN G2_3QP G2_3QN
 + G2_4IP G2_4IN G2_4QP G2_4QN G2_5IP G2_5IN G2_5QP G2_5QN
 + G2_6IP G2_6IN G2_6QP G2_6QN G2_7IP G2_7IN G2_7QP G2_7QN
-+ OUTIP OUTIN OUTQP OUTQN VSS wadq_array
++ OUTIP OUTIN OUTQP OUTQN TREF VDD VSS wadq_array
 
 * Trim comparator; the loads and Rref are the next stage, in wadq_load
 xcmp VDD VSS CMPCLK SWAP OUTIP TREF COMP wadq_comparator
-* Drain load of one ring on TREF
-* Idle units with one switch on give TREF 52 fF against 44 to 51 fF on OUTIP, so that comparator
-* kickback moves both inputs alike.
-xtrefload0 VSS VCAS VDD VSS VSS VSS TREF TREF TREF TREF VSS wadq_unit
-xtrefload1 VSS VCAS VDD VSS VSS VSS TREF TREF TREF TREF VSS wadq_unit
-xtrefload2 VSS VCAS VDD VSS VSS VSS TREF TREF TREF TREF VSS wadq_unit
-xtrefload3 VSS VCAS VDD VSS VSS VSS TREF TREF TREF TREF VSS wadq_unit
-xtrefload4 VSS VCAS VDD VSS VSS VSS TREF TREF TREF TREF VSS wadq_unit
-xtrefload5 VSS VCAS VDD VSS VSS VSS TREF TREF TREF TREF VSS wadq_unit
-xtrefload6 VSS VCAS VDD VSS VSS VSS TREF TREF TREF TREF VSS wadq_unit
-xtrefload7 VSS VCAS VDD VSS VSS VSS TREF TREF TREF TREF VSS wadq_unit
 * The comparator's input switches on the other outputs, so that all four carry the same load
 xcmpload_outin VDD VSS OUTIN wadq_comparator_input
 xcmpload_outqp VDD VSS OUTQP wadq_comparator_input

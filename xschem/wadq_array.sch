@@ -76,6 +76,8 @@ C {iopin.sym} -150 -2210 0 0 {name=p68 lab=OUTIP}
 C {iopin.sym} -150 -2240 0 0 {name=p69 lab=OUTIN}
 C {iopin.sym} -150 -2270 0 0 {name=p70 lab=OUTQP}
 C {iopin.sym} -150 -2300 0 0 {name=p71 lab=OUTQN}
+C {iopin.sym} -150 -2360 0 0 {name=p73 lab=TREF}
+C {ipin.sym} -300 -2390 0 0 {name=p74 lab=VDD}
 C {iopin.sym} -150 -2330 0 0 {name=p72 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 -200 0 0 {name=MR1S w=10u l=2.5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 220 -230 220 -260 {lab=XR1}
@@ -597,3 +599,195 @@ C {lab_pin.sym} 2180 -2650 0 1 {name=l235 sig_type=std_logic lab=VSS}
 N 2160 -2630 2180 -2630 {lab=VSS}
 C {lab_pin.sym} 2180 -2630 0 1 {name=l236 sig_type=std_logic lab=VSS}
 T {dummy at a row end} 1940 -2570 0 0 0.2 0.2 {layer=8}
+C {wadq_unit.sym} 200 -3000 0 0 {name=xidle0}
+N 40 -3110 20 -3110 {lab=VSS}
+C {lab_pin.sym} 20 -3110 0 0 {name=l300 sig_type=std_logic lab=VSS}
+N 40 -3090 20 -3090 {lab=VCAS}
+C {lab_pin.sym} 20 -3090 0 0 {name=l301 sig_type=std_logic lab=VCAS}
+N 40 -3070 20 -3070 {lab=VDD}
+C {lab_pin.sym} 20 -3070 0 0 {name=l302 sig_type=std_logic lab=VDD}
+N 40 -3050 20 -3050 {lab=VSS}
+C {lab_pin.sym} 20 -3050 0 0 {name=l303 sig_type=std_logic lab=VSS}
+N 40 -3030 20 -3030 {lab=VSS}
+C {lab_pin.sym} 20 -3030 0 0 {name=l304 sig_type=std_logic lab=VSS}
+N 40 -3010 20 -3010 {lab=VSS}
+C {lab_pin.sym} 20 -3010 0 0 {name=l305 sig_type=std_logic lab=VSS}
+N 360 -3110 380 -3110 {lab=TREF}
+C {lab_pin.sym} 380 -3110 0 1 {name=l306 sig_type=std_logic lab=TREF}
+N 360 -3090 380 -3090 {lab=TREF}
+C {lab_pin.sym} 380 -3090 0 1 {name=l307 sig_type=std_logic lab=TREF}
+N 360 -3070 380 -3070 {lab=TREF}
+C {lab_pin.sym} 380 -3070 0 1 {name=l308 sig_type=std_logic lab=TREF}
+N 360 -3050 380 -3050 {lab=TREF}
+C {lab_pin.sym} 380 -3050 0 1 {name=l309 sig_type=std_logic lab=TREF}
+N 360 -3030 380 -3030 {lab=VSS}
+C {lab_pin.sym} 380 -3030 0 1 {name=l310 sig_type=std_logic lab=VSS}
+T {TREF idle unit: source off, IP switch on} 140 -2970 0 0 0.2 0.2 {layer=8}
+C {wadq_unit.sym} 800 -3000 0 0 {name=xidle1}
+N 640 -3110 620 -3110 {lab=VSS}
+C {lab_pin.sym} 620 -3110 0 0 {name=l311 sig_type=std_logic lab=VSS}
+N 640 -3090 620 -3090 {lab=VCAS}
+C {lab_pin.sym} 620 -3090 0 0 {name=l312 sig_type=std_logic lab=VCAS}
+N 640 -3070 620 -3070 {lab=VDD}
+C {lab_pin.sym} 620 -3070 0 0 {name=l313 sig_type=std_logic lab=VDD}
+N 640 -3050 620 -3050 {lab=VSS}
+C {lab_pin.sym} 620 -3050 0 0 {name=l314 sig_type=std_logic lab=VSS}
+N 640 -3030 620 -3030 {lab=VSS}
+C {lab_pin.sym} 620 -3030 0 0 {name=l315 sig_type=std_logic lab=VSS}
+N 640 -3010 620 -3010 {lab=VSS}
+C {lab_pin.sym} 620 -3010 0 0 {name=l316 sig_type=std_logic lab=VSS}
+N 960 -3110 980 -3110 {lab=TREF}
+C {lab_pin.sym} 980 -3110 0 1 {name=l317 sig_type=std_logic lab=TREF}
+N 960 -3090 980 -3090 {lab=TREF}
+C {lab_pin.sym} 980 -3090 0 1 {name=l318 sig_type=std_logic lab=TREF}
+N 960 -3070 980 -3070 {lab=TREF}
+C {lab_pin.sym} 980 -3070 0 1 {name=l319 sig_type=std_logic lab=TREF}
+N 960 -3050 980 -3050 {lab=TREF}
+C {lab_pin.sym} 980 -3050 0 1 {name=l320 sig_type=std_logic lab=TREF}
+N 960 -3030 980 -3030 {lab=VSS}
+C {lab_pin.sym} 980 -3030 0 1 {name=l321 sig_type=std_logic lab=VSS}
+T {TREF idle unit: source off, IP switch on} 740 -2970 0 0 0.2 0.2 {layer=8}
+C {wadq_unit.sym} 1400 -3000 0 0 {name=xidle2}
+N 1240 -3110 1220 -3110 {lab=VSS}
+C {lab_pin.sym} 1220 -3110 0 0 {name=l322 sig_type=std_logic lab=VSS}
+N 1240 -3090 1220 -3090 {lab=VCAS}
+C {lab_pin.sym} 1220 -3090 0 0 {name=l323 sig_type=std_logic lab=VCAS}
+N 1240 -3070 1220 -3070 {lab=VDD}
+C {lab_pin.sym} 1220 -3070 0 0 {name=l324 sig_type=std_logic lab=VDD}
+N 1240 -3050 1220 -3050 {lab=VSS}
+C {lab_pin.sym} 1220 -3050 0 0 {name=l325 sig_type=std_logic lab=VSS}
+N 1240 -3030 1220 -3030 {lab=VSS}
+C {lab_pin.sym} 1220 -3030 0 0 {name=l326 sig_type=std_logic lab=VSS}
+N 1240 -3010 1220 -3010 {lab=VSS}
+C {lab_pin.sym} 1220 -3010 0 0 {name=l327 sig_type=std_logic lab=VSS}
+N 1560 -3110 1580 -3110 {lab=TREF}
+C {lab_pin.sym} 1580 -3110 0 1 {name=l328 sig_type=std_logic lab=TREF}
+N 1560 -3090 1580 -3090 {lab=TREF}
+C {lab_pin.sym} 1580 -3090 0 1 {name=l329 sig_type=std_logic lab=TREF}
+N 1560 -3070 1580 -3070 {lab=TREF}
+C {lab_pin.sym} 1580 -3070 0 1 {name=l330 sig_type=std_logic lab=TREF}
+N 1560 -3050 1580 -3050 {lab=TREF}
+C {lab_pin.sym} 1580 -3050 0 1 {name=l331 sig_type=std_logic lab=TREF}
+N 1560 -3030 1580 -3030 {lab=VSS}
+C {lab_pin.sym} 1580 -3030 0 1 {name=l332 sig_type=std_logic lab=VSS}
+T {TREF idle unit: source off, IP switch on} 1340 -2970 0 0 0.2 0.2 {layer=8}
+C {wadq_unit.sym} 2000 -3000 0 0 {name=xidle3}
+N 1840 -3110 1820 -3110 {lab=VSS}
+C {lab_pin.sym} 1820 -3110 0 0 {name=l333 sig_type=std_logic lab=VSS}
+N 1840 -3090 1820 -3090 {lab=VCAS}
+C {lab_pin.sym} 1820 -3090 0 0 {name=l334 sig_type=std_logic lab=VCAS}
+N 1840 -3070 1820 -3070 {lab=VDD}
+C {lab_pin.sym} 1820 -3070 0 0 {name=l335 sig_type=std_logic lab=VDD}
+N 1840 -3050 1820 -3050 {lab=VSS}
+C {lab_pin.sym} 1820 -3050 0 0 {name=l336 sig_type=std_logic lab=VSS}
+N 1840 -3030 1820 -3030 {lab=VSS}
+C {lab_pin.sym} 1820 -3030 0 0 {name=l337 sig_type=std_logic lab=VSS}
+N 1840 -3010 1820 -3010 {lab=VSS}
+C {lab_pin.sym} 1820 -3010 0 0 {name=l338 sig_type=std_logic lab=VSS}
+N 2160 -3110 2180 -3110 {lab=TREF}
+C {lab_pin.sym} 2180 -3110 0 1 {name=l339 sig_type=std_logic lab=TREF}
+N 2160 -3090 2180 -3090 {lab=TREF}
+C {lab_pin.sym} 2180 -3090 0 1 {name=l340 sig_type=std_logic lab=TREF}
+N 2160 -3070 2180 -3070 {lab=TREF}
+C {lab_pin.sym} 2180 -3070 0 1 {name=l341 sig_type=std_logic lab=TREF}
+N 2160 -3050 2180 -3050 {lab=TREF}
+C {lab_pin.sym} 2180 -3050 0 1 {name=l342 sig_type=std_logic lab=TREF}
+N 2160 -3030 2180 -3030 {lab=VSS}
+C {lab_pin.sym} 2180 -3030 0 1 {name=l343 sig_type=std_logic lab=VSS}
+T {TREF idle unit: source off, IP switch on} 1940 -2970 0 0 0.2 0.2 {layer=8}
+C {wadq_unit.sym} 200 -3400 0 0 {name=xidle4}
+N 40 -3510 20 -3510 {lab=VSS}
+C {lab_pin.sym} 20 -3510 0 0 {name=l344 sig_type=std_logic lab=VSS}
+N 40 -3490 20 -3490 {lab=VCAS}
+C {lab_pin.sym} 20 -3490 0 0 {name=l345 sig_type=std_logic lab=VCAS}
+N 40 -3470 20 -3470 {lab=VDD}
+C {lab_pin.sym} 20 -3470 0 0 {name=l346 sig_type=std_logic lab=VDD}
+N 40 -3450 20 -3450 {lab=VSS}
+C {lab_pin.sym} 20 -3450 0 0 {name=l347 sig_type=std_logic lab=VSS}
+N 40 -3430 20 -3430 {lab=VSS}
+C {lab_pin.sym} 20 -3430 0 0 {name=l348 sig_type=std_logic lab=VSS}
+N 40 -3410 20 -3410 {lab=VSS}
+C {lab_pin.sym} 20 -3410 0 0 {name=l349 sig_type=std_logic lab=VSS}
+N 360 -3510 380 -3510 {lab=TREF}
+C {lab_pin.sym} 380 -3510 0 1 {name=l350 sig_type=std_logic lab=TREF}
+N 360 -3490 380 -3490 {lab=TREF}
+C {lab_pin.sym} 380 -3490 0 1 {name=l351 sig_type=std_logic lab=TREF}
+N 360 -3470 380 -3470 {lab=TREF}
+C {lab_pin.sym} 380 -3470 0 1 {name=l352 sig_type=std_logic lab=TREF}
+N 360 -3450 380 -3450 {lab=TREF}
+C {lab_pin.sym} 380 -3450 0 1 {name=l353 sig_type=std_logic lab=TREF}
+N 360 -3430 380 -3430 {lab=VSS}
+C {lab_pin.sym} 380 -3430 0 1 {name=l354 sig_type=std_logic lab=VSS}
+T {TREF idle unit: source off, IP switch on} 140 -3370 0 0 0.2 0.2 {layer=8}
+C {wadq_unit.sym} 800 -3400 0 0 {name=xidle5}
+N 640 -3510 620 -3510 {lab=VSS}
+C {lab_pin.sym} 620 -3510 0 0 {name=l355 sig_type=std_logic lab=VSS}
+N 640 -3490 620 -3490 {lab=VCAS}
+C {lab_pin.sym} 620 -3490 0 0 {name=l356 sig_type=std_logic lab=VCAS}
+N 640 -3470 620 -3470 {lab=VDD}
+C {lab_pin.sym} 620 -3470 0 0 {name=l357 sig_type=std_logic lab=VDD}
+N 640 -3450 620 -3450 {lab=VSS}
+C {lab_pin.sym} 620 -3450 0 0 {name=l358 sig_type=std_logic lab=VSS}
+N 640 -3430 620 -3430 {lab=VSS}
+C {lab_pin.sym} 620 -3430 0 0 {name=l359 sig_type=std_logic lab=VSS}
+N 640 -3410 620 -3410 {lab=VSS}
+C {lab_pin.sym} 620 -3410 0 0 {name=l360 sig_type=std_logic lab=VSS}
+N 960 -3510 980 -3510 {lab=TREF}
+C {lab_pin.sym} 980 -3510 0 1 {name=l361 sig_type=std_logic lab=TREF}
+N 960 -3490 980 -3490 {lab=TREF}
+C {lab_pin.sym} 980 -3490 0 1 {name=l362 sig_type=std_logic lab=TREF}
+N 960 -3470 980 -3470 {lab=TREF}
+C {lab_pin.sym} 980 -3470 0 1 {name=l363 sig_type=std_logic lab=TREF}
+N 960 -3450 980 -3450 {lab=TREF}
+C {lab_pin.sym} 980 -3450 0 1 {name=l364 sig_type=std_logic lab=TREF}
+N 960 -3430 980 -3430 {lab=VSS}
+C {lab_pin.sym} 980 -3430 0 1 {name=l365 sig_type=std_logic lab=VSS}
+T {TREF idle unit: source off, IP switch on} 740 -3370 0 0 0.2 0.2 {layer=8}
+C {wadq_unit.sym} 1400 -3400 0 0 {name=xidle6}
+N 1240 -3510 1220 -3510 {lab=VSS}
+C {lab_pin.sym} 1220 -3510 0 0 {name=l366 sig_type=std_logic lab=VSS}
+N 1240 -3490 1220 -3490 {lab=VCAS}
+C {lab_pin.sym} 1220 -3490 0 0 {name=l367 sig_type=std_logic lab=VCAS}
+N 1240 -3470 1220 -3470 {lab=VDD}
+C {lab_pin.sym} 1220 -3470 0 0 {name=l368 sig_type=std_logic lab=VDD}
+N 1240 -3450 1220 -3450 {lab=VSS}
+C {lab_pin.sym} 1220 -3450 0 0 {name=l369 sig_type=std_logic lab=VSS}
+N 1240 -3430 1220 -3430 {lab=VSS}
+C {lab_pin.sym} 1220 -3430 0 0 {name=l370 sig_type=std_logic lab=VSS}
+N 1240 -3410 1220 -3410 {lab=VSS}
+C {lab_pin.sym} 1220 -3410 0 0 {name=l371 sig_type=std_logic lab=VSS}
+N 1560 -3510 1580 -3510 {lab=TREF}
+C {lab_pin.sym} 1580 -3510 0 1 {name=l372 sig_type=std_logic lab=TREF}
+N 1560 -3490 1580 -3490 {lab=TREF}
+C {lab_pin.sym} 1580 -3490 0 1 {name=l373 sig_type=std_logic lab=TREF}
+N 1560 -3470 1580 -3470 {lab=TREF}
+C {lab_pin.sym} 1580 -3470 0 1 {name=l374 sig_type=std_logic lab=TREF}
+N 1560 -3450 1580 -3450 {lab=TREF}
+C {lab_pin.sym} 1580 -3450 0 1 {name=l375 sig_type=std_logic lab=TREF}
+N 1560 -3430 1580 -3430 {lab=VSS}
+C {lab_pin.sym} 1580 -3430 0 1 {name=l376 sig_type=std_logic lab=VSS}
+T {TREF idle unit: source off, IP switch on} 1340 -3370 0 0 0.2 0.2 {layer=8}
+C {wadq_unit.sym} 2000 -3400 0 0 {name=xidle7}
+N 1840 -3510 1820 -3510 {lab=VSS}
+C {lab_pin.sym} 1820 -3510 0 0 {name=l377 sig_type=std_logic lab=VSS}
+N 1840 -3490 1820 -3490 {lab=VCAS}
+C {lab_pin.sym} 1820 -3490 0 0 {name=l378 sig_type=std_logic lab=VCAS}
+N 1840 -3470 1820 -3470 {lab=VDD}
+C {lab_pin.sym} 1820 -3470 0 0 {name=l379 sig_type=std_logic lab=VDD}
+N 1840 -3450 1820 -3450 {lab=VSS}
+C {lab_pin.sym} 1820 -3450 0 0 {name=l380 sig_type=std_logic lab=VSS}
+N 1840 -3430 1820 -3430 {lab=VSS}
+C {lab_pin.sym} 1820 -3430 0 0 {name=l381 sig_type=std_logic lab=VSS}
+N 1840 -3410 1820 -3410 {lab=VSS}
+C {lab_pin.sym} 1820 -3410 0 0 {name=l382 sig_type=std_logic lab=VSS}
+N 2160 -3510 2180 -3510 {lab=TREF}
+C {lab_pin.sym} 2180 -3510 0 1 {name=l383 sig_type=std_logic lab=TREF}
+N 2160 -3490 2180 -3490 {lab=TREF}
+C {lab_pin.sym} 2180 -3490 0 1 {name=l384 sig_type=std_logic lab=TREF}
+N 2160 -3470 2180 -3470 {lab=TREF}
+C {lab_pin.sym} 2180 -3470 0 1 {name=l385 sig_type=std_logic lab=TREF}
+N 2160 -3450 2180 -3450 {lab=TREF}
+C {lab_pin.sym} 2180 -3450 0 1 {name=l386 sig_type=std_logic lab=TREF}
+N 2160 -3430 2180 -3430 {lab=VSS}
+C {lab_pin.sym} 2180 -3430 0 1 {name=l387 sig_type=std_logic lab=VSS}
+T {TREF idle unit: source off, IP switch on} 1940 -3370 0 0 0.2 0.2 {layer=8}

@@ -224,6 +224,12 @@ T {OUTQP} 135 -56 0 1 0.15 0.15 {}
 L 4 160 -30 140 -30 {}
 B 5 157.5 -32.5 162.5 -27.5 {name=OUTQN dir=inout}
 T {OUTQN} 135 -36 0 1 0.15 0.15 {}
+L 4 160 10 140 10 {}
+B 5 157.5 7.5 162.5 12.5 {name=TREF dir=inout}
+T {TREF} 135 4 0 1 0.15 0.15 {}
+L 4 160 30 140 30 {}
+B 5 157.5 27.5 162.5 32.5 {name=VDD dir=in}
+T {VDD} 135 24 0 1 0.15 0.15 {}
 L 4 160 -10 140 -10 {}
 B 5 157.5 -12.5 162.5 -7.5 {name=VSS dir=inout}
 T {VSS} 135 -16 0 1 0.15 0.15 {}

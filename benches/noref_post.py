@@ -18,9 +18,9 @@ def main():
     print(f"trim_cycles = {whole_post.trim_cycles(waves, level):.2f}")
     for name, code in whole_post.search_codes(waves, level).items():
         print(f"search_code_{name} = {code}")
-    ready = figures.crossings(waves["time"], waves["v(ready)"], level)[0]
+    fault, ready = whole_post.fault_after_ready(waves, level)
     print(f"reference_level_v = {figures.value_at(waves['time'], waves['v(tref)'], ready - 20e-9):.4f}")
-    print(f"fault = {int(whole_post.level_at(waves, 'v(fault)', ready + 2e-9, level))}")
+    print(f"fault = {fault}")
 
 
 if __name__ == "__main__":

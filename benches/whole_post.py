@@ -17,6 +17,14 @@ def level_at(waves, name, moment, level):
     return figures.value_at(waves["time"], waves[name], moment) > level
 
 
+def fault_after_ready(waves, level):
+    """FAULT 2 ns after the rise of READY, and the moment READY rose."""
+    ready = figures.crossings(waves["time"], waves["v(ready)"], level)
+    if not ready:
+        raise figures.MeasureError("READY never rose")
+    return int(level_at(waves, "v(fault)", ready[0] + 2e-9, level)), ready[0]
+
+
 def trim_code(waves, ring, moment, level):
     """The 5-bit code T on a ring's trim lines at a moment."""
     return sum(level_at(waves, f"v(xdut.t{ring}_{bit})", moment, level) << bit for bit in range(5))
@@ -132,8 +140,7 @@ def main():
     half_steps = {ring: trim_word(waves, ring, level) for ring in (1, 2)}
     for ring, steps in half_steps.items():
         print(f"trim{ring}_half_steps = {steps}")
-    ready = figures.crossings(waves["time"], waves["v(ready)"], level)[0]
-    print(f"fault = {int(level_at(waves, 'v(fault)', ready + 2e-9, level))}")
+    print(f"fault = {fault_after_ready(waves, level)[0]}")
 
     # Full scale before the trim
     untrimmed = {ring: figures.fs_error_pct([current], reference)[1] for ring, (current, reference) in untrimmed_currents(waves, level).items()}
@@ -163,7 +170,6 @@ def main():
     print(f"samples = {len(results)}")
     print(f"max_error_lsb = {abs(figures.worst_error(results)[4]):.4f}")
 
-    # Power after READY
     # Replay the run's own controller inputs at gate level for the controller's share
     print("whole: replaying the controller's inputs on its synthesised netlist")
     start, stop = figures.printed(log, "power_from"), figures.printed(log, "power_to")

@@ -438,6 +438,22 @@ def test_noref_reads_fault_and_railed_codes(tmp_path):
     assert figures.printed(low.stdout, "fault") == 0
 
 
+def test_fault_is_read_just_after_ready():
+    waves = Waves(100e-9)
+    waves.logic("v(ready)", 50e-9, True)
+    waves.logic("v(fault)", 49.5e-9, True)
+    assert whole_post.fault_after_ready(waves.columns, 0.6) == (1, pytest.approx(50e-9, abs=0.5e-9))
+    late = Waves(100e-9)
+    late.logic("v(ready)", 50e-9, True)
+    late.logic("v(fault)", 60e-9, True)
+    assert whole_post.fault_after_ready(late.columns, 0.6)[0] == 0
+    never = Waves(100e-9)
+    never.logic("v(ready)", 0, False)
+    never.logic("v(fault)", 10e-9, True)
+    with pytest.raises(figures.MeasureError):
+        whole_post.fault_after_ready(never.columns, 0.6)
+
+
 def test_noref_fails_without_its_table(tmp_path):
     done = subprocess.run([sys.executable, str(Path(__file__).resolve().parents[1] / "benches/noref_post.py")],
                           env={**os.environ, "SIGNOFF_DIR": str(tmp_path)}, capture_output=True, text=True)

@@ -6,9 +6,9 @@ NETLISTS   := $(CELLS:%=build/xschem/%.spice)
 PYTHON     ?= python3
 export PDK := ihp-sg13g2
 
-.PHONY: all netlists rtl syn stimuli vectors test clean
+.PHONY: all netlists layout rtl syn stimuli vectors test clean
 
-all: netlists rtl syn stimuli
+all: netlists layout rtl syn stimuli
 
 netlists: $(NETLISTS)
 
@@ -19,6 +19,15 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym $(wildcard xschem/*.sym)
 	  --tcl "set undo_type memory; append XSCHEM_LIBRARY_PATH :$(CURDIR)/xschem" \
 	  -o $(CURDIR)/build/xschem -N $(@F) $(CURDIR)/$<
 	@grep -q '^\*\*\.subckt $* ' $@ || { echo "$@: no subcircuit $*"; rm -f $@; exit 1; }
+
+# Array layout: Magic writes the .mag files into build/layout
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+layout: build/layout/wadq_array.mag
+
+build/layout/wadq_array.mag: layout/wadq_array.tcl layout/wadq_array_unit.tcl
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null
+	@test -f $@
 
 rtl: build/rtl/wadq_ctrl.vvp
 

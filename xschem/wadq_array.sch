@@ -503,102 +503,7 @@ C {lab_pin.sym} 2180 -2250 0 1 {name=l191 sig_type=std_logic lab=OUTQN}
 N 2160 -2230 2180 -2230 {lab=VSS}
 C {lab_pin.sym} 2180 -2230 0 1 {name=l192 sig_type=std_logic lab=VSS}
 T {ring 2 cell 7} 1940 -2170 0 0 0.2 0.2 {layer=8}
-C {wadq_unit.sym} 200 -2600 0 0 {name=xdummy0}
-N 40 -2710 20 -2710 {lab=VSS}
-C {lab_pin.sym} 20 -2710 0 0 {name=l193 sig_type=std_logic lab=VSS}
-N 40 -2690 20 -2690 {lab=VSS}
-C {lab_pin.sym} 20 -2690 0 0 {name=l194 sig_type=std_logic lab=VSS}
-N 40 -2670 20 -2670 {lab=VSS}
-C {lab_pin.sym} 20 -2670 0 0 {name=l195 sig_type=std_logic lab=VSS}
-N 40 -2650 20 -2650 {lab=VSS}
-C {lab_pin.sym} 20 -2650 0 0 {name=l196 sig_type=std_logic lab=VSS}
-N 40 -2630 20 -2630 {lab=VSS}
-C {lab_pin.sym} 20 -2630 0 0 {name=l197 sig_type=std_logic lab=VSS}
-N 40 -2610 20 -2610 {lab=VSS}
-C {lab_pin.sym} 20 -2610 0 0 {name=l198 sig_type=std_logic lab=VSS}
-N 360 -2710 380 -2710 {lab=VSS}
-C {lab_pin.sym} 380 -2710 0 1 {name=l199 sig_type=std_logic lab=VSS}
-N 360 -2690 380 -2690 {lab=VSS}
-C {lab_pin.sym} 380 -2690 0 1 {name=l200 sig_type=std_logic lab=VSS}
-N 360 -2670 380 -2670 {lab=VSS}
-C {lab_pin.sym} 380 -2670 0 1 {name=l201 sig_type=std_logic lab=VSS}
-N 360 -2650 380 -2650 {lab=VSS}
-C {lab_pin.sym} 380 -2650 0 1 {name=l202 sig_type=std_logic lab=VSS}
-N 360 -2630 380 -2630 {lab=VSS}
-C {lab_pin.sym} 380 -2630 0 1 {name=l203 sig_type=std_logic lab=VSS}
-T {dummy at a row end} 140 -2570 0 0 0.2 0.2 {layer=8}
-C {wadq_unit.sym} 800 -2600 0 0 {name=xdummy1}
-N 640 -2710 620 -2710 {lab=VSS}
-C {lab_pin.sym} 620 -2710 0 0 {name=l204 sig_type=std_logic lab=VSS}
-N 640 -2690 620 -2690 {lab=VSS}
-C {lab_pin.sym} 620 -2690 0 0 {name=l205 sig_type=std_logic lab=VSS}
-N 640 -2670 620 -2670 {lab=VSS}
-C {lab_pin.sym} 620 -2670 0 0 {name=l206 sig_type=std_logic lab=VSS}
-N 640 -2650 620 -2650 {lab=VSS}
-C {lab_pin.sym} 620 -2650 0 0 {name=l207 sig_type=std_logic lab=VSS}
-N 640 -2630 620 -2630 {lab=VSS}
-C {lab_pin.sym} 620 -2630 0 0 {name=l208 sig_type=std_logic lab=VSS}
-N 640 -2610 620 -2610 {lab=VSS}
-C {lab_pin.sym} 620 -2610 0 0 {name=l209 sig_type=std_logic lab=VSS}
-N 960 -2710 980 -2710 {lab=VSS}
-C {lab_pin.sym} 980 -2710 0 1 {name=l210 sig_type=std_logic lab=VSS}
-N 960 -2690 980 -2690 {lab=VSS}
-C {lab_pin.sym} 980 -2690 0 1 {name=l211 sig_type=std_logic lab=VSS}
-N 960 -2670 980 -2670 {lab=VSS}
-C {lab_pin.sym} 980 -2670 0 1 {name=l212 sig_type=std_logic lab=VSS}
-N 960 -2650 980 -2650 {lab=VSS}
-C {lab_pin.sym} 980 -2650 0 1 {name=l213 sig_type=std_logic lab=VSS}
-N 960 -2630 980 -2630 {lab=VSS}
-C {lab_pin.sym} 980 -2630 0 1 {name=l214 sig_type=std_logic lab=VSS}
-T {dummy at a row end} 740 -2570 0 0 0.2 0.2 {layer=8}
-C {wadq_unit.sym} 1400 -2600 0 0 {name=xdummy2}
-N 1240 -2710 1220 -2710 {lab=VSS}
-C {lab_pin.sym} 1220 -2710 0 0 {name=l215 sig_type=std_logic lab=VSS}
-N 1240 -2690 1220 -2690 {lab=VSS}
-C {lab_pin.sym} 1220 -2690 0 0 {name=l216 sig_type=std_logic lab=VSS}
-N 1240 -2670 1220 -2670 {lab=VSS}
-C {lab_pin.sym} 1220 -2670 0 0 {name=l217 sig_type=std_logic lab=VSS}
-N 1240 -2650 1220 -2650 {lab=VSS}
-C {lab_pin.sym} 1220 -2650 0 0 {name=l218 sig_type=std_logic lab=VSS}
-N 1240 -2630 1220 -2630 {lab=VSS}
-C {lab_pin.sym} 1220 -2630 0 0 {name=l219 sig_type=std_logic lab=VSS}
-N 1240 -2610 1220 -2610 {lab=VSS}
-C {lab_pin.sym} 1220 -2610 0 0 {name=l220 sig_type=std_logic lab=VSS}
-N 1560 -2710 1580 -2710 {lab=VSS}
-C {lab_pin.sym} 1580 -2710 0 1 {name=l221 sig_type=std_logic lab=VSS}
-N 1560 -2690 1580 -2690 {lab=VSS}
-C {lab_pin.sym} 1580 -2690 0 1 {name=l222 sig_type=std_logic lab=VSS}
-N 1560 -2670 1580 -2670 {lab=VSS}
-C {lab_pin.sym} 1580 -2670 0 1 {name=l223 sig_type=std_logic lab=VSS}
-N 1560 -2650 1580 -2650 {lab=VSS}
-C {lab_pin.sym} 1580 -2650 0 1 {name=l224 sig_type=std_logic lab=VSS}
-N 1560 -2630 1580 -2630 {lab=VSS}
-C {lab_pin.sym} 1580 -2630 0 1 {name=l225 sig_type=std_logic lab=VSS}
-T {dummy at a row end} 1340 -2570 0 0 0.2 0.2 {layer=8}
-C {wadq_unit.sym} 2000 -2600 0 0 {name=xdummy3}
-N 1840 -2710 1820 -2710 {lab=VSS}
-C {lab_pin.sym} 1820 -2710 0 0 {name=l226 sig_type=std_logic lab=VSS}
-N 1840 -2690 1820 -2690 {lab=VSS}
-C {lab_pin.sym} 1820 -2690 0 0 {name=l227 sig_type=std_logic lab=VSS}
-N 1840 -2670 1820 -2670 {lab=VSS}
-C {lab_pin.sym} 1820 -2670 0 0 {name=l228 sig_type=std_logic lab=VSS}
-N 1840 -2650 1820 -2650 {lab=VSS}
-C {lab_pin.sym} 1820 -2650 0 0 {name=l229 sig_type=std_logic lab=VSS}
-N 1840 -2630 1820 -2630 {lab=VSS}
-C {lab_pin.sym} 1820 -2630 0 0 {name=l230 sig_type=std_logic lab=VSS}
-N 1840 -2610 1820 -2610 {lab=VSS}
-C {lab_pin.sym} 1820 -2610 0 0 {name=l231 sig_type=std_logic lab=VSS}
-N 2160 -2710 2180 -2710 {lab=VSS}
-C {lab_pin.sym} 2180 -2710 0 1 {name=l232 sig_type=std_logic lab=VSS}
-N 2160 -2690 2180 -2690 {lab=VSS}
-C {lab_pin.sym} 2180 -2690 0 1 {name=l233 sig_type=std_logic lab=VSS}
-N 2160 -2670 2180 -2670 {lab=VSS}
-C {lab_pin.sym} 2180 -2670 0 1 {name=l234 sig_type=std_logic lab=VSS}
-N 2160 -2650 2180 -2650 {lab=VSS}
-C {lab_pin.sym} 2180 -2650 0 1 {name=l235 sig_type=std_logic lab=VSS}
-N 2160 -2630 2180 -2630 {lab=VSS}
-C {lab_pin.sym} 2180 -2630 0 1 {name=l236 sig_type=std_logic lab=VSS}
-T {dummy at a row end} 1940 -2570 0 0 0.2 0.2 {layer=8}
+T {Dummy units: drawn in the layout with every terminal on VSS, so LVS drops them} 40 -2650 0 0 0.3 0.3 {layer=8}
 C {wadq_unit.sym} 200 -3000 0 0 {name=xidle0}
 N 40 -3110 20 -3110 {lab=VSS}
 C {lab_pin.sym} 20 -3110 0 0 {name=l300 sig_type=std_logic lab=VSS}

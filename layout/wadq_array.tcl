@@ -15,10 +15,13 @@ wadq::reference_cell wadq_array_ref
 namespace eval wadq {
     variable left 5.0
     variable columns 13
-    variable channel 12.6
-    variable track_pitch 1.2
+
+    # Track pitches from the row A side down. TREF's VSS neighbour sits far off and OUTIP's
+    # close, so that the two buses differ by what the idle units' extra drains add to TREF.
+    variable track_pitches {1.3 1.5 5.0 1.5 1.5 1.5 1.5 1.5 1.5}
+    variable channel [expr {1.8 + [::tcl::mathop::+ {*}$track_pitches]}]
     variable track_width 0.5
-    variable right [expr {5.0 + 13 * 14.0 + 3.0}]
+    variable right [expr {$left + $columns * $pitch + 3.0}]
 
     # Channel tracks from the row A side down
     variable tracks {VSS OUTIP TREF VSS OUTIN VSS OUTQP VSS OUTQN VSS}
@@ -29,6 +32,9 @@ namespace eval wadq {
         A2 {1 0} B3 {1 1} A4 {1 2} B5 {1 3} B7 {1 4} A8 {1 5} B9 {1 6} A10 {1 7}
         B2 {2 0} A3 {2 1} B4 {2 2} A5 {2 3} A7 {2 4} B8 {2 5} A9 {2 6} B10 {2 7}
     }
+
+    # Idle columns that tap TREF; each joins its left neighbour
+    variable tref_taps {1 12}
 
     # Left-edge joins of the ring node rails
     variable rail_joins {VG1 0.6 VG2 1.6 VCAS 2.6}
@@ -73,8 +79,9 @@ proc wadq::uvia {column row name x y args} {
 proc wadq::track_y {index} {
     variable height
     variable channel
-    variable track_pitch
-    return [expr {2 * $height + $channel - 0.9 - $index * $track_pitch}]
+    variable track_pitches
+    set offset [::tcl::mathop::+ 0 {*}[lrange $track_pitches 0 [expr {$index - 1}]]]
+    return [expr {2 * $height + $channel - 0.9 - $offset}]
 }
 
 # Index of a net's track nearest a row
@@ -253,14 +260,19 @@ foreach row {A B} {
             foreach k {1 2 3} {
                 wadq::strip_tie $column $row [expr {[lindex $wadq::switch_x $k] + 0.63}]
             }
+            # Join each pair of idle units in one strap, and tap TREF once per pair
             set first [lindex $wadq::switch_x 0]
             set last [lindex $wadq::switch_x end]
-            wadq::urect $column $row metal3 [expr {$first - 0.2}] [expr {$wadq::strap_y - 0.2}] \
-                [expr {$last + 0.2}] [expr {$wadq::strap_y + 0.2}]
+            if {$column in $wadq::tref_taps} {
+                wadq::tap $column $row $first $wadq::drain_top TREF
+            } else {
+                set last [expr {$wadq::pitch + $first}]
+            }
+            wadq::urect $column $row metal3 [expr {$first - 0.15}] [expr {$wadq::strap_y - 0.15}] \
+                [expr {$last + 0.15}] [expr {$wadq::strap_y + 0.15}]
             foreach x $wadq::switch_x {
                 wadq::uvia $column $row via2 $x $wadq::strap_y 0.2 0.3
             }
-            wadq::tap $column $row $first $wadq::drain_top TREF
         }
     }
 }
@@ -268,7 +280,7 @@ foreach row {A B} {
 puts "wadq_array: tying the dummies"
 set dummy_lines {}
 foreach row {bottom top} {
-    lassign [wadq::at 0 $row 0 $wadq::strap_y] - y
+    lassign [wadq::at 0 $row 0 $wadq::stack_y] - y
     lappend dummy_lines $y
     wadq::rect metal3 3.6 [expr {$y - 0.2}] $rail_end [expr {$y + 0.2}]
     wadq::via via2 [lindex $vss_joins 0] $y 0.2 0.4
@@ -281,7 +293,6 @@ foreach row {bottom top} {
         foreach x $wadq::switch_x {
             wadq::strip_tie $column $row $x
             wadq::strip_tie $column $row [expr {$x + 0.63}]
-            wadq::uvia $column $row via2 $x $wadq::strap_y 0.2 0.3
         }
     }
 }
@@ -326,8 +337,6 @@ incr index
 set y [wadq::track_y 0]
 wadq::pin VSS metal3 [expr {$wadq::right - 0.5}] [expr {$y - $half}] $wadq::right [expr {$y + $half}] $index ground
 
-select top cell
-set bbox [box values]
 save wadq_array
 foreach cell [cellname list allcells] {
     if {[string match sg13_lv_nmos_* $cell]} {

@@ -24,8 +24,8 @@ namespace eval wadq {
     variable xbar_y 10.1
     variable sbar_y 17.35
     variable stack_y 21.3
-    variable strap_y 22.1
-    variable drain_top 22.4
+    variable strap_y 20.6
+    variable drain_top 21.0
     variable source_gate_x 5.56
     variable cascode_gate_x 6.31
     variable vss_tie_x 7.0

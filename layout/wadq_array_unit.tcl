@@ -49,7 +49,8 @@ proc wadq::via {name x y {pad_x 0.4} {pad_y 0.4}} {
     rect $name [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
 }
 
-# Place one generated NMOS by its centre
+# Place one generated NMOS by its centre. Gates get no vias: the generator's Metal2 gate
+# pads sit 0.2 um from the column Metal2 and would block the stubs that leave the device.
 proc wadq::nmos {name cx cy ring w l nf args} {
     lassign $ring rx ry
     box values [format %.3fum [expr {$cx - $rx}]] [format %.3fum [expr {$cy - $ry}]] \
@@ -152,6 +153,7 @@ proc wadq::draw_switches {} {
 
     set names {ip in qp qn}
     foreach x $switch_x name $names {
+        # Leave the ring's top side bare of contacts and Metal1, to make room for the gate via
         nmos switch_$name $x $switch_y $switch_ring 1.25 0.25 2 gtc 0 full_metal 0
 
         # Take the outer columns down to the S bar

@@ -6,9 +6,9 @@ NETLISTS   := $(CELLS:%=build/xschem/%.spice)
 PYTHON     ?= python3
 export PDK := ihp-sg13g2
 
-.PHONY: all netlists layout rtl syn stimuli vectors test clean
+.PHONY: all netlists layout extracted rtl syn stimuli vectors test clean
 
-all: netlists layout rtl syn stimuli
+all: netlists layout extracted rtl syn stimuli
 
 netlists: $(NETLISTS)
 
@@ -28,6 +28,17 @@ layout: build/layout/wadq_array.mag
 build/layout/wadq_array.mag: layout/wadq_array.tcl layout/wadq_array_unit.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null
 	@test -f $@
+
+# Extracted array for the benches of the whole IP, its fingers merged so that they run as fast as
+# on the schematic; its capacitors are Magic's, unchanged
+extracted: build/extracted/wadq_array.merged.spice
+
+build/extracted/wadq_array.spice: build/layout/wadq_array.mag build/xschem/wadq_array.spice build/xschem/wadq_unit.spice
+	signoff extract signoff/wadq_array.toml wadq_array
+	@test -f $@
+
+build/extracted/wadq_array.merged.spice: build/extracted/wadq_array.spice layout/merge_fingers.py
+	$(PYTHON) layout/merge_fingers.py $< $@
 
 rtl: build/rtl/wadq_ctrl.vvp
 

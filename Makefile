@@ -6,7 +6,7 @@ NETLISTS   := $(CELLS:%=build/xschem/%.spice)
 PYTHON     ?= python3
 export PDK := ihp-sg13g2
 
-.PHONY: all netlists layout extracted rtl syn stimuli vectors test clean
+.PHONY: all netlists layout extracted layout-png rtl syn stimuli vectors test clean
 
 all: netlists layout extracted rtl syn stimuli
 
@@ -39,6 +39,12 @@ build/extracted/wadq_array.spice: build/layout/wadq_array.mag build/xschem/wadq_
 
 build/extracted/wadq_array.merged.spice: build/extracted/wadq_array.spice layout/merge_fingers.py
 	$(PYTHON) layout/merge_fingers.py $< $@
+
+# Layout picture for the documents, from the GDS that the extraction writes
+layout-png: doc/wadq_array_layout.png
+
+doc/wadq_array_layout.png: build/extracted/wadq_array.spice layout/plot_layout.py
+	klayout -zz -r layout/plot_layout.py -rd gds=build/extracted/wadq_array.gds -rd cell=wadq_array -rd png=$@ -rd width=1400
 
 rtl: build/rtl/wadq_ctrl.vvp
 

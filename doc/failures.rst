@@ -203,3 +203,47 @@ CI of commit 9f8ac7d, though, ngspice stopped with 'timestep too small' in the w
 ss_hot (at 2.5 ns) and in one trim sample at ss_cold (at node TREF), so the change was reverted
 (commit e08621d) and the case stands in ``signoff/pending``. The instrumented decks were copies in a
 scratch folder and were not kept.
+
+Extracted array slowed every bench by half
+------------------------------------------
+
+Magic writes every finger of the drawn array as a device of its own and keeps the shorted dummies,
+so the extracted array has 920 transistors against 132 on the schematic, and the settle bench at
+ss_hot took 2.4 minutes instead of 1.1 (``signoff sim signoff/wadq.toml settle --corner ss_hot
+--samples 0``). The whole-circuit runs, already at 19 minutes, would have passed the 20-minute cap.
+The fix is ``layout/merge_fingers.py``, which the Makefile runs on the extraction: fingers that are
+exact copies (drain and source in either order, the same junction areas) become one device with
+``m`` copies, and devices with every terminal on VSS are dropped. The merged array has 158 devices,
+keeps every capacitor of Magic's extraction, and gave the same settling error (0.0471 LSB at ss_hot)
+in 1.1 minutes. The drain capacitance of OUTIP and TREF at 0.65, 0.9 and 1.09 V agreed with the
+unmerged netlist to eight digits in a one-off AC deck that was not kept.
+
+A first version merged fingers into one device with ``ng`` fingers and the summed junction areas.
+That gave OUTIP about 10 fF less capacitance (118 against 108 fF at 0.9 V) and moved the settling
+error from 0.0471 to 0.0431 LSB: with explicit junction areas, the kit's PSP model gave a two-finger
+device 15 % less drain capacitance than the same two fingers apart (6.62 against 5.63 fF in a
+one-device deck), while ``m=2`` matched exactly. Copies with ``m`` share one mismatch draw whose
+sigma follows the total area, so a group's mismatch has the same spread as its fingers drawn apart.
+
+Array bench refused by the array's own configuration
+----------------------------------------------------
+
+The first array configuration reused the array bench with the bias and trim DAC schematics as
+fixtures. signoff's analog kind judges a row as met on the schematic while any cell of its bench has
+no layout, so the row could not pass. The array's own bench (``benches/array_alone.sp``) feeds each
+ring reference 40 uA from an ideal source and holds VCAS 0.14 V above VG1, as the bias block holds it
+(0.11 to 0.17 V over the four corners in a one-off operating point of the bias and array).
+
+Traps in drawing the array
+--------------------------
+
+The generator's Metal2 gate pads sit 0.2 um from the column's Metal2, so nothing could leave a
+device past them. The array draws its devices with ``viagate 0`` and its own Metal1 gate bars, and
+the switch rings leave their top side bare so that the gate via fits above the right column. LVS
+refused guard rings that reached VSS only through the substrate, so Metal1 bridges join the source
+and cascode rings, each reference has a VSS tap, and the dummy rows have VSS lines. A full Metal1
+fill between the source and cascode rings made the ring wide under rule M1.e next to the gate pads,
+so two narrow bridges beyond the pads replace it. In Magic's Tcl, a FIXED_BBOX set with
+``property`` came back scaled 200 times after a save (cells are now placed with ``getcell ... child
+0 0 parent X Y``), a procedure named ``port`` hid Magic's own command, and ``load`` of an existing
+.mag drew on top of the old cell, so the script deletes ``build/layout/*.mag`` first.

@@ -37,7 +37,7 @@ build/extracted/wadq_array.spice: build/layout/wadq_array.mag build/xschem/wadq_
 	signoff extract signoff/wadq_array.toml wadq_array
 	@test -f $@
 
-build/extracted/wadq_array.merged.spice: build/extracted/wadq_array.spice layout/merge_fingers.py
+build/extracted/wadq_array.merged.spice: build/extracted/wadq_array.spice layout/merge_fingers.py layout/netlist_text.py
 	$(PYTHON) layout/merge_fingers.py $< $@
 
 # Layout picture for the documents, from the GDS that the extraction writes

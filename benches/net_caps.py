@@ -5,32 +5,11 @@ import re
 import sys
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "layout"))
+import netlist_text  # noqa: E402
+from netlist_text import NetlistError, logical_lines, number  # noqa: E402
+
 NETS = ["OUTIP", "TREF", "OUTIN", "OUTQP", "OUTQN", "VG1", "VG2", "VCAS"]
-SCALES = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
-
-
-class NetlistError(Exception):
-    pass
-
-
-def farads(text):
-    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)([afpnum]?)f?", text.lower())
-    if not match:
-        raise NetlistError(f"capacitor value {text!r} is not a number")
-    return float(match.group(1)) * SCALES.get(match.group(2), 1.0)
-
-
-def logical_lines(text):
-    lines = []
-    for raw in text.splitlines():
-        line = raw.strip()
-        if not line or line.startswith("*"):
-            continue
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:].strip()
-        else:
-            lines.append(line)
-    return lines
 
 
 def net_capacitance(text, cell):
@@ -40,6 +19,8 @@ def net_capacitance(text, cell):
     found = False
     for line in logical_lines(text):
         words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
         keyword = words[0].lower()
         if keyword == ".subckt":
             inside = len(words) > 1 and words[1] == cell
@@ -55,7 +36,7 @@ def net_capacitance(text, cell):
         if len(words) < 4:
             raise NetlistError(f"capacitor line has no value: {line}")
         value = words[3].split("=", 1)[-1] if "=" in words[3] else words[3]
-        capacitance = farads(value)
+        capacitance = number(value, "f")
         first, second = words[1].upper(), words[2].upper()
         if first == second:
             continue
@@ -86,8 +67,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (NetlistError, OSError) as error:
-        print(f"net_caps: {error}")
-        sys.exit(1)
+    netlist_text.run(main, "net_caps")

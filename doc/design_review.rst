@@ -163,11 +163,12 @@ Nothing here eases a row. Findings still open are marked so.
    * - C4
      - Settling at ss_hot held only with 20 fF on each output; a drawn array has 50 to 100 fF.
      - blocks settling once drawn
-     - Wire loads from a floor plan of the array (47.5 fF on each output bus, 8 to 11 fF on each gate
-       line, ``spice/wadq_core_wires.spice``); ring drivers with a shorter clock path and a
-       make-before-break crossing.
-     - ``settle`` bench: 0.0383 LSB at ss_hot with the floor-plan wires (``signoff sim
-       signoff/wadq.toml settle --corner ss_hot``), and 0.0383 LSB at ss_hot in the CI run of e08621d. The extracted array is the next step.
+     - Wire loads from a floor plan of the array before drawing (47.5 fF on each output bus); ring
+       drivers with a shorter clock path and a make-before-break crossing; the drawn array's output
+       buses on Metal3 in one channel between the two unit rows, each beside VSS tracks.
+     - ``settle`` bench on the extracted array: 50.2 to 54.2 fF of wiring on each output bus and 7.7
+       to 10.1 fF on each gate line (``net_caps`` bench of ``signoff/wadq_array.toml``), and
+       SETTLE_CI at ss_hot in the CI run of CI_COMMIT (0.0383 LSB with the floor-plan estimate).
    * - C5
      - The comparator offset was 2.9 mV sigma at ff_cold (1.24 % of full scale), so about 3 % of good
        chips raised FAULT.
@@ -179,8 +180,11 @@ Nothing here eases a row. Findings still open are marked so.
    * - C6
      - Kickback cancellation rests on OUTIP and TREF carrying equal capacitance.
      - degrades fs_error once drawn
-     - TREF runs as a dummy bus beside OUTIP; in the floor-plan estimate the two differ by 4 fF.
-     - Open until the array is drawn: the extracted capacitances go in the README then.
+     - TREF runs as a dummy bus beside OUTIP through the channel, over the same length, with the idle
+       units' drains joined in pairs so that its 32 drains need four taps against OUTIP's sixteen.
+     - Extracted wiring of OUTIP 54.23 fF and of TREF 58.95 fF, a difference of -4.72 fF against the
+       5 fF bound (the project's row outip_tref_balance in ``signoff/wadq_array.toml``); fs_error and
+       fs_error_mismatch on the extracted array (README).
    * - C7
      - The trim DAC's 0.5 x 0.5 um units gave the 15 to 16 step a sigma of 0.46 step.
      - degrades fs_error
@@ -231,8 +235,11 @@ Review of the changes after the first cut
    * - D2
      - TREF and its idle units drawn inside the array while its schematic has no TREF port.
      - blocks LVS
-     - wadq_array gains a TREF port with the idle units.
-     - Open until the array is drawn (``signoff/pending``, array-layout).
+     - wadq_array gains TREF and VDD ports and holds the eight idle units (source gate on VSS, IP
+       switch gate on VDD, every drain on TREF), so that TREF's drains match OUTIP's over the trim's
+       output range.
+     - LVS of wadq_array in ``signoff/wadq_array.toml`` (matched), and its planted fault, two
+       neighbouring gate pins exchanged, which LVS refuses.
    * - D3
      - A trim bench built from the leaves alone would lack the core's wires and the drivers' state.
      - degrades fs_error_mismatch as a gate

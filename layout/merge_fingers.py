@@ -4,29 +4,10 @@ import re
 import sys
 from pathlib import Path
 
-SCALES = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+import netlist_text
+from netlist_text import NetlistError, logical_lines, number
+
 JUNCTION = ("as", "ad", "ps", "pd")
-
-
-class NetlistError(Exception):
-    pass
-
-
-def number(text):
-    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[afpnumkg])?", text.lower())
-    if not match:
-        raise NetlistError(f"{text!r} is not a number")
-    return float(match.group(1)) * SCALES.get(match.group(2) or "", 1.0)
-
-
-def logical_lines(text):
-    lines = []
-    for raw in text.splitlines():
-        if raw.startswith("+") and lines:
-            lines[-1] += " " + raw[1:].strip()
-        else:
-            lines.append(raw.rstrip())
-    return lines
 
 
 def parse_device(line):
@@ -126,8 +107,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (NetlistError, OSError) as error:
-        print(f"merge_fingers: {error}")
-        sys.exit(1)
+    netlist_text.run(main, "merge_fingers")

@@ -110,23 +110,24 @@ proc wadq::strip_tie {column row x} {
     return $y
 }
 
-# Tie gates of the source, cascode and switches to their rings in Metal1
+# Tie a device's gate bar to its ring in Metal1
+proc wadq::tie_gate {column row device_y x} {
+    variable gate_row_source
+    set bar [expr {$device_y - $gate_row_source - 0.08}]
+    set ring [expr {$device_y - 3.09 + 0.08}]
+    urect $column $row metal1 $x $ring [expr {$x + 0.3}] [expr {$bar + 0.05}]
+}
+
 proc wadq::tie_source_gate {column row} {
     variable center
     variable source_y
-    variable gate_row_source
-    set bar [expr {$source_y - $gate_row_source - 0.08}]
-    set ring [expr {$source_y - 3.09 + 0.08}]
-    urect $column $row metal1 [expr {$center + 1.0}] $ring [expr {$center + 1.3}] [expr {$bar + 0.05}]
+    tie_gate $column $row $source_y [expr {$center + 1.0}]
 }
 
 proc wadq::tie_cascode_gate {column row} {
     variable center
     variable cascode_y
-    variable gate_row_source
-    set bar [expr {$cascode_y - $gate_row_source - 0.08}]
-    set ring [expr {$cascode_y - 3.09 + 0.08}]
-    urect $column $row metal1 [expr {$center - 4.7}] $ring [expr {$center - 4.4}] [expr {$bar + 0.05}]
+    tie_gate $column $row $cascode_y [expr {$center - 4.7}]
 }
 
 # Place one frame

@@ -9,6 +9,9 @@ WADQ trim: the start-up search of both rings on the analog core
 Vdd vdd 0 {vdd}
 Ibias ibias 0 40u
 Rbias ibias 0 100Meg
+* The bias pin's own 100 fF, without which ngspice stopped with 'timestep too small' at IBIAS in
+* one mismatch sample at ss_hot on the extracted array
+Cbias ibias 0 100f
 Iref tref 0 320u
 Rref tref 0 100Meg
 

@@ -247,3 +247,25 @@ so two narrow bridges beyond the pads replace it. In Magic's Tcl, a FIXED_BBOX s
 ``property`` came back scaled 200 times after a save (cells are now placed with ``getcell ... child
 0 0 parent X Y``), a procedure named ``port`` hid Magic's own command, and ``load`` of an existing
 .mag drew on top of the old cell, so the script deletes ``build/layout/*.mag`` first.
+
+Planted driver fault no longer caught by the settling row (open)
+----------------------------------------------------------------
+
+The planted break-before-make driver (``tests/faults/driver_break_before_make.patch``) failed the
+settling row with the floor-plan wires (0.117 LSB at tt). On the extracted array it leaves 0.0973
+LSB at tt, 0.0796 at ss_hot, 0.0716 at ff_cold and 0.0070 at ss_cold (the fault run of ``signoff
+run signoff/wadq.toml`` on commit f99bc93), inside the 0.1 LSB row, so the row no longer catches
+it. Which part of the extracted wiring moved the figure was not isolated. The fault stays in
+``signoff/wadq.toml`` and is listed in ``signoff/pending`` as a miss.
+
+A probe of the source node of two cells (a copy of the settle bench at tt, not kept) showed the
+slip clearly: the node fell by up to 116 mV during a crossing against 41 mV with the good driver.
+No row judges that dip yet, because a limit for it could not be derived from the settling budget.
+
+Trim search stopped at IBIAS in one mismatch sample
+---------------------------------------------------
+
+On the extracted array, ngspice stopped the trim bench at ss_hot, mismatch sample 6, with 'timestep
+too small' at node IBIAS (the full run of ``signoff run signoff/wadq.toml`` on commit f99bc93). The
+bias input is a diode-connected gate with little capacitance. The trim bench now gives the bias pin
+100 fF to ground, and the same sample, run by hand from its run folder, completed its search.

@@ -141,7 +141,7 @@ Nothing here eases a row. Findings still open are marked so.
      - Replica and bench cells on a supply of their own; the controller's power from a gate-level
        replay of the run's own inputs; the trim and search registers' clock stops after READY
        (0.71 to 0.43 mW on the same replay).
-     - ``whole`` bench, row power (1.55 mW at tt in the CI run of e08621d, controller 0.42 mW); ``tests/test_controller_power.py``: a toggle rate
+     - ``whole`` bench, row power (1.55 mW at tt in the CI run of 2068bac, controller 0.42 mW); ``tests/test_controller_power.py``: a toggle rate
        of one and of one half a cycle against OpenSTA's own figure for that activity, a late
        window, a garbled VCD, a missing netlist and an unknown input.
    * - C2
@@ -168,7 +168,7 @@ Nothing here eases a row. Findings still open are marked so.
        buses on Metal3 in one channel between the two unit rows, each beside VSS tracks.
      - ``settle`` bench on the extracted array: 50.2 to 54.2 fF of wiring on each output bus and 7.7
        to 10.1 fF on each gate line (``net_caps`` bench of ``signoff/wadq_array.toml``), and
-       SETTLE_CI at ss_hot in the CI run of CI_COMMIT (0.0383 LSB with the floor-plan estimate).
+       0.0471 LSB at ss_hot in the CI run of 2068bac (0.0383 LSB with the floor-plan estimate).
    * - C5
      - The comparator offset was 2.9 mV sigma at ff_cold (1.24 % of full scale), so about 3 % of good
        chips raised FAULT.
@@ -197,7 +197,7 @@ Nothing here eases a row. Findings still open are marked so.
      - The mismatch row of the full scale on the short trim bench, the start-up in the whole bench,
        ring drivers, lighter dummy loads, kit inverters on the bridged outputs, a looser tolerance
        for the code stream only.
-     - The run times in the README, from signoff's run logs (157 CPU minutes in the CI run of e08621d, longest run 19.3 minutes).
+     - The run times in the README, from signoff's run logs (137 CPU minutes in the CI run of 2068bac, both configurations, longest run 14.8 minutes).
    * - C9
      - Dropping the railed-first-search term, or > turned into >= on the spread limit, passed every
        written vector.
@@ -231,7 +231,7 @@ Review of the changes after the first cut
      - blocks landing on two cores
      - The whole bench gives the start-up's figures, the trim bench takes the mismatch row, the array
        bench sweeps its cells in one DC analysis, and the planted fault aims at the settling row.
-     - The run times in the README (157 CPU minutes in the CI run of e08621d, longest run 19.3 minutes).
+     - The run times in the README (137 CPU minutes in the CI run of 2068bac, both configurations, longest run 14.8 minutes).
    * - D2
      - TREF and its idle units drawn inside the array while its schematic has no TREF port.
      - blocks LVS
@@ -243,8 +243,10 @@ Review of the changes after the first cut
    * - D3
      - A trim bench built from the leaves alone would lack the core's wires and the drivers' state.
      - degrades fs_error_mismatch as a gate
-     - The trim bench runs ``wadq_core_analog`` with its wires, the gates held through kit cells.
-     - Without mismatch it ends on the whole run's search codes at all four locked corners (15, 16, 15 and 14 at tt, ss_cold, ss_hot and ff_cold) (README).
+     - The trim bench runs ``wadq_core_analog`` with the extracted array, the gates held through kit
+       cells.
+     - Without mismatch it ends on the whole run's search codes at all four locked corners (15, 16 15
+       15 15, 15 and 14 at tt, ss_cold, ss_hot and ff_cold) (README).
    * - D4
      - The spread limit set from 6 samples.
      - false FAULT

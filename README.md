@@ -23,7 +23,8 @@ scale against a 320 uA reference with a 5-bit current DAC and a StrongARM compar
 | block | kind | file |
 |---|---|---|
 | wadq_bias, wadq_trimdac, wadq_unit, wadq_array, wadq_driver, wadq_comparator, wadq_load | xschem leaves of sg13_lv devices and kit passives | `xschem/` |
-| wadq_core | SPICE: `wadq_drivers` (the two ring drivers) and `wadq_core_analog` (bias, trim DACs, array, comparator, the idle units on TREF, the comparator's input switches on the other outputs, estimated wire loads) | `spice/wadq_core.spice`, `spice/wadq_core_wires.spice` |
+| wadq_array layout | Magic Tcl script: 16 units, 8 idle TREF units, the two ring references and a row of dummies above and below, common centroid | `layout/wadq_array.tcl`, `layout/wadq_array_unit.tcl` |
+| wadq_core | SPICE: `wadq_drivers` (the two ring drivers) and `wadq_core_analog` (bias, trim DACs, array, comparator, the comparator's input switches on the other outputs) | `spice/wadq_core.spice` |
 | wadq | SPICE: the core, the controller through d_cosim (Icarus) and a kit cell on every bridged line | `spice/wadq.spice` |
 | wadq_ctrl | SystemVerilog: complex element rotation and the start-up trim | `rtl/wadq_ctrl.sv` |
 
@@ -35,33 +36,83 @@ switches, sized to rise faster than it falls so that one switch of a cell conduc
 The drivers' clock is a NAND of CLK and DRVEN inside each driver, which is free of glitches because
 the controller changes DRVEN on the falling edge, while CLK is low.
 
+## Array layout
+
+![wadq_array layout](doc/wadq_array_layout.png)
+
+`make layout` draws the array with Magic in batch (`layout/wadq_array.tcl`) into `build/layout/`. It
+measures 190.0 by 109.8 um. Two rows of thirteen unit sites face one bus channel between them. The
+upper row is mirrored, so that every switch sits beside the channel and every source device keeps
+the same orientation. Columns 2 to 5 and 7 to 10 hold the sixteen active units, ring 1 at A2 B3 A4 B5
+B7 A8 B9 A10 and ring 2 at the other eight of those sites, so each ring's centroid lies in the centre
+column, where the ring references sit (R1 in row A, R2 in row B). Columns 0, 1, 11 and 12 hold the
+eight idle units that load TREF, and a row of dummy units with every terminal on VSS lies above and
+below. The channel carries the outputs and TREF on Metal3, in the order VSS, OUTIP, TREF, VSS, OUTIN,
+VSS, OUTQP, VSS, OUTQN, VSS from row A, and they leave at the right edge, where the loads are placed.
+The 64 switch gate lines come up on Metal4 from the bottom edge, where the ring drivers are placed,
+and VG1, VG2 and VCAS enter at the left edge. The picture is made by `make layout-png`
+(`layout/plot_layout.py` in KLayout).
+
+`signoff/wadq_array.toml` judges the drawn array alone: DRC in the kit's KLayout deck, LVS against
+the xschem netlist, the unit_mismatch row on its extraction with ideal ring references
+(`benches/array_alone.sp`), and the project's row outip_tref_balance. Every bench of
+`signoff/wadq.toml` simulates the extracted array. `make extracted` runs `signoff extract` and then
+`layout/merge_fingers.py`, which turns Magic's separate fingers into copies with `m` and drops the
+shorted dummies (920 devices become 158) and keeps every capacitor, so that the benches run as fast
+as on the schematic. In a one-off AC deck, not kept, the merged and unmerged netlists gave OUTIP and
+TREF the same capacitance to eight digits.
+
+The wiring capacitance of the extracted array (`net_caps` bench, coupling counted on both nets):
+
+| net | wiring |
+|---|---|
+| OUTIP | 54.23 fF |
+| TREF | 58.95 fF |
+| OUTIN, OUTQP, OUTQN | 50.32, 50.45, 50.17 fF |
+| VG1, VG2 | 132.96, 131.02 fF |
+| VCAS | 390.60 fF |
+| switch gate lines | 7.65 to 10.10 fF |
+
+OUTIP and TREF differ by 4.72 fF, inside the 5 fF that the kickback balance allows. Their whole
+capacitance in the trim state at tt, devices included, was 118 and 127 fF at 0.9 V, 100 and 99 fF at
+1.09 V, and 424 and 438 fF at 0.65 V, where the cascodes leave saturation (the same one-off AC deck).
+Each idle unit keeps one switch on so that TREF follows OUTIP over that range.
+
 ## Results
 
-Every figure below comes from the schematic (xschem netlists of the leaves, the kit's standard cells
-for the bridges, wire loads estimated from a floor plan of the array), from the CI run named in the
-last column. Nothing is extracted from a layout yet, and no figure comes from the model yet. The row
-names are those of the specification's locked limits.
+Every figure below comes from the CI run named in the last column, with the drawn array extracted
+(Magic's capacitance, fingers merged as above) in every bench and the other blocks from their xschem
+netlists and the kit's standard cells. signoff prints these rows as met on the schematic, because the
+other blocks have no layout. No figure comes from the model yet. The row names are those of the
+specification's locked limits.
 
-| row | figure | limit | corners | run |
-|---|---|---|---|---|
-| unit_mismatch | 0.77, 0.88, 0.64, 0.91 % (sigma of 16 samples) | at most 1.0 % | tt, ss_cold, ss_hot, ff_cold | CI |
-| settling | 0.0016, 0.0045, 0.0383, 0.0002 LSB | at most 0.1 LSB | tt, ss_cold, ss_hot, ff_cold | CI |
-| fs_error | 0.042, 0.17, -0.36, -0.18 % | within 1 % | tt, ss_cold, ss_hot, ff_cold | CI |
-| fs_error_mismatch | 0.68 % worst (ff_cold, sample 2), 24 samples | within 1 % | 6 samples at each corner | CI |
-| startup | 136.45 cycles | at most 160 | every corner | CI |
-| function_tt | 0.0022 LSB | at most 0.5 LSB | tt | CI |
-| function | 0.0022, 0.0070, 0.0137, 0.0079 LSB | at most 0.5 LSB | tt, ss_cold, ss_hot, ff_cold | CI |
-| power | 1.55 mW (supply 1.13 mW, controller 0.42 mW) | at most 2.0 mW | tt | CI |
-| full-scale error before trim (reported) | 0.29, -0.08, -0.08, 0.59 % | none | tt, ss_cold, ss_hot, ff_cold | CI |
-| fault_without_reference (the project's own row) | FAULT high, all four searches at code 0, READY after 136.45 cycles | FAULT high | tt | CI |
-| search codes (reported) | 15, 16, 15, 14 in all four searches, FAULT low | none | tt, ss_cold, ss_hot, ff_cold | CI |
-| inband_error, model_agreement, image | not built yet | 20 dB, 1 %, -50 dBc (stretch) | | |
-| logic_bench, logic_reset, route, setup and hold slack | not built yet | 0, 0, 0, 0 ns | | |
+| row | figure | limit | corners | view | run |
+|---|---|---|---|---|---|
+| unit_mismatch | 0.64, 0.71, 0.54, 0.74 % (sigma of 16 samples) | at most 1.0 % | tt, ss_cold, ss_hot, ff_cold | extracted array, bias and trim DACs | CI |
+| unit_mismatch of the array alone (wadq_array) | 0.62, 0.72, 0.51, 0.74 % (sigma of 16 samples) | at most 1.0 % | tt, ss_cold, ss_hot, ff_cold | extracted array, ideal references | CI |
+| settling | 0.0070, 0.0089, 0.0471, 0.0061 LSB | at most 0.1 LSB | tt, ss_cold, ss_hot, ff_cold | extracted array | CI |
+| fs_error | -0.016, -0.40, -0.41, -0.23 % | within 1 % | tt, ss_cold, ss_hot, ff_cold | extracted array | CI |
+| fs_error_mismatch | 0.60 % worst (ff_cold, sample 3), 24 samples | within 1 % | 6 samples at each corner | extracted array | CI |
+| startup | 136.45 cycles | at most 160 | every corner | extracted array | CI |
+| function_tt | 0.0041 LSB | at most 0.5 LSB | tt | extracted array | CI |
+| function | 0.0041, 0.0171, 0.0160, 0.0099 LSB | at most 0.5 LSB | tt, ss_cold, ss_hot, ff_cold | extracted array | CI |
+| power | 1.55 mW (supply 1.13 mW, controller 0.42 mW) | at most 2.0 mW | tt | extracted array | CI |
+| full-scale error before trim (reported) | 0.30, -0.08, -0.08, 0.58 % | none | tt, ss_cold, ss_hot, ff_cold | extracted array | CI |
+| fault_without_reference (the project's own row) | FAULT high, all four searches at code 0 | FAULT high | tt | extracted array | CI |
+| outip_tref_balance (the project's own row, wadq_array) | -4.72 fF | within 5 fF | tt | extracted array | CI |
+| search codes (reported) | 15 15 15 15, 16 15 15 15, 15 15 15 15, 14 14 14 14, FAULT low | none | tt, ss_cold, ss_hot, ff_cold | extracted array | CI |
+| DRC, LVS (wadq_array) | no violation, matched | | | drawn array | CI |
+| inband_error, model_agreement, image | not built yet | 20 dB, 1 %, -50 dBc (stretch) | | | |
+| logic_bench, logic_reset, route, setup and hold slack | not built yet | 0, 0, 0, 0 ns | | | |
 
-CI is `bash .ci/run` on a clean clone of commit e08621d with `../shared` beside it and an empty HOME.
-Its `signoff run signoff/wadq.toml` ended in SIGNOFF OPEN after 24.5 minutes on 8 cores, with 9 of
-18 rows met, every row that is not built yet listed in `signoff/pending`, and the planted circuit
-fault caught. The commits after e08621d change documents and the pending list only.
+CI is `bash .ci/run` on a clean clone of commit 2068bac with `../shared` beside it and an empty
+HOME. It passed in 22.6 minutes on 8 cores. `signoff run signoff/wadq.toml` ended in SIGNOFF OPEN with
+9 of 18 rows met and every row that is not built yet listed in `signoff/pending`.
+`signoff run signoff/wadq_array.toml` ended in SIGNOFF PASS (DRC, LVS, extraction, both rows, and the
+planted layout fault caught by LVS). The planted circuit fault, a ring driver whose crossing breaks
+before it makes, is no longer caught by the settling row on the extracted array (0.0973 LSB at tt
+against the 0.1 LSB row) and stands in `signoff/pending` as a listed miss. The commits after 2068bac
+change documents only.
 
 The power row takes the controller's share from a gate-level replay of the run's own controller
 inputs (reset, enable, codes and the comparator's decisions) on the synthesised netlist, with the
@@ -75,7 +126,7 @@ figure holds the IP alone.
 |---|---|---|
 | comparator offset, 30 samples at ff_cold and at ss_hot, both input orders | `make offset-record` | offset sigma 1.23 mV at ff_cold (0.52 % of full scale, upper 95 % bound 0.67 %) and 1.21 mV at ss_hot; the mean of both orders 0.28 and 0.73 mV |
 | trim DAC steps near code 16, 30 samples at tt and at ff_cold | `make trim-record` | every step from 14 to 18 between 0.71 and 1.32 steps at 3 sigma; the 15 to 16 step has a sigma of 0.10 step at ff_cold (0.46 in the first cut) |
-| crossed corners, shortest bench of each block | `make -j4 crossed` | no row failed at ss 1.32 V -20 C, ff and sf 1.08 V 85 C, ss with passives low; the trim ends at 0.79 % at ff 1.08 V 85 C (listed in `signoff/pending`) |
+| crossed corners, shortest bench of each block | `make -j4 crossed` | on the schematic, no row failed at ss 1.32 V -20 C, ff and sf 1.08 V 85 C, ss with passives low; the trim ends at 0.79 % at ff 1.08 V 85 C, and again at 0.79 % with the extracted array (`make build/crossed/trim.ff_low_hot.log` on commit 9474ed2; listed in `signoff/pending`) |
 
 The records were made with the comparator and trim DAC of this release (commit 32cc899, merged
 unchanged). The offset record sets the FAULT spread limit. With the upper 95 % bound of the offset sigma at
@@ -89,32 +140,34 @@ through kit cells, and without mismatch it must end on the whole-circuit run's s
 
 | corner | whole-circuit run (CI) | trim bench without mismatch | trim bench fs_error_pct |
 |---|---|---|---|
-| tt | 15, 15, 15, 15 | 15, 15, 15, 15 | 0.038 % |
-| ss_cold | 16, 16, 16, 16 | 16, 16, 16, 16 | 0.165 % |
+| tt | 15, 15, 15, 15 | 15, 15, 15, 15 | 0.037 % |
+| ss_cold | 16, 15, 15, 15 | 16, 15, 15, 15 | 0.329 % |
 | ss_hot | 15, 15, 15, 15 | 15, 15, 15, 15 | 0.328 % |
 | ff_cold | 14, 14, 14, 14 | 14, 14, 14, 14 | 0.179 % |
 
 The codes are ring 1 with SWAP low and high, then ring 2. The trim bench's runs are `signoff sim
-signoff/wadq.toml trim --corner tt,ss_cold,ss_hot,ff_cold --samples 0` on commit f0d1fd1, whose
-circuits are those of e08621d.
+signoff/wadq.toml trim --corner tt,ss_cold,ss_hot,ff_cold --samples 0` on commit 3b6531d, whose
+circuits and benches are those of 2068bac. The trim bench prints the size of the error.
 
 ## Set-up and use
 
 The machine needs the tools of the `chip` image: ngspice 45 with d_cosim, Icarus Verilog, xschem,
-Yosys, OpenSTA (`sta`) and the IHP SG13G2 kit under `$PDK_ROOT`, which must be set. The project also
-needs `signoff`, the sign-off command installed on this machine. Its last line is the verdict, and
-only SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failing item is listed in
-`signoff/pending`.
+Magic, Netgen, KLayout, Yosys, OpenSTA (`sta`) and the IHP SG13G2 kit under `$PDK_ROOT`, which must
+be set. The project also needs `signoff`, the sign-off command installed on this machine. Its last
+line is the verdict, and only SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failing item
+is listed in `signoff/pending`.
 
-To build everything and run the whole-circuit bench at the typical corner (start-up trim, two
-full-scale samples, then the fs/4 code stream), which prints the trim, every sample and the power:
+`make` netlists the leaves, draws the array, extracts it with `signoff extract` and merges its
+fingers, builds the controller and writes the stimuli. To build everything and run the whole-circuit
+bench at the typical corner (start-up trim, two full-scale samples, then the fs/4 code stream), which
+prints the trim, every sample and the power:
 
 ```
 make && signoff sim signoff/wadq.toml whole --corner tt --samples 0
 ```
 
 To pass the project's tests (the controller against its cycle reference, and the bench figures,
-the controller's power replay and the records against known answers):
+the controller's power replay, the records and the netlist scripts against known answers):
 
 ```
 python3 -m pip install pytest
@@ -131,24 +184,25 @@ after EN.
 The figures come from the run logs of the CI run above (the time from each run's deck to its last
 log, post script included), on 8 cores.
 
-| bench | runs | sum | longest | budget |
-|---|---|---|---|---|
-| whole | 4 | 74.0 min | 19.3 min (ff_cold) | 4 of at most 18 min |
-| trim | 24 | 60.5 min | 2.9 min | 24 of at most 1.5 min |
-| array | 64 | 5.9 min | 0.27 min | 64 of at most 0.1 min |
-| settle | 4 | 5.0 min | 1.3 min | 4 of at most 2 min |
-| noref | 1 | 6.3 min | 6.3 min | |
-| planted fault (settle) | 4 | 4.9 min | 1.3 min | |
-| all sign-off runs | 101 | 156.6 CPU min | 19.3 min | 180 CPU min, no run over 20 min |
+| configuration | bench | runs | sum | longest | budget |
+|---|---|---|---|---|---|
+| wadq | whole | 4 | 57.6 min | 14.8 min (ff_cold) | 4 of at most 18 min |
+| wadq | trim | 24 | 47.8 min | 3.3 min | 24 of at most 1.5 min |
+| wadq | array | 64 | 4.9 min | 0.23 min | 64 of at most 0.1 min |
+| wadq | settle | 4 | 4.3 min | 1.2 min | 4 of at most 2 min |
+| wadq | noref | 1 | 5.5 min | 5.5 min | |
+| wadq | planted fault (settle) | 4 | 4.3 min | 1.2 min | |
+| wadq_array | array | 64 | 11.3 min | 0.30 min | |
+| wadq_array | DRC, LVS, extraction, net_caps, planted fault (LVS) | 8 | 0.9 min | 0.26 min | |
+| all | all sign-off runs | 173 | 136.6 CPU min | 14.8 min | 180 CPU min, no run over 20 min |
 
-On a machine with two cores the runs would take about 78 minutes (157 CPU minutes on two cores),
-within the 120 minutes that CI is given. The whole-circuit runs took 16.5 to 17.8 minutes in the CI
-run of ddd1a63 (same circuits, without the noref run) and 17.8 to 19.3 minutes here, so they sit at
-or above their planned 18 minutes with every core busy, and under the 20-minute cap. The trim and
-array runs are over their planned times, but the sum is within its budget. The whole-circuit deck went from 27.5 to 17 minutes through ring
-drivers (a fifth fewer Newton iteration costs), the comparator's dummies cut to their input switches
-(9 %), a looser tolerance for the code stream only (8 %), kit inverters on the bridged outputs and
-150 ps clock edges at the bench's source (about a tenth fewer iterations in a 500 ns window).
+On a machine with two cores the runs would take about 68 minutes, within the 120 minutes that CI is
+given. The whole-circuit runs fell from 17.8 to 19.3 minutes in the CI run of e08621d to 14.1 to 14.8
+minutes here. The merged extracted array has 158 devices against the schematic's 172 and no separate
+wire loads; which of the two made the difference was not measured. The trim and
+array runs are over their planned times, but the sum is within its budget. The array bench of the
+array alone simulates Magic's extraction unmerged (920 devices), which is why it takes twice as long
+as the same bench in `signoff/wadq.toml`.
 
 ## Controller
 
@@ -183,9 +237,9 @@ there do not shape the error at +fs/4 and are not used.
 ## Open items
 
 `signoff/pending` lists every row that is not met yet and every part of the specification that is not
-built yet (the error and noise model, the controller's sign-off bench and flow, the drawn array and its
-analog configuration, the remaining planted faults, and the
-crossed corner where the trim has no margin), each with its reason and best figure. The planted
-circuit fault (`tests/faults/driver_break_before_make.patch`, a ring driver whose crossing breaks
-before it makes) is caught by the settling row. Design failures met on the way are in
-`doc/failures.rst`, and the design review in `doc/design_review.rst`.
+built yet (the error and noise model, the controller's sign-off bench and flow, the remaining planted
+faults, the crossed corner where the trim has no margin) and the planted driver fault that the
+settling row no longer catches, each with its reason and best figure. The planted layout fault
+(`tests/faults/array_gate_pins_exchanged.patch`, two neighbouring gate pins exchanged) is caught by
+LVS. Design failures met on the way are in `doc/failures.rst`, and the design review in
+`doc/design_review.rst`.

@@ -94,3 +94,8 @@ Nothing failed a row. Two results need watching, and the first stands in ``signo
   below it keeps 0.214 V against 0.137 V. The cells at code 16 carry 40.27 uA, 0.68 % above nominal,
   which the trim absorbs. These are the figures of finding C10 of the design review. MP2 is not
   re-biased yet, because the error is inside the trim range.
+
+Once the array was drawn, the trim bench was run again at ``ff_low_hot`` with the extracted array
+(``make build/crossed/trim.ff_low_hot.log`` on commit 9474ed2). Every search ended on code 13 and the
+worse ring at 0.79 %, as on the schematic, so the wiring of the drawn array neither adds to nor
+cancels the comparator's kick at that corner. The other crossed runs were not repeated.

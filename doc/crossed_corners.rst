@@ -96,6 +96,6 @@ Nothing failed a row. Two results need watching, and the first stands in ``signo
   re-biased yet, because the error is inside the trim range.
 
 Once the array was drawn, the trim bench was run again at ``ff_low_hot`` with the extracted array
-(``make build/crossed/trim.ff_low_hot.log`` on commit 9474ed2). Every search ended on code 13 and the
-worse ring at 0.79 %, as on the schematic, so the wiring of the drawn array neither adds to nor
-cancels the comparator's kick at that corner. The other crossed runs were not repeated.
+(``make build/crossed/trim.ff_low_hot.log`` on commit b2b6718). Every search ended on code 13 and the
+worse ring at 0.79 %, as on the schematic, so the drawn array's wiring did not change the result
+at that corner. The other crossed runs were not repeated.

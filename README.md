@@ -126,7 +126,7 @@ figure holds the IP alone.
 |---|---|---|
 | comparator offset, 30 samples at ff_cold and at ss_hot, both input orders | `make offset-record` | offset sigma 1.23 mV at ff_cold (0.52 % of full scale, upper 95 % bound 0.67 %) and 1.21 mV at ss_hot; the mean of both orders 0.28 and 0.73 mV |
 | trim DAC steps near code 16, 30 samples at tt and at ff_cold | `make trim-record` | every step from 14 to 18 between 0.71 and 1.32 steps at 3 sigma; the 15 to 16 step has a sigma of 0.10 step at ff_cold (0.46 in the first cut) |
-| crossed corners, shortest bench of each block | `make -j4 crossed` | on the schematic, no row failed at ss 1.32 V -20 C, ff and sf 1.08 V 85 C, ss with passives low; the trim ends at 0.79 % at ff 1.08 V 85 C, and again at 0.79 % with the extracted array (`make build/crossed/trim.ff_low_hot.log` on commit 9474ed2; listed in `signoff/pending`) |
+| crossed corners, shortest bench of each block | `make -j4 crossed` | on the schematic, no row failed at ss 1.32 V -20 C, ff and sf 1.08 V 85 C, ss with passives low; the trim ends at 0.79 % at ff 1.08 V 85 C, and again at 0.79 % with the extracted array (`make build/crossed/trim.ff_low_hot.log` on commit b2b6718; listed in `signoff/pending`) |
 
 The records were made with the comparator and trim DAC of this release (commit 32cc899, merged
 unchanged). The offset record sets the FAULT spread limit. With the upper 95 % bound of the offset sigma at

@@ -158,3 +158,16 @@ offset-record: netlists
 trim-record: netlists
 	signoff sim $(RECORDS) trimsteps --corner tt,ff_cold --samples 30 -j 2
 	$(PYTHON) benches/trim_record.py $(RECORD_RUNS).trimsteps/spec/trimsteps doc/trim_steps.txt tt ff_cold
+
+# Model records (numpy, outside CI)
+.PHONY: osr-sweep spectrum
+
+osr-sweep: doc/osr_sweep.txt doc/osr_sweep.png
+
+doc/osr_sweep.txt doc/osr_sweep.png &: model/osr_sweep.py model/wadq_model.py model/loop.py model/dac.py model/spectrum.py model/controller.py
+	$(PYTHON) model/osr_sweep.py doc/osr_sweep.txt doc/osr_sweep.png
+
+spectrum: doc/model_spectrum.png
+
+doc/model_spectrum.png: model/spectrum_plot.py model/wadq_model.py model/loop.py model/dac.py model/spectrum.py model/controller.py
+	$(PYTHON) model/spectrum_plot.py $@

@@ -1,0 +1,104 @@
+Model of errors and noise
+=========================
+
+The model closes the DAC's cells around a fourth-order complex delta-sigma loop and measures what
+the selection leaves in the band around +fs/4. It is numpy only and runs in about 12 s on one core.
+Every figure it prints comes from the model, not from a circuit simulation.
+
+Loop
+----
+
+The loop filter works on the input minus the DAC's own output, so a DAC error reaches the codes
+unshaped unless the selection shapes it. The filter is (1 - NTF)/NTF, with three poles at +fs/4 and
+one at -fs/4. The NTF has three zeros at z = +j and one at z = -j, and its poles lie on the same angles
+at the radius that gives an out-of-band gain of 2.5 (radius 0.530). The input is a complex tone at
+4095/16384 fs and -6 dBFS, where full scale is 4 LSB on each channel. The quantiser has 9 levels on I
+and on Q, and the centred code is x = (I - 4) + j (Q - 4).
+
+Records are 16384 points after 1024 settling samples, taken through a Hann window. The window is
+needed because the shaped noise outside the band is about 80 dB above the noise in it, and the
+sidelobes of a rectangular window fill the band. A coherent tone leaks into its two neighbouring
+bins only, and the tests check that. In-band means fs/4 +- fs/(2 OSR).
+
+DAC
+---
+
+Each ring steers m cells to + and 8 - m to -, and the rings swap I and Q every sample. The ring
+current follows the trim equation (36.8 uA + 0.2 uA T + 0.1 uA H) / 40 uA, relative to T = 16, H = 0.
+The I path has gain 1 + iq_mismatch/2 and the Q path 1 - iq_mismatch/2. Three selections are
+modelled:
+
+================  ===========================================================================
+selection         rule
+================  ===========================================================================
+rotation          ``Rotation`` of ``model/controller.py``, the controller's cycle reference
+thermometer       cells 0 to m - 1 of the ring, same ring swap
+printed           the pointer rules printed in the rotation paper, section 3.3 (reported only)
+================  ===========================================================================
+
+The DAC error is what remains after a least-squares fit of a x + b x* + c (-1)^n x* is removed (the
+tree-DAC paper, section III, Eq. (4)). The residue is fitted on the band's bins, because rotation's
+error outside the band partly follows the codes, and a fit over the whole record would take a gain
+that is wrong in the band and leave a false tone at the signal. The image is fitted over the whole
+record on a DAC that holds only the two trimmed ring full scales and the path gains.
+
+Each mismatch seed multiplies every cell by (1 + 0.01 N(0,1)), seeds 0 to 19. Each seed's rings are
+then scaled back to the corner's trimmed full scales, as the trim would do, so the seeds move cells
+within a ring and the ring difference stays the corner's own.
+
+Running it
+----------
+
+Run the model on a cells file::
+
+    python3 model/wadq_model.py tests/cases/model_cells.txt --osr 64
+
+The file holds ``key = numbers`` lines, and an indented line continues the key above it. Anything
+after ``#`` is a comment.
+
+==============  ========  ===================================================================
+key             numbers   meaning
+==============  ========  ===================================================================
+cells           16        cell currents in A at T = 16, H = 0, ring 1 cells 0 to 7 then ring 2
+cell_errors     16        instead of cells, relative errors against 40 uA
+trim1, trim2    2         applied T (0 to 31) and H (0 or 1) of each ring
+offset_pct      2         comparator net offset in each input order, % of full scale
+offset_v        2         instead of offset_pct, in V across the load
+load_ohm        1         load for offset_v, 1000 if left out
+iq_mismatch     1         relative gain difference of the I and Q output paths
+==============  ========  ===================================================================
+
+A missing file or key, a wrong count, a value that is not a number or a trim code out of range
+stops the model with exit status 2 and a message.
+
+A bench calls ``wadq_model.figures(cells, trims, offset_pct, iq_mismatch, osr=64, sigma=0.01,
+seeds=range(20))`` and compares ``wadq_model.ring_full_scales(cells, trims)`` (A, ring 1 and ring 2)
+with the transistors' full scales. The main figures are:
+
+=============================  ====================================================================
+figure                         meaning
+=============================  ====================================================================
+inband_reduction_db            in-band DAC error, thermometer over rotation, median of the seeds
+inband_reduction_raw_db        the same with only a x fitted, image included
+inband_reduction_printed_db    thermometer over the printed rule
+sndr_rotation_db               SNDR with rotation, median of the seeds (also thermometer, printed)
+sndr_ideal_db                  SNDR of the loop with an ideal DAC
+sndr_corner_db                 SNDR with rotation and the corner's own cells
+image_dbc                      10 log10((abs(b)^2 + abs(c)^2) / abs(a)^2), also split into iq and ring
+ring1_full_scale_ua            full scale of each ring after the trim, and its error against 320 uA
+offset_residue_pct             mean of the two offsets, which the trim can't cancel
+offset_spread_codes            difference of the two offsets in trim codes of 0.5 %
+=============================  ====================================================================
+
+Records
+-------
+
+``make osr-sweep`` writes ``doc/osr_sweep.txt`` and ``doc/osr_sweep.png`` (OSR 32 to 256, nominal
+cells and 1 % seeds), and ``make spectrum`` writes ``doc/model_spectrum.png`` (seed 0, rotation and
+thermometer, the band at OSR 64 shaded). Neither target is part of ``make all``.
+
+.. image:: osr_sweep.png
+
+.. image:: model_spectrum.png
+
+The tests are in ``tests/test_model.py`` and take about 16 s.

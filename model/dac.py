@@ -1,0 +1,178 @@
+"""Cell selection, cell errors and the image fit of the WADQ DAC."""
+
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from controller import CELLS, TRIM_MID, Rotation  # noqa: E402
+from spectrum import amplitudes, band_bins  # noqa: E402
+
+UNIT = 40e-6
+RING_BASE = 36.8e-6
+TRIM_STEP = 0.2e-6
+HALF_STEP = 0.1e-6
+REFERENCE = 320e-6
+
+
+def trim_scale(code, half):
+    """Ring current relative to T = 16, H = 0: (36.8 uA + 0.2 uA T + 0.1 uA H) / 40 uA."""
+    return (RING_BASE + TRIM_STEP * code + HALF_STEP * half) / (RING_BASE + TRIM_STEP * TRIM_MID)
+
+
+def trimmed_cells(cells, trims):
+    """Cells measured at T = 16, H = 0, scaled by each ring's applied trim (T, H)."""
+    cells = np.asarray(cells, dtype=float)
+    scales = np.repeat([trim_scale(*trims[0]), trim_scale(*trims[1])], CELLS)
+    return cells * scales
+
+
+def ring_full_scales(cells, trims):
+    """Full scale of ring 1 and ring 2 in A after the trim, the sum of each ring's eight cells."""
+    trimmed = trimmed_cells(cells, trims)
+    return float(np.sum(trimmed[:CELLS])), float(np.sum(trimmed[CELLS:]))
+
+
+def seeded_cells(cells, seed, sigma=0.01):
+    """Every cell times (1 + sigma N(0, 1)), drawn from its own fixed seed."""
+    draw = np.random.default_rng(seed).standard_normal(2 * CELLS)
+    return np.asarray(cells, dtype=float) * (1 + sigma * draw)
+
+
+# Selections, each giving the controller's CH and POL words
+
+def mask(cells):
+    return sum(1 << (cell % CELLS) for cell in cells)
+
+
+class Thermometer:
+    """Cells 0 to m - 1 of each ring, with the rings swapping I and Q every sample."""
+
+    def __init__(self):
+        self.i_ring = 1
+
+    def sample(self, code_i, code_q):
+        self.i_ring = 1 - self.i_ring
+        masks = [0, 0]
+        masks[self.i_ring] = (1 << code_i) - 1
+        masks[1 - self.i_ring] = (1 << code_q) - 1
+        return 0xFF << (8 * self.i_ring), masks[0] | masks[1] << 8
+
+
+class PrintedRule:
+    """Pointer rule as printed in the rotation paper, section 3.3, kept for comparison.
+
+    With random codes it leaves the error at +fs/4 as flat as thermometer selection does.
+    """
+
+    def __init__(self):
+        self.pointers = [0, 0]
+        self.n = 0
+
+    def sample(self, code_i, code_q):
+        even = self.n % 2 == 0
+        self.n += 1
+        i_ring = 0 if even else 1
+        q_ring = 1 - i_ring
+        p_i, p_q = self.pointers[i_ring], self.pointers[q_ring]
+
+        # take the I ring's cells, clockwise at even samples and counter-clockwise at odd ones
+        if even:
+            taken_i = mask(p_i + step for step in range(code_i))
+            self.pointers[i_ring] = (p_i + code_i - 1) % CELLS
+        else:
+            taken_i = mask(p_i - step for step in range(code_i))
+            self.pointers[i_ring] = (p_i - code_i + 1) % CELLS
+
+        # take the Q ring's cells clockwise, after its pointer's cell
+        taken_q = mask(p_q + 1 + step for step in range(code_q))
+        self.pointers[q_ring] = (p_q + code_q) % CELLS
+
+        masks = [0, 0]
+        masks[i_ring], masks[q_ring] = taken_i, taken_q
+        return 0xFF << (8 * i_ring), masks[0] | masks[1] << 8
+
+
+SELECTIONS = {"rotation": Rotation, "thermometer": Thermometer, "printed": PrintedRule}
+
+
+# Cell currents to output levels
+
+def ring_levels(ring_cells):
+    """Output of one ring for every POL mask, in LSB: (sum(+) - sum(-)) / (2 x 40 uA)."""
+    ring_cells = np.asarray(ring_cells, dtype=float)
+    total = float(np.sum(ring_cells))
+    levels = []
+    for word in range(1 << CELLS):
+        plus = sum(ring_cells[cell] for cell in range(CELLS) if word >> cell & 1)
+        levels.append((2 * plus - total) / (2 * UNIT))
+    return levels
+
+
+class Dac:
+    """Two rings of cells (A, trimmed), a selection, and the I and Q output paths' gains.
+
+    The I path has gain 1 + iq_mismatch / 2 and the Q path 1 - iq_mismatch / 2.
+    """
+
+    def __init__(self, cells, selection="rotation", iq_mismatch=0.0):
+        cells = np.asarray(cells, dtype=float)
+        if cells.shape != (2 * CELLS,):
+            raise ValueError(f"{cells.size} cell currents, {2 * CELLS} expected")
+        self.levels = (ring_levels(cells[:CELLS]), ring_levels(cells[CELLS:]))
+        self.selection = SELECTIONS[selection]()
+        self.gain_i = 1 + iq_mismatch / 2
+        self.gain_q = 1 - iq_mismatch / 2
+
+    def __call__(self, code_i, code_q):
+        ch, pol = self.selection.sample(code_i, code_q)
+        ring1, ring2 = self.levels
+        if ch == 0xFF:
+            level_i, level_q = ring1[pol & 0xFF], ring2[pol >> 8]
+        else:
+            level_i, level_q = ring2[pol >> 8], ring1[pol & 0xFF]
+        return complex(self.gain_i * level_i, self.gain_q * level_q)
+
+
+def drive(dac, codes_i, codes_q):
+    """Outputs of a DAC for a code sequence, without the loop."""
+    return np.array([dac(int(code_i), int(code_q)) for code_i, code_q in zip(codes_i, codes_q)])
+
+
+# Image fit
+
+def centred(codes_i, codes_q):
+    return (np.asarray(codes_i) - 4) + 1j * (np.asarray(codes_q) - 4)
+
+
+def fit_terms(codes):
+    """Columns x, x* and (-1)^n x* of the centred codes x."""
+    alternate = (-1.0) ** np.arange(len(codes))
+    return np.column_stack([codes, np.conj(codes), alternate * np.conj(codes)])
+
+
+def image_fit(codes, outputs):
+    """Least-squares a x + b x* + c (-1)^n x* over the record; returns a, b, c and the residue.
+
+    The term b x* is the I/Q path mismatch, and c (-1)^n x* the ring difference, which the swap turns
+    into an image inside the band.
+    """
+    terms = fit_terms(codes)
+    (a, b, c), *_ = np.linalg.lstsq(terms, outputs, rcond=None)
+    return complex(a), complex(b), complex(c), outputs - terms @ np.array([a, b, c])
+
+
+def inband_error(codes, outputs, osr, image=True):
+    """In-band power of the DAC error after a x + b x* + c (-1)^n x* (or a x alone) is fitted to the band.
+
+    The fit is made on the band's bins because rotation's error outside the band is large and
+    partly follows the codes, so a fit over the whole record takes a gain that is wrong in the band
+    and leaves a false tone at the signal.
+    """
+    bins = band_bins(osr, len(codes))
+    terms = fit_terms(codes) if image else np.asarray(codes)[:, None]
+    spectra = np.column_stack([amplitudes(column)[bins] for column in terms.T])
+    target = amplitudes(outputs)[bins]
+    weights, *_ = np.linalg.lstsq(spectra, target, rcond=None)
+    return float(np.sum(np.abs(target - spectra @ weights) ** 2))

@@ -1,0 +1,240 @@
+#!/usr/bin/env python3
+"""WADQ model of errors and noise."""
+
+import argparse
+import math
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from controller import CELLS  # noqa: E402
+from dac import (REFERENCE, UNIT, Dac, centred, image_fit, inband_error, ring_full_scales,  # noqa: E402
+                 seeded_cells, trimmed_cells)
+from loop import INPUT_DBFS, MIDDLE, SETTLE_SAMPLES, Loop, ideal_dac, tone  # noqa: E402
+from spectrum import POINTS, TONE_BIN, decibels, sndr  # noqa: E402
+
+SEEDS = range(20)
+SIGMA = 0.01
+OSR = 64
+TRIM_STEP_PCT = 0.5
+FULL_SCALE_POWER = MIDDLE**2
+NOMINAL_CELLS = np.full(2 * CELLS, UNIT)
+
+LOOP = Loop()
+STIMULUS = tone(TONE_BIN, POINTS, INPUT_DBFS)
+
+
+class InputError(Exception):
+    """A cells file that the model can't read."""
+
+
+# One run of the modulator
+
+def modulate(dac):
+    """Centred codes and DAC outputs of the loop around dac, the settling samples dropped."""
+    codes_i, codes_q, outputs = LOOP.run(STIMULUS, dac)
+    return centred(codes_i, codes_q)[SETTLE_SAMPLES:], outputs[SETTLE_SAMPLES:]
+
+
+def judge(codes, outputs, osr):
+    """SNDR of the codes, and the in-band power of the DAC error after each fit."""
+    return dict(sndr=sndr(codes, osr), error=inband_error(codes, outputs, osr),
+                raw=inband_error(codes, outputs, osr, image=False))
+
+
+def seed_runs(cells, trims, iq_mismatch, selections, sigma=SIGMA, seeds=SEEDS):
+    """Codes and DAC outputs of every selection at every mismatch seed around the cells.
+
+    Each seed's rings are scaled back to the corner's trimmed full scales, as the trim would do, so
+    that the seeds move the cells within a ring and leave the ring difference the corner's own.
+    """
+    trimmed = trimmed_cells(cells, trims)
+    runs = {selection: [] for selection in selections}
+    for seed in seeds:
+        drawn = seeded_cells(trimmed, seed, sigma)
+        for ring in (slice(0, CELLS), slice(CELLS, 2 * CELLS)):
+            drawn[ring] *= np.sum(trimmed[ring]) / np.sum(drawn[ring])
+        for selection in selections:
+            runs[selection].append(modulate(Dac(drawn, selection, iq_mismatch)))
+    return runs
+
+
+def judge_runs(runs, osr):
+    return {selection: [judge(*run, osr) for run in records] for selection, records in runs.items()}
+
+
+def median(judged, key):
+    return float(np.median([result[key] for result in judged]))
+
+
+def reduction(judged, key, selection="rotation"):
+    """Median over the seeds of thermometer over selection, in dB."""
+    return float(np.median([decibels(plain[key] / shaped[key])
+                            for plain, shaped in zip(judged["thermometer"], judged[selection])]))
+
+
+# Figures of a corner
+
+def offset_pct_from_volts(offset_v, load_ohm=1000.0):
+    """Comparator offset in % of the ring's full scale across the OUTIP load (320 uA x Rload)."""
+    return [100 * value / (REFERENCE * load_ohm) for value in offset_v]
+
+
+def figures(cells, trims, offset_pct, iq_mismatch, osr=OSR, sigma=SIGMA, seeds=SEEDS):
+    """Model figures of one corner.
+
+    cells are the 16 cell currents in A at T = 16, H = 0 (ring 1 cells 0 to 7, then ring 2), trims
+    the applied (T, H) of each ring, offset_pct the comparator's net offset in each input order as
+    the ring error in % of full scale where the decision flips, and iq_mismatch the relative gain
+    difference of the I and Q output paths.
+    """
+    results = {}
+
+    # sum each ring after its trim
+    scales = ring_full_scales(cells, trims)
+    untrimmed = ring_full_scales(cells, ((16, 0), (16, 0)))
+    for ring in (0, 1):
+        results[f"ring{ring + 1}_full_scale_ua"] = scales[ring] * 1e6
+        results[f"ring{ring + 1}_error_pct"] = 100 * (scales[ring] / REFERENCE - 1)
+        results[f"ring{ring + 1}_error_untrimmed_pct"] = 100 * (untrimmed[ring] / REFERENCE - 1)
+    results["ring_difference_pct"] = 100 * (scales[0] - scales[1]) / (0.5 * (scales[0] + scales[1]))
+
+    # keep the offset that the mean of the two searches leaves
+    results["offset_residue_pct"] = (offset_pct[0] + offset_pct[1]) / 2
+    results["offset_spread_codes"] = abs(offset_pct[0] - offset_pct[1]) / TRIM_STEP_PCT
+
+    # fit the image of the ring and path gains
+    gains = np.repeat(np.array(scales) / CELLS, CELLS)
+    a, b, c, _ = image_fit(*modulate(Dac(gains, "rotation", iq_mismatch)))
+    results["image_dbc"] = decibels((abs(b) ** 2 + abs(c) ** 2) / abs(a) ** 2)
+    results["image_iq_dbc"] = decibels(abs(b) ** 2 / abs(a) ** 2)
+    results["image_ring_dbc"] = decibels(abs(c) ** 2 / abs(a) ** 2)
+
+    # run the corner's own cells
+    codes, outputs = modulate(Dac(trimmed_cells(cells, trims), "rotation", iq_mismatch))
+    a, b, c, _ = image_fit(codes, outputs)
+    results["image_cells_dbc"] = decibels((abs(b) ** 2 + abs(c) ** 2) / abs(a) ** 2)
+    results["sndr_corner_db"] = sndr(codes, osr)
+
+    # run the ideal loop
+    results["sndr_ideal_db"] = sndr(modulate(ideal_dac)[0], osr)
+
+    # compare the selections over the seeds
+    runs = seed_runs(cells, trims, iq_mismatch, ("rotation", "thermometer", "printed"), sigma, seeds)
+    judged = judge_runs(runs, osr)
+    results["inband_reduction_db"] = reduction(judged, "error")
+    results["inband_reduction_raw_db"] = reduction(judged, "raw")
+    results["inband_reduction_printed_db"] = reduction(judged, "error", "printed")
+    for selection in judged:
+        results[f"sndr_{selection}_db"] = median(judged[selection], "sndr")
+        results[f"inband_error_{selection}_dbfs"] = decibels(median(judged[selection], "error") / FULL_SCALE_POWER)
+    return results
+
+
+# Cells file
+
+KEYS = {"cells": 16, "cell_errors": 16, "trim1": 2, "trim2": 2, "offset_pct": 2, "offset_v": 2,
+        "load_ohm": 1, "iq_mismatch": 1}
+
+
+def read_cells_file(path):
+    """Arguments of figures() from a cells file of 'key = numbers' lines."""
+    path = Path(path)
+    if not path.is_file():
+        raise InputError(f"{path}: no such file")
+    texts, key = {}, None
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        indented = line[:1].isspace()
+        line = line.split("#", 1)[0].strip()
+        if not line:
+            continue
+
+        # an indented line continues the key above it
+        if indented and key and "=" not in line:
+            texts[key][1].append(line)
+            continue
+        key, equals, text = (part.strip() for part in line.partition("="))
+        if not equals or key not in KEYS:
+            raise InputError(f"{path}:{number}: expected one of {', '.join(KEYS)} = numbers")
+        if key in texts:
+            raise InputError(f"{path}:{number}: {key} given twice")
+        texts[key] = (number, [text])
+
+    values = {}
+    for key, (number, lines) in texts.items():
+        try:
+            numbers = [float(word) for word in " ".join(lines).split()]
+        except ValueError:
+            raise InputError(f"{path}:{number}: {key} holds something that is not a number") from None
+        if len(numbers) != KEYS[key] or not all(math.isfinite(value) for value in numbers):
+            raise InputError(f"{path}:{number}: {key} needs {KEYS[key]} finite numbers, got {len(numbers)}")
+        values[key] = numbers
+
+    # check that each pair has one
+    for first, second in (("cells", "cell_errors"), ("offset_pct", "offset_v")):
+        if (first in values) == (second in values):
+            raise InputError(f"{path}: give exactly one of {first} and {second}")
+    for key in ("trim1", "trim2", "iq_mismatch"):
+        if key not in values:
+            raise InputError(f"{path}: {key} is missing")
+
+    # convert the cells to A
+    if "cells" in values:
+        cells = values["cells"]
+        if not all(0.5 * UNIT < cell < 1.5 * UNIT for cell in cells):
+            raise InputError(f"{path}: cells must be currents in A near {UNIT:g}; use cell_errors for relative errors")
+    else:
+        cells = [UNIT * (1 + error) for error in values["cell_errors"]]
+
+    # check the applied trim codes
+    trims = []
+    for key in ("trim1", "trim2"):
+        code, half = values[key]
+        if code != int(code) or not 0 <= code <= 31 or half not in (0, 1):
+            raise InputError(f"{path}: {key} needs T in 0..31 and H of 0 or 1")
+        trims.append((int(code), int(half)))
+
+    if "offset_pct" in values:
+        offset = values["offset_pct"]
+    else:
+        offset = offset_pct_from_volts(values["offset_v"], values.get("load_ohm", [1000.0])[0])
+    return dict(cells=cells, trims=trims, offset_pct=offset, iq_mismatch=values["iq_mismatch"][0])
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="WADQ model: SNDR with and without rotation, in-band DAC error")
+    parser.add_argument("cells_file", help="16 cells, trim codes of each ring, comparator offset, I/Q mismatch")
+    parser.add_argument("--osr", type=int, default=OSR)
+    parser.add_argument("--sigma", type=float, default=SIGMA, help="relative cell mismatch of each seed")
+    parser.add_argument("--seeds", type=int, default=len(SEEDS), help="mismatch seeds 0..N-1")
+    arguments = parser.parse_args(argv)
+    if arguments.osr < 2 or arguments.seeds < 1:
+        parser.error("--osr must be 2 or more and --seeds 1 or more")
+
+    try:
+        corner = read_cells_file(arguments.cells_file)
+    except InputError as error:
+        print(f"wadq_model: {error}", file=sys.stderr)
+        return 2
+
+    print(f"model: {arguments.cells_file}, OSR {arguments.osr}, {arguments.seeds} seeds of "
+          f"{100 * arguments.sigma:g} % cells, input {INPUT_DBFS:g} dBFS", flush=True)
+    start = time.time()
+    results = figures(**corner, osr=arguments.osr, sigma=arguments.sigma, seeds=range(arguments.seeds))
+    for name in ("sndr_rotation_db", "sndr_thermometer_db", "sndr_printed_db", "sndr_ideal_db", "sndr_corner_db",
+                 "inband_reduction_db", "inband_reduction_raw_db", "inband_reduction_printed_db",
+                 "inband_error_rotation_dbfs", "inband_error_thermometer_dbfs",
+                 "image_dbc", "image_iq_dbc", "image_ring_dbc", "image_cells_dbc",
+                 "ring1_full_scale_ua", "ring2_full_scale_ua", "ring_difference_pct", "ring1_error_pct",
+                 "ring2_error_pct", "ring1_error_untrimmed_pct", "ring2_error_untrimmed_pct",
+                 "offset_residue_pct", "offset_spread_codes"):
+        print(f"{name:32s} {results[name]:10.3f}")
+    print(f"model run took {time.time() - start:.1f} s")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

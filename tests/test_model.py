@@ -1,0 +1,196 @@
+"""Known answers of the WADQ model of errors and noise."""
+
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "model"))
+import dac  # noqa: E402
+import loop  # noqa: E402
+import spectrum  # noqa: E402
+import wadq_model  # noqa: E402
+
+NOMINAL = np.full(16, 40e-6)
+MIDDLE_TRIMS = ((16, 0), (16, 0))
+CASE = ROOT / "tests" / "cases" / "model_cells.txt"
+
+
+def random_codes(count=spectrum.POINTS, seed=5):
+    draw = np.random.default_rng(seed)
+    return draw.integers(0, 9, count), draw.integers(0, 9, count)
+
+
+# Fit
+
+def test_ring_difference_lands_in_c():
+    print("ring 1 at +0.15 %, ring 2 at -0.15 %, thermometer and rotation")
+    cells = np.concatenate([np.full(8, 40e-6 * 1.0015), np.full(8, 40e-6 * 0.9985)])
+    codes_i, codes_q = random_codes()
+    codes = dac.centred(codes_i, codes_q)
+    for selection in ("thermometer", "rotation"):
+        outputs = dac.drive(dac.Dac(cells, selection), codes_i, codes_q)
+        a, b, c, residue = dac.image_fit(codes, outputs)
+        print(f"  {selection}: a {a:.6f}, |b| {abs(b):.2e}, |c| {abs(c):.6f}, residue {np.max(np.abs(residue)):.1e}")
+        assert a == pytest.approx(1.0, abs=1e-12)
+        assert abs(b) < 1e-12
+        assert abs(c) == pytest.approx(0.0015, rel=1e-9)
+        assert np.max(np.abs(residue)) < 1e-12
+        assert dac.inband_error(codes, outputs, 64) < 1e-24
+
+
+def test_path_mismatch_lands_in_b():
+    print("I path 0.13 % above Q path, equal rings")
+    codes_i, codes_q = random_codes()
+    codes = dac.centred(codes_i, codes_q)
+    outputs = dac.drive(dac.Dac(NOMINAL, "rotation", iq_mismatch=0.0013), codes_i, codes_q)
+    a, b, c, residue = dac.image_fit(codes, outputs)
+    print(f"  a {a:.6f}, b {b:.2e}, |c| {abs(c):.1e}")
+    assert a == pytest.approx(1.0, abs=1e-12)
+    assert b == pytest.approx(0.00065, abs=1e-12)
+    assert abs(c) < 1e-12
+    assert np.max(np.abs(residue)) < 1e-12
+
+
+def test_image_of_a_known_ring_difference_and_path_mismatch():
+    print("0.3 % ring difference and 0.13 % I/Q mismatch against 10 log10(0.0015^2 + 0.00065^2)")
+    cells = np.concatenate([np.full(8, 40e-6 * 1.0015), np.full(8, 40e-6 * 0.9985)])
+    results = wadq_model.figures(cells, MIDDLE_TRIMS, (0.0, 0.0), 0.0013, seeds=range(1))
+    expected = 10 * np.log10(0.0015**2 + 0.00065**2)
+    print(f"  image {results['image_dbc']:.2f} dBc, expected {expected:.2f} dBc")
+    assert results["image_dbc"] == pytest.approx(expected, abs=0.05)
+    assert results["ring_difference_pct"] == pytest.approx(0.3, abs=1e-9)
+
+
+# Trim
+
+def test_trim_equation_and_full_scales():
+    print("trim scale at both ends and the full scales of a trimmed ring")
+    assert dac.trim_scale(16, 0) == pytest.approx(1.0)
+    assert dac.trim_scale(0, 0) == pytest.approx(0.92)
+    assert dac.trim_scale(31, 1) == pytest.approx(1.0775)
+    full_scales = dac.ring_full_scales(NOMINAL, ((14, 0), (17, 1)))
+    assert full_scales[0] == pytest.approx(320e-6 * 39.6 / 40)
+    assert full_scales[1] == pytest.approx(320e-6 * 40.3 / 40)
+
+
+# Rotation
+
+def test_rotation_notch_is_at_plus_fs4():
+    print("random codes, 1 % cells: rotation's error at +fs/4 against -fs/4 and against thermometer")
+    codes_i, codes_q = random_codes()
+    codes = dac.centred(codes_i, codes_q)
+    cells = dac.seeded_cells(NOMINAL, 3)
+    power = {}
+    for selection in ("rotation", "thermometer"):
+        outputs = dac.drive(dac.Dac(cells, selection), codes_i, codes_q)
+        *_, residue = dac.image_fit(codes, outputs)
+        power[selection] = [spectrum.band_power(residue, 64, centre) for centre in (4096, -4096)]
+        print(f"  {selection}: +fs/4 {spectrum.decibels(power[selection][0]):.1f} dB, "
+              f"-fs/4 {spectrum.decibels(power[selection][1]):.1f} dB")
+    assert spectrum.decibels(power["rotation"][1] / power["rotation"][0]) > 20
+    assert spectrum.decibels(power["thermometer"][0] / power["rotation"][0]) > 20
+
+
+def test_rotation_beats_thermometer_in_the_loop():
+    print("loop, 20 seeds of 1 % cells, rings equal, OSR 64")
+    runs = wadq_model.seed_runs(NOMINAL, MIDDLE_TRIMS, 0.0, ("rotation", "thermometer"))
+    judged = wadq_model.judge_runs(runs, 64)
+    reduction = wadq_model.reduction(judged, "error")
+    print(f"  median in-band reduction {reduction:.1f} dB")
+    assert reduction > 30
+
+
+# Loop and spectrum
+
+def test_window_leaks_nothing_into_the_band():
+    print("coherent tone at bin 4095: power outside bins 4094 to 4096")
+    record = np.exp(2j * np.pi * spectrum.TONE_BIN * np.arange(spectrum.POINTS) / spectrum.POINTS)
+    power = spectrum.power_spectrum(record)
+    outside = np.delete(power, spectrum.signal_bins())
+    print(f"  tone {np.sum(power[spectrum.signal_bins()]):.12f}, largest other bin {np.max(outside):.1e}")
+    assert np.sum(power[spectrum.signal_bins()]) == pytest.approx(1.0, rel=1e-12)
+    assert np.max(outside) < 1e-25
+
+
+def test_dac_error_reaches_the_output():
+    print("ideal DAC plus a tone at bin 4100, 4e-3 LSB: the codes carry minus that tone")
+    n = np.arange(-loop.SETTLE_SAMPLES, spectrum.POINTS)
+    error = 4e-3 * np.exp(2j * np.pi * 4100 * n / spectrum.POINTS)
+    added = iter(error.tolist())
+
+    def faulty_dac(code_i, code_q):
+        return loop.ideal_dac(code_i, code_q) + next(added)
+
+    codes_i, codes_q, _ = loop.Loop().run(loop.tone(spectrum.TONE_BIN, spectrum.POINTS), faulty_dac)
+    codes = dac.centred(codes_i, codes_q)[loop.SETTLE_SAMPLES:]
+    ratio = spectrum.amplitudes(codes)[4100] / spectrum.amplitudes(error[loop.SETTLE_SAMPLES:])[4100]
+    print(f"  output over DAC error at bin 4100: {ratio:.4f}")
+    assert ratio == pytest.approx(-1.0, abs=0.01)
+
+
+def test_ideal_loop_against_its_ntf():
+    print("ideal DAC, OSR 64: simulated in-band noise against |NTF|^2 with step^2/12 on I and Q")
+    blocks = 4
+    modulator = loop.Loop()
+    amplitude = loop.MIDDLE * 10 ** (loop.INPUT_DBFS / 20)
+    n = np.arange(-loop.SETTLE_SAMPLES, blocks * spectrum.POINTS)
+    stimulus = amplitude * np.exp(2j * np.pi * spectrum.TONE_BIN * n / spectrum.POINTS)
+    codes_i, codes_q, _ = modulator.run(stimulus, loop.ideal_dac)
+    codes = dac.centred(codes_i, codes_q)[loop.SETTLE_SAMPLES:]
+
+    # simulated, averaged over the blocks
+    noise = []
+    for block in np.split(codes, blocks):
+        power = spectrum.power_spectrum(block)
+        noise.append(np.sum(power[spectrum.band_bins(64)]) - np.sum(power[spectrum.signal_bins()]))
+    simulated = spectrum.decibels(amplitude**2 / np.mean(noise))
+
+    # from the NTF
+    bins = np.setdiff1d(spectrum.band_bins(64), spectrum.signal_bins())
+    predicted_noise = 2 / 12 * np.sum(np.abs(modulator.ntf(bins / spectrum.POINTS)) ** 2) / spectrum.POINTS
+    predicted = spectrum.decibels(amplitude**2 / predicted_noise)
+    single = wadq_model.figures(NOMINAL, MIDDLE_TRIMS, (0.0, 0.0), 0.0, seeds=range(1))["sndr_ideal_db"]
+    print(f"  simulated {simulated:.2f} dB, from the NTF {predicted:.2f} dB, one record {single:.2f} dB, "
+          f"peak |NTF| {modulator.gain:g}")
+    assert simulated == pytest.approx(predicted, abs=1.0)
+    assert np.max(np.abs(modulator.ntf(np.arange(4096) / 4096))) == pytest.approx(loop.OUT_OF_BAND_GAIN, rel=1e-3)
+
+
+# Command line
+
+def run_model(*arguments):
+    return subprocess.run([sys.executable, str(ROOT / "model" / "wadq_model.py"), *arguments],
+                          capture_output=True, text=True, timeout=120)
+
+
+def test_command_line_prints_the_figures():
+    print(f"model on {CASE.name}, 2 seeds")
+    done = run_model(str(CASE), "--osr", "64", "--seeds", "2")
+    print(done.stdout)
+    assert done.returncode == 0, done.stderr
+    for name in ("sndr_rotation_db", "sndr_thermometer_db", "inband_reduction_db", "image_dbc"):
+        assert any(line.split()[:1] == [name] for line in done.stdout.splitlines())
+
+
+@pytest.mark.parametrize("change", ["missing file", "short cells", "garbled number", "missing trim", "trim code 32"])
+def test_command_line_refuses_bad_input(tmp_path, change):
+    text = CASE.read_text()
+    edits = {
+        "short cells": ("40.328e-6", ""),
+        "garbled number": ("40.010e-6", "40.0l0e-6"),
+        "missing trim": ("trim2 = 15 1", ""),
+        "trim code 32": ("trim1 = 14 0", "trim1 = 32 0"),
+    }
+    path = tmp_path / "cells.txt"
+    if change != "missing file":
+        old, new = edits[change]
+        assert old in text
+        path.write_text(text.replace(old, new))
+    done = run_model(str(path))
+    print(f"{change}: exit {done.returncode}, {done.stderr.strip()}")
+    assert done.returncode != 0
+    assert "wadq_model:" in done.stderr

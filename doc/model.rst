@@ -33,11 +33,11 @@ selection         rule
 ================  ===========================================================================
 rotation          ``Rotation`` of ``model/controller.py``, the controller's cycle reference
 thermometer       cells 0 to m - 1 of the ring, same ring swap
-printed           the pointer rules printed in the rotation paper, section 3.3 (reported only)
+printed           the printed pointer rules of *A Noise-Shaping Algorithm of Multi-bit DAC Nonlinearities in Complex Bandpass Delta-Sigma AD Modulators*, section 3.3 (reported only)
 ================  ===========================================================================
 
-The DAC error is what remains after a least-squares fit of a x + b x* + c (-1)^n x* is removed (the
-tree-DAC paper, section III, Eq. (4)). The residue is fitted on the band's bins, because rotation's
+The DAC error is what remains after a least-squares fit of a x + b x* + c (-1)^n x* is removed (*Quadrature Mismatch Shaping with a Complex, Tree
+Structured DAC*, section III, Eq. (4)). The residue is fitted on the band's bins, because rotation's
 error outside the band partly follows the codes, and a fit over the whole record would take a gain
 that is wrong in the band and leave a false tone at the signal. The image is fitted over the whole
 record on a DAC that holds only the two trimmed ring full scales and the path gains.

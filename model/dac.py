@@ -61,7 +61,8 @@ class Thermometer:
 
 
 class PrintedRule:
-    """Pointer rule as printed in the rotation paper, section 3.3, kept for comparison.
+    """Pointer rule as printed in A Noise-Shaping Algorithm of Multi-bit DAC Nonlinearities in Complex
+    Bandpass Delta-Sigma AD Modulators, section 3.3, kept for comparison.
 
     With random codes it leaves the error at +fs/4 as flat as thermometer selection does.
     """

@@ -83,13 +83,15 @@ def offset_pct_from_volts(offset_v, load_ohm=1000.0):
     return [100 * value / (REFERENCE * load_ohm) for value in offset_v]
 
 
-def figures(cells, trims, offset_pct, iq_mismatch, osr=OSR, sigma=SIGMA, seeds=SEEDS):
+def figures(cells, trims, offset_pct, iq_mismatch, osr=OSR, sigma=SIGMA, seeds=SEEDS, trimmed_rings=None):
     """Model figures of one corner.
 
     cells are the 16 cell currents in A at T = 16, H = 0 (ring 1 cells 0 to 7, then ring 2), trims
     the applied (T, H) of each ring, offset_pct the comparator's net offset in each input order as
     the ring error in % of full scale where the decision flips, and iq_mismatch the relative gain
-    difference of the I and Q output paths.
+    difference of the I and Q output paths. trimmed_rings, when given, are the two rings' full
+    scales after the trim as the transistors gave them, and the image takes its ring difference
+    from them; otherwise from the trim equation.
     """
     results = {}
 
@@ -100,14 +102,15 @@ def figures(cells, trims, offset_pct, iq_mismatch, osr=OSR, sigma=SIGMA, seeds=S
         results[f"ring{ring + 1}_full_scale_ua"] = scales[ring] * 1e6
         results[f"ring{ring + 1}_error_pct"] = 100 * (scales[ring] / REFERENCE - 1)
         results[f"ring{ring + 1}_error_untrimmed_pct"] = 100 * (untrimmed[ring] / REFERENCE - 1)
-    results["ring_difference_pct"] = 100 * (scales[0] - scales[1]) / (0.5 * (scales[0] + scales[1]))
+    rings = scales if trimmed_rings is None else trimmed_rings
+    results["ring_difference_pct"] = 100 * (rings[0] - rings[1]) / (0.5 * (rings[0] + rings[1]))
 
     # keep the offset that the mean of the two searches leaves
     results["offset_residue_pct"] = (offset_pct[0] + offset_pct[1]) / 2
     results["offset_spread_codes"] = abs(offset_pct[0] - offset_pct[1]) / TRIM_STEP_PCT
 
     # fit the image of the ring and path gains
-    gains = np.repeat(np.array(scales) / CELLS, CELLS)
+    gains = np.repeat(np.array(rings) / CELLS, CELLS)
     a, b, c, _ = image_fit(*modulate(Dac(gains, "rotation", iq_mismatch)))
     results["image_dbc"] = decibels((abs(b) ** 2 + abs(c) ** 2) / abs(a) ** 2)
     results["image_iq_dbc"] = decibels(abs(b) ** 2 / abs(a) ** 2)

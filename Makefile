@@ -6,7 +6,7 @@ NETLISTS   := $(CELLS:%=build/xschem/%.spice)
 PYTHON     ?= python3
 export PDK := ihp-sg13g2
 
-.PHONY: all netlists layout extracted layout-png rtl syn stimuli vectors test clean
+.PHONY: all netlists layout extracted layout-png rtl syn stimuli vectors test clean plots
 
 all: netlists layout extracted rtl syn stimuli
 
@@ -45,6 +45,12 @@ layout-png: doc/wadq_array_layout.png
 
 doc/wadq_array_layout.png: build/extracted/wadq_array.spice layout/plot_layout.py
 	klayout -zz -r layout/plot_layout.py -rd gds=build/extracted/wadq_array.gds -rd cell=wadq_array -rd png=$@ -rd width=1400
+
+# Datasheet plots: each script runs its bench through signoff sim and plots from the run folders
+plots: all
+	$(PYTHON) plots/settling_ss_hot.py doc/settling_ss_hot.png
+	$(PYTHON) plots/trim_search.py doc/trim_search.png
+	$(PYTHON) plots/unit_mismatch.py doc/unit_mismatch.png
 
 rtl: build/rtl/wadq_ctrl.vvp
 

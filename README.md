@@ -174,6 +174,13 @@ python3 -m pip install pytest
 make test
 ```
 
+The datasheet's plots of the transistor results are made by `make plots`, which needs matplotlib
+(`python3 -m pip install matplotlib`) and is not part of `make` or CI. It runs the settle bench at
+ss_hot, the trim bench at tt and the array bench at the four corners through `signoff sim` (about ten
+minutes on two cores) and draws `doc/settling_ss_hot.png`, `doc/trim_search.png` and
+`doc/unit_mismatch.png` from the run folders under `build/signoff/`. Each picture names the command
+and the commit that made it, and a script stops with an error when a run or a vector is missing.
+
 `bash .ci/run` installs pytest, builds everything, runs `make test` and then `signoff run` on every
 configuration in `signoff/`. Raise EN only once IBIAS has been applied for about 0.5 us: the trim DAC's
 reference branch takes about 300 ns to settle from a cold bias at tt, and the trim starts 12 cycles

@@ -22,14 +22,17 @@ part stands in ``signoff/pending``.
      - The I ring reverses and starts on its last cell, and the Q ring carries on, as derived from
        equations (23) to (28) of *A Noise-Shaping Algorithm of Multi-bit DAC Nonlinearities in Complex
        Bandpass Delta-Sigma AD Modulators*, section 3.
-     - ``tests/test_controller.py``: RTL against the cycle reference on 1,104 written vectors, and the
-       rule checked by hand. The model's notch test is not built yet.
+     - ``tests/test_controller.py``: RTL against the cycle reference on its written vectors; the
+       ``logic`` bench; ``tests/test_model.py``: the notch of the error at +fs/4, not at -fs/4, for
+       random codes; the ``model`` bench at every corner (row inband_error, 36.95 to 37.89 dB), which
+       also prints the printed rule's reduction (about 3.4 dB, reported only).
    * - P2
      - A full-scale difference e between the rings becomes g e (-1)^n x*, an image inside the band;
        0.5 % cut the raw improvement from about 40 dB to 8 dB.
      - blocks the in-band row as raw error
      - The DAC error is the residue after fitting a x + b x* + c (-1)^n x*; b and c form the image row.
-     - Not built yet (model).
+     - ``tests/test_model.py``: a pure ring-gain difference lands in c and an I/Q gain difference in b,
+       each leaving a residue below 1e-12; the ``model`` bench (rows inband_error and image).
    * - O1
      - A transparent latch in the driver let code k+1 through while CLK was high, so the sample 9 ns
        after edge k+1 read k+1 (4 LSB on the stream 8, 4, 0, 4).

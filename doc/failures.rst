@@ -269,3 +269,34 @@ On the extracted array, ngspice stopped the trim bench at ss_hot, mismatch sampl
 too small' at node IBIAS (the full run of ``signoff run signoff/wadq.toml`` on commit f99bc93). The
 bias input is a diode-connected gate with little capacitance. The trim bench now gives the bias pin
 100 fF to ground, and the same sample, run by hand from its run folder, completed its search.
+
+Model spectrum filled by the window's sidelobes
+-----------------------------------------------
+
+With a rectangular window, the model's ideal loop gave an SNDR 30 to 35 dB below the NTF's own
+figure and changed from run to run. The shaped noise outside the band is about 80 dB above the
+noise in it, and the sidelobes of every out-of-band bin reach the band. The model takes its records
+through a Hann window. A coherent tone at 4095/16384 then leaks into its two neighbouring bins only,
+which ``tests/test_model.py`` checks, and the ideal loop gives 97.0 dB against 96.8 dB from the NTF.
+
+Image fit over the whole record biased the in-band residue
+----------------------------------------------------------
+
+Fitted over every sample, a x + b x* + c (-1)^n x* took part of rotation's large error outside the
+band into a, because that error partly follows the codes. The residue then held a false tone at the
+signal, and the reduction spread from 17 to 35 dB over the 20 seeds (median about 25.6 dB). The fit
+of the residue is now made on the band's bins, where the median is about 38 dB with the seeds
+between 30 and 43 dB. The image figure still comes from a fit over the whole record, on a DAC that
+holds only the ring full scales and the path gains.
+
+Model agreement blind to a slip in the trim DAC's upper bits
+------------------------------------------------------------
+
+The model first took the cells at trim code 16, as the array bench measures them, and scaled them by
+the trim equation to the applied code. A numpy check of every pair of exchanged trim bits showed
+that a search ending near code 16 leaves the model within 0.2 % of the transistors when bit 4 is in
+the slip: both the measured cells and the applied code carry the same wrong weight. The model bench
+measures the cells at code 0 instead, so that every bit the search sets goes through the model's
+own binary weights. With bits 3 and 4 exchanged (``tests/faults/trimdac_bits_exchanged.patch``) the
+search at tt ends at code 23 on both rings and the model reads 4 % above the transistors (the fault
+applied to a copy, ``signoff sim signoff/wadq.toml model --corner tt``; run by hand, not kept).

@@ -6,7 +6,7 @@ NETLISTS   := $(CELLS:%=build/xschem/%.spice)
 PYTHON     ?= python3
 export PDK := ihp-sg13g2
 
-.PHONY: all netlists layout extracted layout-png rtl syn stimuli vectors test clean
+.PHONY: all netlists layout extracted layout-png rtl syn flow stimuli vectors test clean
 
 all: netlists layout extracted rtl syn stimuli
 
@@ -73,6 +73,16 @@ build/syn/wadq_ctrl.v: rtl/wadq_ctrl.sv
 	TMPDIR=/tmp yosys -q -l build/syn/yosys.log -p "read_slang $<; synth -top wadq_ctrl; \
 	  dfflibmap -liberty $(LIBERTY_TYP); abc -liberty $(LIBERTY_TYP); opt_clean; \
 	  stat -liberty $(LIBERTY_TYP); write_verilog -noattr $@"
+
+# Controller through the kit's OpenROAD flow, for the power of the routed netlist with its clock tree.
+# It takes several minutes, so it stays out of all.
+FLOW_RESULTS := build/flow/results/ihp-sg13g2/wadq_ctrl/base
+
+flow: $(FLOW_RESULTS)/6_final.spef
+
+$(FLOW_RESULTS)/6_final.spef: rtl/wadq_ctrl.sv $(wildcard flow/*) benches/flow.py
+	$(PYTHON) benches/flow.py build/flow
+	@test -f $(FLOW_RESULTS)/6_final.v
 
 STIMULI := benches/whole_stimulus.inc benches/settle_stimulus.inc
 

@@ -9,6 +9,8 @@ import figures
 
 ROOT = Path(__file__).resolve().parents[1]
 NETLIST = ROOT / "build/syn/wadq_ctrl.v"
+ROUTED_NETLIST = ROOT / "build/flow/results/ihp-sg13g2/wadq_ctrl/base/6_final.v"
+ROUTED_SPEF = ROOT / "build/flow/results/ihp-sg13g2/wadq_ctrl/base/6_final.spef"
 CELL_MODELS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog"
 LIBERTY = "ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib"
 PORTS = {"clk": 1, "rst_n": 1, "en": 1, "di": 4, "dq": 4, "comp": 1}
@@ -84,7 +86,7 @@ def replay(netlist, bench_text, folder):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     if not Path(netlist).is_file():
-        raise figures.MeasureError(f"{netlist} is missing: run make syn")
+        raise figures.MeasureError(f"{netlist} is missing: run make syn, or make flow for the routed netlist")
     bench = folder / "replay_tb.v"
     bench.write_text(bench_text)
     binary = folder / "replay.vvp"
@@ -100,13 +102,16 @@ def replay(netlist, bench_text, folder):
     return vcd
 
 
-def sta_power(netlist, vcd, period, top="wadq_ctrl", scope="tb/dut", folder="."):
-    """OpenSTA's total power in W of the netlist with the activity of the VCD."""
+def sta_power(netlist, vcd, period, top="wadq_ctrl", scope="tb/dut", folder=".", spef=None):
+    """OpenSTA's total power in W of the netlist with the activity of the VCD, and its wiring from a SPEF if given."""
+    lines = [f"read_liberty {pdk_file(LIBERTY)}", f"read_verilog {netlist}", f"link_design {top}",
+             f"create_clock -name clk -period {period * 1e9:g} [get_ports clk]"]
+    if spef is not None:
+        if not Path(spef).is_file():
+            raise figures.MeasureError(f"{spef} is missing: run make flow")
+        lines.append(f"read_spef {spef}")
     script = Path(folder) / "power.tcl"
-    script.write_text("\n".join([
-        f"read_liberty {pdk_file(LIBERTY)}", f"read_verilog {netlist}", f"link_design {top}",
-        f"create_clock -name clk -period {period * 1e9:g} [get_ports clk]",
-        f"read_vcd -scope {scope} {vcd}", "report_power"]) + "\n")
+    script.write_text("\n".join(lines + [f"read_vcd -scope {scope} {vcd}", "report_power"]) + "\n")
     done = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(script)], capture_output=True, text=True, timeout=300)
     (Path(folder) / "power.log").write_text(done.stdout + done.stderr)
     text = done.stdout + done.stderr
@@ -120,8 +125,12 @@ def sta_power(netlist, vcd, period, top="wadq_ctrl", scope="tb/dut", folder=".")
     return figures.sta_total_power(done.stdout)
 
 
-def controller_power_w(events, start, stop, period, first_rise, folder):
-    """Power of the synthesised controller over the window, from a replay of the run's inputs."""
+def controller_power_w(events, start, stop, period, first_rise, folder, netlist=NETLIST, spef=None):
+    """Power of the controller over the window, from a replay of the run's inputs.
+
+    The default is the synthesised netlist without wiring; netlist=ROUTED_NETLIST with spef=ROUTED_SPEF
+    takes the routed one, clock tree included, with its extracted wiring.
+    """
     folder = Path(folder)
-    vcd = replay(NETLIST, testbench(events, start, stop, period, first_rise, "replay.vcd"), folder)
-    return sta_power(NETLIST, vcd, period, folder=folder)
+    vcd = replay(netlist, testbench(events, start, stop, period, first_rise, "replay.vcd"), folder)
+    return sta_power(netlist, vcd, period, folder=folder, spef=spef)

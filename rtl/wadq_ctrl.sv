@@ -105,16 +105,24 @@ module wadq_ctrl #(
   // The trim and search registers hold still in normal operation, so their clock stops once READY
   // is up and enable stays high. The latch is open while CLK is high, so the gated clock can't glitch.
   logic trim_clock_enable;
-  logic trim_enable_latched;
   logic trim_clock;
+`ifndef WADQ_KIT_CLOCK_GATE
+  logic trim_enable_latched;
+`endif
 
   assign trim_clock_enable = phase != RUN || !en;
 
+`ifdef WADQ_KIT_CLOCK_GATE
+  // The flow takes the kit's integrated gate, the same latch and AND gate on the inverted clock, so
+  // that timing checks the enable against the gate and the clock tree passes through it.
+  sg13g2_lgcp_1 trim_gate (.CLK(~clk), .GATE(trim_clock_enable), .GCLK(trim_clock));
+`else
   always_latch
     if (clk)
       trim_enable_latched = trim_clock_enable;
 
   assign trim_clock = ~clk & trim_enable_latched;
+`endif
 
   // Trim sequence
   always_ff @(posedge trim_clock or negedge rst_n) begin

@@ -23,7 +23,38 @@ endmodule
 """
 
 
-def chain_power(folder, every, start=0.0, cycles=40):
+# 50 fF of wiring between the two large inverters
+CHAIN_SPEF = """*SPEF "IEEE 1481-1998"
+*DESIGN "chain"
+*DATE ""
+*VENDOR ""
+*PROGRAM ""
+*VERSION ""
+*DESIGN_FLOW "NAME_SCOPE LOCAL" "PIN_CAP NONE"
+*DIVIDER /
+*DELIMITER :
+*BUS_DELIMITER []
+*T_UNIT 1 NS
+*C_UNIT 1 PF
+*R_UNIT 1 OHM
+*L_UNIT 1 HENRY
+
+*D_NET n2 0.05
+*CONN
+*I i2:Y O
+*I i3:A I
+*CAP
+1 i2:Y 0.025
+2 i3:A 0.025
+*RES
+1 i2:Y i3:A 10
+*END
+"""
+WIRE_FARADS = 50e-15
+VDD = 1.2
+
+
+def chain_power(folder, every, start=0.0, cycles=40, spef=None):
     """Power of the chain with its input toggled once every `every` clock periods."""
     folder.mkdir(exist_ok=True)
     netlist = folder / "chain.v"
@@ -32,7 +63,7 @@ def chain_power(folder, every, start=0.0, cycles=40):
     bench = controller_power.testbench(events, start, start + cycles * PERIOD, PERIOD, 5e-9, "replay.vcd",
                                        top="chain", ports={"clk": 1, "a": 1}, outputs={"y": 1})
     vcd = controller_power.replay(netlist, bench, folder)
-    return controller_power.sta_power(netlist, vcd, PERIOD, top="chain", folder=folder)
+    return controller_power.sta_power(netlist, vcd, PERIOD, top="chain", folder=folder, spef=spef)
 
 
 def assumed_power(folder, activity):
@@ -53,6 +84,23 @@ def test_replayed_activity_matches_a_known_toggle_rate(tmp_path):
     every_second = chain_power(tmp_path / "two", 2)
     assert every_second == pytest.approx(assumed_power(tmp_path / "two", 0.5), rel=0.05)
     assert every_cycle / every_second == pytest.approx(2.0, rel=0.1)
+
+
+def test_wiring_from_a_spef_adds_its_switching_power(tmp_path):
+    spef = tmp_path / "chain.spef"
+    spef.write_text(CHAIN_SPEF)
+    bare = chain_power(tmp_path / "bare", 1)
+    wired = chain_power(tmp_path / "wired", 1, spef=spef)
+
+    # One transition a period on n2
+    expected = 0.5 * WIRE_FARADS * VDD ** 2 / PERIOD
+    print(f"chain with 50 fF of wiring: {wired * 1e6:.3f} uW, {(wired - bare) * 1e6:.3f} uW more than without")
+    assert wired - bare == pytest.approx(expected, rel=0.15)
+
+
+def test_missing_spef_fails(tmp_path):
+    with pytest.raises(figures.MeasureError):
+        chain_power(tmp_path / "nospef", 1, spef=tmp_path / "missing.spef")
 
 
 def test_power_window_that_starts_late(tmp_path):

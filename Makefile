@@ -8,7 +8,7 @@ export PDK := ihp-sg13g2
 
 .PHONY: all netlists layout extracted layout-png rtl syn flow stimuli vectors test clean plots
 
-all: netlists layout extracted rtl syn stimuli
+all: netlists layout extracted rtl syn flow stimuli
 
 netlists: $(NETLISTS)
 
@@ -80,8 +80,8 @@ build/syn/wadq_ctrl.v: rtl/wadq_ctrl.sv
 	  dfflibmap -liberty $(LIBERTY_TYP); abc -liberty $(LIBERTY_TYP); opt_clean; \
 	  stat -liberty $(LIBERTY_TYP); write_verilog -noattr $@"
 
-# Controller through the kit's OpenROAD flow, for the power of the routed netlist with its clock tree.
-# It takes several minutes, so it stays out of all.
+# Controller through the kit's OpenROAD flow, for the power of the routed netlist with its clock tree
+# in the whole-circuit bench (about 5 minutes on two cores)
 FLOW_RESULTS := build/flow/results/ihp-sg13g2/wadq_ctrl/base
 
 flow: $(FLOW_RESULTS)/6_final.spef

@@ -152,13 +152,14 @@ circuits and benches are those of 2068bac. The trim bench prints the size of the
 ## Set-up and use
 
 The machine needs the tools of the `chip` image: ngspice 45 with d_cosim, Icarus Verilog, xschem,
-Magic, Netgen, KLayout, Yosys, OpenSTA (`sta`) and the IHP SG13G2 kit under `$PDK_ROOT`, which must
-be set. The project also needs `signoff`, the sign-off command installed on this machine. Its last
+Magic, Netgen, KLayout, Yosys, OpenSTA (`sta`), OpenROAD with its flow scripts under `$FLOW_HOME`,
+and the IHP SG13G2 kit under `$PDK_ROOT`. Both variables must be set. The model needs numpy. The project also needs `signoff`, the sign-off command installed on this machine. Its last
 line is the verdict, and only SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failing item
 is listed in `signoff/pending`.
 
 `make` netlists the leaves, draws the array, extracts it with `signoff extract` and merges its
-fingers, builds the controller and writes the stimuli. To build everything and run the whole-circuit
+fingers, builds the controller, runs it through the kit's OpenROAD flow (`benches/flow.py` into
+`build/flow`, about five minutes on two cores) and writes the stimuli. To build everything and run the whole-circuit
 bench at the typical corner (start-up trim, two full-scale samples, then the fs/4 code stream), which
 prints the trim, every sample and the power:
 
@@ -181,7 +182,10 @@ minutes on two cores) and draws `doc/settling_ss_hot.png`, `doc/trim_search.png`
 `doc/unit_mismatch.png` from the run folders under `build/signoff/`. Each picture names the command
 and the commit that made it, and a script stops with an error when a run or a vector is missing.
 
-`bash .ci/run` installs pytest, builds everything, runs `make test` and then `signoff run` on every
+The model's records are made by `make osr-sweep` (`doc/osr_sweep.txt` and `doc/osr_sweep.png`) and
+`make spectrum` (`doc/model_spectrum.png`), which also need matplotlib and stay out of CI.
+
+`bash .ci/run` installs pytest and numpy, builds everything, runs `make test` and then `signoff run` on every
 configuration in `signoff/`. Raise EN only once IBIAS has been applied for about 0.5 us: the trim DAC's
 reference branch takes about 300 ns to settle from a cold bias at tt, and the trim starts 12 cycles
 after EN.
@@ -240,6 +244,20 @@ keeps its direction and takes q cells. Each pointer moves past the cells taken. 
 equations (23) to (28) of San, Kobayashi, Kawakami and Kuroiwa, *A Noise-Shaping Algorithm of Multi-bit
 DAC Nonlinearities in Complex Bandpass Delta-Sigma AD Modulators*, section 3. The pointer rules printed
 there do not shape the error at +fs/4 and are not used.
+
+The controller goes through the kit's stock OpenROAD flow with `benches/flow.py`, which the `flow`
+bench and `make flow` both run. The flow reads `flow/config.mk` and `flow/constraint.sdc`: a 100 MHz
+clock, DI, DQ and EN launched after the rising edge and sampled on the falling edge, COMP sampled on
+the falling edge after the comparator clock, outputs launched on the falling edge and taken by the
+drivers on the next rising edge, and a 5 % derate. RST_N is asynchronous and its release is not
+synchronised, because the cycle reference leaves reset on the edge after RST_N rises, so the SDC
+bounds its arrival at 4 ns and removes its hold check. With the define `WADQ_KIT_CLOCK_GATE`, which
+only the flow sets, the trim clock gate is the kit's `sg13g2_lgcp_1` on the inverted clock, the same
+latch and AND gate as the RTL, so that timing checks its enable and the clock tree passes through
+it. The logic bench runs both versions against the vectors. The clock tree is built without latency
+balancing, because balancing put ten buf_8 in series on the ungated clock (0.09 mW at 100 MHz). The
+slack at each corner comes from OpenSTA on the routed database with the SPEF, its capacitance scaled
+1.12 at the slow corner and 0.88 at the fast one.
 
 ## Open items
 

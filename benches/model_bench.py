@@ -6,6 +6,10 @@ import subprocess
 import sys
 from pathlib import Path
 
+# One thread a run, as every other bench has; numpy's linear algebra would take every core
+for variable in ("OMP_NUM_THREADS", "OPENBLAS_NUM_THREADS", "MKL_NUM_THREADS"):
+    os.environ.setdefault(variable, "1")
+
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "model"))

@@ -2,8 +2,9 @@ WADQ start-up with the 320 uA reference absent
 .param vdd=1.2
 .include ../spice/wadq.spice
 .include whole_stimulus.inc
-* The bridges would otherwise cut trtol to 1 and triple the time points
-.option method=gear xtrtol=7 klu
+* The bridges would otherwise cut trtol to 1 and triple the time points. Without a reference
+* OUTIP and TREF lie about 0.3 V apart at every decision, so the default reltol buys nothing here.
+.option method=gear xtrtol=7 klu reltol=2e-3
 
 * IP supply and bias; the reference input is left with its 100 MOhm alone
 Vdd vdd 0 {vdd}

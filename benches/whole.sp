@@ -37,9 +37,10 @@ save v(xdut.h1) v(xdut.t1_4) v(xdut.t1_3) v(xdut.t1_2) v(xdut.t1_1) v(xdut.t1_0)
 save v(xdut.h2) v(xdut.t2_4) v(xdut.t2_3) v(xdut.t2_2) v(xdut.t2_1) v(xdut.t2_0)
 * Loosen reltol for the code stream alone, whose samples have 0.5 LSB of margin. The trim
 * and the full-scale samples keep the default, because reltol=2e-3 moved every search code.
+* At 5e-3 the four corners gave the same sample errors as at 2e-3, and the power at tt moved by 0.07 %.
 stop when time > $&stream_from
 run
-option reltol=2e-3
+option reltol=5e-3
 delete all
 resume
 

@@ -96,7 +96,9 @@ part stands in ``signoff/pending``.
      - Power is 1.65 to 1.85 mW, not 1.4, and averaging over the trim adds the 0.38 mW reference.
      - degrades the power margin
      - Power measured after READY; controller budget 0.5 mW.
-     - ``whole`` bench, row power. The trim and search registers are clock-gated after READY (C1).
+     - ``whole`` bench, row power, with the controller's share from its routed netlist and SPEF
+       (1.73 mW at tt, controller 0.59 mW, over its 0.5 mW budget). The trim and search registers
+       are clock-gated after READY (C1).
    * - B5
      - The headroom budget asked for a switch source node under 0.45 V, which contradicts the switch
        drive.
@@ -144,9 +146,12 @@ Nothing here eases a row. Findings still open are marked so.
      - Replica and bench cells on a supply of their own; the controller's power from a gate-level
        replay of the run's own inputs; the trim and search registers' clock stops after READY
        (0.71 to 0.43 mW on the same replay).
-     - ``whole`` bench, row power (1.55 mW at tt in the CI run of 2068bac, controller 0.42 mW); ``tests/test_controller_power.py``: a toggle rate
-       of one and of one half a cycle against OpenSTA's own figure for that activity, a late
-       window, a garbled VCD, a missing netlist and an unknown input.
+     - ``whole`` bench, row power, with the controller replayed on its routed netlist (clock tree
+       included) and its SPEF (1.73 mW at tt, controller 0.59 mW; 1.55 and 0.42 mW on the
+       synthesised netlist in the CI run of 2068bac); ``tests/test_controller_power.py``: a toggle
+       rate of one and of one half a cycle against OpenSTA's own figure for that activity, 50 fF of
+       SPEF wiring against its 1/2 C V^2 f, a late window, a garbled VCD, a missing netlist or SPEF
+       and an unknown input.
    * - C2
      - The settle figure compared the output 4 ns after an edge with the output 9.8 ns after it, so
        frozen outputs read 0.0000 LSB.

@@ -11,6 +11,8 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "plots"))
+from runs import commit  # noqa: E402
 from loop import INPUT_DBFS, ideal_dac  # noqa: E402
 from wadq_model import (LOOP, NOMINAL_CELLS, SEEDS, SIGMA, judge_runs, median, modulate,  # noqa: E402
                         reduction, seed_runs)
@@ -42,7 +44,7 @@ def write_table(rows, path):
     lines = [
         "WADQ model: SNDR and in-band DAC error against OSR",
         "",
-        f"Written by {COMMAND}.",
+        f"Written by {COMMAND} on commit {commit()}.",
         "Every figure comes from the numpy model, not from a circuit simulation.",
         f"Cells: 16 nominal 40 uA cells, each seed times (1 + {SIGMA:g} N(0,1)), seeds 0 to {len(SEEDS) - 1},",
         "each ring scaled back to 320 uA as the trim would do, no I/Q path mismatch.",
@@ -76,7 +78,7 @@ def plot(rows, path):
         axes.set_xticks(osrs, [str(osr) for osr in osrs])
         axes.minorticks_off()
         axes.grid(alpha=0.3)
-    figure.text(0.01, 0.01, f"numpy model, {COMMAND}", fontsize=6, color="grey")
+    figure.text(0.01, 0.01, f"numpy model, {COMMAND}, commit {commit()}", fontsize=6, color="grey")
     figure.tight_layout(rect=(0, 0.04, 1, 1))
     figure.savefig(path)
 

@@ -11,6 +11,8 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "plots"))
+from runs import commit  # noqa: E402
 from spectrum import CENTRE_BIN, POINTS, power_spectrum  # noqa: E402
 from wadq_model import FULL_SCALE_POWER, LOOP, NOMINAL_CELLS, OSR, seed_runs  # noqa: E402
 
@@ -44,7 +46,7 @@ def main(argv):
     wide.set_title("output spectrum, 1 % cells, seed 0", fontsize=9)
     close.set_title("around +fs/4", fontsize=9)
     close.legend(fontsize=7, loc="lower left")
-    figure.text(0.01, 0.01, f"numpy model, out-of-band gain {LOOP.gain:g}, {COMMAND}", fontsize=6, color="grey")
+    figure.text(0.01, 0.01, f"numpy model, out-of-band gain {LOOP.gain:g}, {COMMAND}, commit {commit()}", fontsize=6, color="grey")
     figure.tight_layout(rect=(0, 0.04, 1, 1))
     figure.savefig(argv[1])
     print(f"wrote {argv[1]}")

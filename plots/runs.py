@@ -124,6 +124,15 @@ def main(make_plot):
 
 # Settling
 
+def command_line(make_plot, script, argv=None):
+    """Parse '[--reuse] PNG' and run make_plot(png, reuse) as main does."""
+    argv = sys.argv[1:] if argv is None else argv
+    arguments = [word for word in argv if word != "--reuse"]
+    if len(arguments) != 1:
+        sys.exit(f"usage: python3 plots/{script} [--reuse] PNG")
+    main(lambda: make_plot(arguments[0], "--reuse" in argv))
+
+
 def settle_curves(folder):
     """Each channel's error in LSB against its settled level after every stepping CLK edge.
 

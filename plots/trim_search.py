@@ -91,7 +91,4 @@ def make_plot(png, reuse):
 
 
 if __name__ == "__main__":
-    arguments = [word for word in sys.argv[1:] if word != "--reuse"]
-    if len(arguments) != 1:
-        sys.exit("usage: python3 plots/trim_search.py [--reuse] PNG")
-    runs.main(lambda: make_plot(arguments[0], "--reuse" in sys.argv[1:]))
+    runs.command_line(make_plot, "trim_search.py")

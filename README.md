@@ -80,45 +80,46 @@ Each idle unit keeps one switch on so that TREF follows OUTIP over that range.
 
 ## Results
 
-Every figure below comes from the CI run named in the last column, with the drawn array extracted
-(Magic's capacitance, fingers merged as above) in every bench and the other blocks from their xschem
-netlists and the kit's standard cells. signoff prints these rows as met on the schematic, because the
-other blocks have no layout. No figure comes from the model yet. The row names are those of the
-specification's locked limits.
+The datasheet, [doc/datasheet.md](doc/datasheet.md), gives every row's figure at every corner, its
+limit and its view (model, schematic or extracted array), the figures that are only reported, and
+the main curves. This table gives the worst figure of each locked row from the same CI run.
 
-| row | figure | limit | corners | view | run |
-|---|---|---|---|---|---|
-| unit_mismatch | 0.64, 0.71, 0.54, 0.74 % (sigma of 16 samples) | at most 1.0 % | tt, ss_cold, ss_hot, ff_cold | extracted array, bias and trim DACs | CI |
-| unit_mismatch of the array alone (wadq_array) | 0.62, 0.72, 0.51, 0.74 % (sigma of 16 samples) | at most 1.0 % | tt, ss_cold, ss_hot, ff_cold | extracted array, ideal references | CI |
-| settling | 0.0070, 0.0089, 0.0471, 0.0061 LSB | at most 0.1 LSB | tt, ss_cold, ss_hot, ff_cold | extracted array | CI |
-| fs_error | -0.016, -0.40, -0.41, -0.23 % | within 1 % | tt, ss_cold, ss_hot, ff_cold | extracted array | CI |
-| fs_error_mismatch | 0.60 % worst (ff_cold, sample 3), 24 samples | within 1 % | 6 samples at each corner | extracted array | CI |
-| startup | 136.45 cycles | at most 160 | every corner | extracted array | CI |
-| function_tt | 0.0041 LSB | at most 0.5 LSB | tt | extracted array | CI |
-| function | 0.0041, 0.0171, 0.0160, 0.0099 LSB | at most 0.5 LSB | tt, ss_cold, ss_hot, ff_cold | extracted array | CI |
-| power | 1.55 mW (supply 1.13 mW, controller 0.42 mW) | at most 2.0 mW | tt | extracted array | CI |
-| full-scale error before trim (reported) | 0.30, -0.08, -0.08, 0.58 % | none | tt, ss_cold, ss_hot, ff_cold | extracted array | CI |
-| fault_without_reference (the project's own row) | FAULT high, all four searches at code 0 | FAULT high | tt | extracted array | CI |
-| outip_tref_balance (the project's own row, wadq_array) | -4.72 fF | within 5 fF | tt | extracted array | CI |
-| search codes (reported) | 15 15 15 15, 16 15 15 15, 15 15 15 15, 14 14 14 14, FAULT low | none | tt, ss_cold, ss_hot, ff_cold | extracted array | CI |
-| DRC, LVS (wadq_array) | no violation, matched | | | drawn array | CI |
-| inband_error, model_agreement, image | not built yet | 20 dB, 1 %, -50 dBc (stretch) | | | |
-| logic_bench, logic_reset, route, setup and hold slack | not built yet | 0, 0, 0, 0 ns | | | |
+| row | worst figure | limit | view | run |
+|---|---|---|---|---|
+| unit_mismatch | 0.74 % (ff_cold) | at most 1.0 % | extracted array | CI |
+| unit_mismatch of the array alone (wadq_array) | 0.74 % (ff_cold) | at most 1.0 % | extracted array, ideal references | CI |
+| settling | 0.0471 LSB (ss_hot) | at most 0.1 LSB | extracted array | CI |
+| fs_error | -0.41 % (ss_hot) | within 1 % | extracted array | CI |
+| fs_error_mismatch | 0.60 % (ff_cold, sample 3) | within 1 % | extracted array | CI |
+| startup | 136.45 cycles | at most 160 | extracted array | CI |
+| function_tt, function | 0.0041 LSB (tt), 0.0171 LSB (ss_cold) | at most 0.5 LSB | extracted array | CI |
+| power | 1.73 mW (controller 0.59 mW) | at most 2.0 mW | extracted array, routed controller | CI |
+| inband_error | 37.0 dB (ss_hot) | at least 20 dB | model | CI |
+| model_agreement | 0.075 % (ss_hot) | at most 1 % | model against extracted array | CI |
+| image (stretch) | -56.6 dBc (ss_cold) | at most -50 dBc | model | CI |
+| logic_bench, logic_reset | 0, 0 | 0 | RTL in Icarus | CI |
+| route | 0 violations | 0 | routed controller | CI |
+| setup and hold slack, slow and fast | 0.131 ns (hold, fast) | at least 0 ns | routed controller, 5 % derate | CI |
+| fault_without_reference (the project's own row) | FAULT high | FAULT high | extracted array | CI |
+| outip_tref_balance (the project's own row, wadq_array) | -4.72 fF | within 5 fF | extracted array | CI |
+| DRC, LVS (wadq_array) | no violation, matched | | drawn array | CI |
 
-CI is `bash .ci/run` on a clean clone of commit 2068bac with `../shared` beside it and an empty
-HOME. It passed in 22.6 minutes on 8 cores. `signoff run signoff/wadq.toml` ended in SIGNOFF OPEN with
-9 of 18 rows met and every row that is not built yet listed in `signoff/pending`.
-`signoff run signoff/wadq_array.toml` ended in SIGNOFF PASS (DRC, LVS, extraction, both rows, and the
-planted layout fault caught by LVS). The planted circuit fault, a ring driver whose crossing breaks
-before it makes, is no longer caught by the settling row on the extracted array (0.0973 LSB at tt
-against the 0.1 LSB row) and stands in `signoff/pending` as a listed miss. The commits after 2068bac
-change documents only.
+CI is `bash .ci/run` on a clean clone of commit RUNCOMMIT with `../shared` beside it and an empty HOME.
+It passed in RUNMINUTES minutes on 8 cores. `signoff run signoff/wadq.toml` ended in SIGNOFF OPEN with all
+18 rows met, and the only open item is the planted driver fault below. `signoff run
+signoff/wadq_array.toml` ended in SIGNOFF PASS. Four faults are planted. The layout fault (two
+neighbouring gate pins exchanged) fails LVS. The logic fault (the ring that takes I keeps its
+direction) gives 264 failures in the logic bench. The circuit fault that must move a figure of the
+model (trim DAC bits 3 and 4 exchanged) lets the search converge on the transistors at code 23 and
+leaves the model 4.03 to 4.09 % above them at the four corners, failing model_agreement. The driver fault (a crossing that
+breaks before it makes) is no longer caught by the settling row on the extracted array (0.0973 LSB at
+tt against the 0.1 LSB row) and stands in `signoff/pending` as a listed miss.
 
 The power row takes the controller's share from a gate-level replay of the run's own controller
-inputs (reset, enable, codes and the comparator's decisions) on the synthesised netlist, with the
-kit's typical Liberty in OpenSTA (`benches/controller_power.py`). It has no clock tree or routed
-wiring yet. The LSB replica and the bench's own kit cells sit on a supply of their own, so the supply
-figure holds the IP alone.
+inputs (reset, enable, codes and the comparator's decisions) on the routed netlist, clock tree
+included, with its SPEF and the kit's typical Liberty in OpenSTA (`benches/controller_power.py`). The
+LSB replica and the bench's own kit cells sit on a supply of their own, so the supply figure holds
+the IP alone.
 
 ### Records outside CI
 
@@ -126,6 +127,7 @@ figure holds the IP alone.
 |---|---|---|
 | comparator offset, 30 samples at ff_cold and at ss_hot, both input orders | `make offset-record` | offset sigma 1.23 mV at ff_cold (0.52 % of full scale, upper 95 % bound 0.67 %) and 1.21 mV at ss_hot; the mean of both orders 0.28 and 0.73 mV |
 | trim DAC steps near code 16, 30 samples at tt and at ff_cold | `make trim-record` | every step from 14 to 18 between 0.71 and 1.32 steps at 3 sigma; the 15 to 16 step has a sigma of 0.10 step at ff_cold (0.46 in the first cut) |
+| model against OSR, 32 to 256, nominal cells and 20 seeds of 1 % | `make osr-sweep` | in-band reduction 29.5, 37.7, 45.8 and 53.4 dB; SNDR with rotation 75.6, 94.4, 105.9 and 113.0 dB against 54.5 to 55.1 dB with thermometer selection (`doc/osr_sweep.txt`, model) |
 | crossed corners, shortest bench of each block | `make -j4 crossed` | on the schematic, no row failed at ss 1.32 V -20 C, ff and sf 1.08 V 85 C, ss with passives low; the trim ends at 0.79 % at ff 1.08 V 85 C, and again at 0.79 % with the extracted array (`make build/crossed/trim.ff_low_hot.log` on commit b2b6718; listed in `signoff/pending`) |
 
 The records were made with the comparator and trim DAC of this release (commit 32cc899, merged
@@ -261,10 +263,10 @@ slack at each corner comes from OpenSTA on the routed database with the SPEF, it
 
 ## Open items
 
-`signoff/pending` lists every row that is not met yet and every part of the specification that is not
-built yet (the error and noise model, the controller's sign-off bench and flow, the remaining planted
-faults, the crossed corner where the trim has no margin) and the planted driver fault that the
-settling row no longer catches, each with its reason and best figure. The planted layout fault
-(`tests/faults/array_gate_pins_exchanged.patch`, two neighbouring gate pins exchanged) is caught by
-LVS. Design failures met on the way are in `doc/failures.rst`, and the design review in
-`doc/design_review.rst`.
+Every row of the specification is built and met. `signoff/pending` holds two items, each with its
+reason and best figure: the planted driver fault that the settling row no longer catches on the
+extracted array (a listed miss), and the crossed corner ff, 1.08 V, 85 C, outside the locked corners,
+where the trim ends at 0.79 % without mismatch and so has no margin for it. The bias diode's cascode
+at that crossing (C10 in the design review) is not re-biased yet. The controller draws 0.59 mW on its
+routed netlist against the 0.5 mW that the power budget gave it. Design failures met on the way are
+in `doc/failures.rst`, and the design review in `doc/design_review.rst`.

@@ -61,7 +61,54 @@ or the two codes of a ring are far apart, so that a missing reference is never s
 
 ## Results
 
-RESULTS
+Every figure below comes from one CI run, `bash .ci/run` on a clean clone of commit RUNCOMMIT, unless
+its line says otherwise. The view says what was simulated. "Extracted array" means the drawn array
+from Magic's extraction, with its capacitance, and every other block from its xschem netlist and
+the kit's standard cells. "Model" means the numpy model, fed by block simulations of that view at the
+same corner. The corners are tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -20 C, passives high), ss_hot
+(ss, 1.08 V, 85 C, passives high) and ff_cold (ff, 1.32 V, -20 C, passives low), in that order.
+
+| row | figure at tt, ss_cold, ss_hot, ff_cold | limit | view |
+|---|---|---|---|
+| unit_mismatch | 0.64, 0.71, 0.54, 0.74 % (sigma of 16 samples) | at most 1.0 % | extracted array |
+| settling | 0.0070, 0.0089, 0.0471, 0.0061 LSB | at most 0.1 LSB | extracted array |
+| fs_error | -0.016, -0.40, -0.41, -0.23 % | within 1 % | extracted array |
+| fs_error_mismatch | 0.60 % worst (ff_cold, sample 3) of 24 samples | within 1 % | extracted array |
+| startup | 136.45, 136.45, 136.45, 136.44 cycles | at most 160 | extracted array |
+| function_tt | 0.0041 LSB at tt | at most 0.5 LSB | extracted array |
+| function | 0.0041, 0.0171, 0.0160, 0.0099 LSB | at most 0.5 LSB | extracted array |
+| power | 1.73 mW at tt (supply 1.13 mW, controller 0.59 mW) | at most 2.0 mW | extracted array, routed controller |
+| inband_error | 37.8, 37.8, 37.0, 37.9 dB | at least 20 dB | model |
+| model_agreement | 0.031, 0.070, 0.075, 0.017 % (worse ring) | at most 1 % | model against extracted array |
+| image (stretch) | -63.6, -56.6, -63.7, -63.6 dBc | at most -50 dBc | model |
+| logic_bench | 0 failures in 1,676 vectors, RTL and RTL with the kit's clock gate | 0 | RTL in Icarus |
+| logic_reset | 0 unknown outputs in 162 checks | 0 | RTL in Icarus |
+| route | 0 violations | 0 | routed controller |
+| setup_slow, hold_slow | 0.488, 0.383 ns | at least 0 ns | routed controller, 5 % derate |
+| setup_fast, hold_fast | 1.962, 0.131 ns | at least 0 ns | routed controller, 5 % derate |
+
+These figures are reported and judge nothing:
+
+| figure | at tt, ss_cold, ss_hot, ff_cold | view |
+|---|---|---|
+| full-scale error before trim | 0.30, -0.08, -0.08, 0.58 % | extracted array |
+| search codes, ring 1 then ring 2, each in both input orders | 15 15 15 15, 16 15 15 15, 15 15 15 15, 14 14 14 14 | extracted array |
+| ring difference after trim | 0.022, 0.266, 0.000, 0.020 % | extracted array |
+| SNDR at OSR 64 with rotation, median of 20 seeds of 1 % cells | 94.1, 58.8, 94.0, 94.2 dB | model |
+| SNDR at OSR 64 with thermometer selection | 54.9, 55.1, 54.8, 54.8 dB | model |
+| SNDR at OSR 64 of the loop with an ideal DAC | 97.8 dB | model |
+| in-band reduction of the printed pointer rule | 3.4, 3.6, 4.0, 3.6 dB | model |
+| FAULT with the reference absent (the project's own row) | high, all four searches at code 0 | extracted array |
+
+At ss_cold the two searches of ring 1 end one code apart, so the rings differ by 0.27 % after the
+trim. The image of that difference (-56.6 dBc) then sets the SNDR with rotation, and the cells'
+error stays 37.8 dB below thermometer selection. Every other corner ends with the rings within
+0.03 % of each other.
+
+The power row holds the IP's own supply after READY and the controller's share. The controller's
+share comes from a replay of the run's own controller inputs on its routed netlist, clock tree
+included, with its SPEF and the kit's typical Liberty in OpenSTA. It is 0.59 mW, above the 0.5 mW
+that the power budget gave the controller, and the row holds with 0.27 mW to spare.
 
 ## Curves
 
@@ -146,4 +193,14 @@ corner run draws it.
 
 ## Open items
 
-OPEN
+These are unmet or open, and each stands in `signoff/pending` with its reason:
+
+- The planted break-before-make driver is no longer caught by the settling row on the extracted
+  array (0.0973 LSB at tt against the 0.1 LSB row). It stays in as a listed miss.
+- At the crossed corner ff, 1.08 V, 85 C, outside the locked corners, the trim ends at 0.79 % without
+  mismatch, inside the 1 % row but without margin for mismatch. Comparator kickback reaches OUTIP and
+  TREF unequally there.
+- The bias diode's cascode has 0.047 V across it at that crossed corner, against 0.142 V of saturation
+  voltage, and moves the ring by 0.6 %, which the trim absorbs. It is not re-biased yet.
+- The controller draws 0.59 mW on its routed netlist against a budget of 0.5 mW. The power row
+  (2.0 mW) is met.

@@ -79,12 +79,12 @@ def scaled_spef(source, target, scale):
     Path(target).write_text(text[:match.start()] + unit + text[match.end():])
 
 
-def run_flow(work):
+def run_flow(work, cores):
     """The stock flow from synthesis to the final report, in a clean work folder."""
     for folder in stage_folders(work).values():
         shutil.rmtree(folder, ignore_errors=True)
     environment = dict(os.environ, WORK_HOME=str(work))
-    environment.setdefault("NUM_CORES", str(min(4, os.cpu_count() or 1)))
+    environment.setdefault("NUM_CORES", str(cores))
     command = ["make", "-f", str(Path(os.environ["FLOW_HOME"]) / "Makefile"), f"DESIGN_CONFIG={CONFIG}", "finish"]
     started = time.monotonic()
     with open(Path(work) / "flow.log", "w") as log:
@@ -121,7 +121,8 @@ def main():
     work = Path(sys.argv[1] if len(sys.argv) > 1 else Path(os.environ["SIGNOFF_DIR"]) / "flow").resolve()
     work.mkdir(parents=True, exist_ok=True)
 
-    run_flow(work)
+    # Run on one core under signoff, as every other run does, so that the runs beside it keep theirs
+    run_flow(work, 1 if len(sys.argv) == 1 else min(4, os.cpu_count() or 1))
 
     # Router violations
     logs = stage_folders(work)["logs"]

@@ -12,13 +12,13 @@ a StrongARM comparator, and then raises READY.
 | pin | direction | description |
 |---|---|---|
 | VDD, VSS | supply | 1.08 to 1.32 V |
-| IBIAS | in | 40 uA bias current into the pin |
-| TREF | in | 320 uA reference current into the pin while REFEN is high, into the on-chip Rref branch |
+| IBIAS | in | 40 uA bias current, drawn out of the pin by a current sink to VSS |
+| TREF | in | the comparator's reference input, with its Rref branch (1 kOhm rsil and 0.3 pF to VDD) outside; the 320 uA reference current flows out of it while REFEN is high |
 | CLK | in | 100 MHz sample clock |
 | RST_N | in | asynchronous reset, active low |
 | EN | in | a rise starts the trim; a fall stops it, and the next rise restarts it |
 | DI[3:0], DQ[3:0] | in | I and Q codes, 0 to 8 (codes above 8 are taken as 8), valid at the falling edge of CLK |
-| OUTIP, OUTIN, OUTQP, OUTQN | out | current outputs into the integrator's inputs, each with a 1 kOhm rsil load to VDD and 0.3 pF |
+| OUTIP, OUTIN, OUTQP, OUTQN | out | current outputs into the integrator's inputs, specified into 1 kOhm rsil and 0.3 pF to VDD each (`wadq_load`, placed beside the array) |
 | REFEN | out | asks for the 320 uA reference during the trim |
 | READY | out | the trim is done and the DAC follows DI and DQ |
 | FAULT | out | a search ended at code 0 or 31, or the two codes of a ring differ by more than 13 |
@@ -30,8 +30,8 @@ a StrongARM comparator, and then raises READY.
 | supply | 1.08 to 1.32 V |
 | temperature | -20 to 85 C |
 | clock | 100 MHz |
-| bias current | 40 uA, source resistance 30 MOhm or more |
-| reference current | 320 uA while REFEN is high, source resistance 30 MOhm or more |
+| bias current | 40 uA sink, output resistance 100 MOhm in the benches |
+| reference current | 320 uA sink while REFEN is high, output resistance 30 MOhm or more |
 
 Apply IBIAS about 0.5 us before you raise EN, because the trim DAC's reference branch needs about
 300 ns to settle from a cold bias and the trim starts 12 cycles after EN.

@@ -300,3 +300,17 @@ measures the cells at code 0 instead, so that every bit the search sets goes thr
 own binary weights. With bits 3 and 4 exchanged (``tests/faults/trimdac_bits_exchanged.patch``) the
 search at tt ends at code 23 on both rings and the model reads 4 % above the transistors (the fault
 applied to a copy, ``signoff sim signoff/wadq.toml model --corner tt``; run by hand, not kept).
+
+Sign-off over its time budget
+-----------------------------
+
+With the model, logic and flow benches and the two new planted faults in place, the sign-off runs of
+the CI run of 032a6d3 summed to 181 minutes and those of 06bc462 to 183, against 180 (the planted
+faults' own wrappers left out, DRC, LVS and extraction included). The trim bench, unchanged, took
+47.8, 55.9 and 65.3 minutes in three CI runs. The flow bench ran OpenROAD on four threads while
+signoff ran a simulation on every core, so every run beside it lost time. The flow bench now runs on
+one core under signoff (``make flow`` keeps four), numpy in the model bench is held to one thread, and
+the CI run of 98cd49d summed to 143.7 minutes, with the trim bench at 47.0 and the whole-circuit runs
+at 11.3 to 12.4 minutes instead of 16.0 to 16.7 in the run of 032a6d3. The whole-circuit stream now runs at reltol 5e-3 and
+the start-up without a reference at 2e-3. Both gave the same figures as before, except the power at
+tt, which moved from 1.7255 to 1.7243 mW.

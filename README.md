@@ -93,7 +93,7 @@ the main curves. This table gives the worst figure of each locked row from the s
 | fs_error_mismatch | 0.60 % (ff_cold, sample 3) | within 1 % | extracted array | CI |
 | startup | 136.45 cycles | at most 160 | extracted array | CI |
 | function_tt, function | 0.0041 LSB (tt), 0.0171 LSB (ss_cold) | at most 0.5 LSB | extracted array | CI |
-| power | 1.73 mW (controller 0.59 mW) | at most 2.0 mW | extracted array, routed controller | CI |
+| power | 1.72 mW (controller 0.59 mW) | at most 2.0 mW | extracted array, routed controller | CI |
 | inband_error | 37.0 dB (ss_hot) | at least 20 dB | model | CI |
 | model_agreement | 0.075 % (ss_hot) | at most 1 % | model against extracted array | CI |
 | image (stretch) | -56.6 dBc (ss_cold) | at most -50 dBc | model | CI |
@@ -104,8 +104,8 @@ the main curves. This table gives the worst figure of each locked row from the s
 | outip_tref_balance (the project's own row, wadq_array) | -4.72 fF | within 5 fF | extracted array | CI |
 | DRC, LVS (wadq_array) | no violation, matched | | drawn array | CI |
 
-CI is `bash .ci/run` on a clean clone of commit RUNCOMMIT with `../shared` beside it and an empty HOME.
-It passed in RUNMINUTES minutes on 8 cores. `signoff run signoff/wadq.toml` ended in SIGNOFF OPEN with all
+CI is `bash .ci/run` on a clean clone of commit 98cd49d with `../shared` beside it and an empty HOME.
+It passed in 30 minutes on 8 cores. `signoff run signoff/wadq.toml` ended in SIGNOFF OPEN with all
 18 rows met, and the only open item is the planted driver fault below. `signoff run
 signoff/wadq_array.toml` ended in SIGNOFF PASS. Four faults are planted. The layout fault (two
 neighbouring gate pins exchanged) fails LVS. The logic fault (the ring that takes I keeps its
@@ -194,28 +194,32 @@ after EN.
 
 ## Run times
 
-The figures come from the run logs of the CI run above (the time from each run's deck to its last
-log, post script included), on 8 cores.
+The figures come from the run logs of the CI run above (the time from each run's deck or command
+to its last log, post script included), on 8 cores. DRC, LVS and extraction are the times that
+`signoff run` printed for those checks.
 
 | configuration | bench | runs | sum | longest | budget |
 |---|---|---|---|---|---|
-| wadq | whole | 4 | 57.6 min | 14.8 min (ff_cold) | 4 of at most 18 min |
-| wadq | trim | 24 | 47.8 min | 3.3 min | 24 of at most 1.5 min |
-| wadq | array | 64 | 4.9 min | 0.23 min | 64 of at most 0.1 min |
-| wadq | settle | 4 | 4.3 min | 1.2 min | 4 of at most 2 min |
-| wadq | noref | 1 | 5.5 min | 5.5 min | |
-| wadq | planted fault (settle) | 4 | 4.3 min | 1.2 min | |
-| wadq_array | array | 64 | 11.3 min | 0.30 min | |
-| wadq_array | DRC, LVS, extraction, net_caps, planted fault (LVS) | 8 | 0.9 min | 0.26 min | |
-| all | all sign-off runs | 173 | 136.6 CPU min | 14.8 min | 180 CPU min, no run over 20 min |
+| wadq | whole | 4 | 47.5 min | 12.4 min (ss_cold) | 4 of at most 18 min |
+| wadq | trim | 24 | 47.0 min | 2.6 min | 24 of at most 1.5 min |
+| wadq | model | 4 | 7.7 min | 2.1 min | 4 of at most 3 min |
+| wadq | array | 64 | 5.9 min | 0.24 min | 64 of at most 0.1 min |
+| wadq | flow (one core) | 1 | 5.7 min | 5.7 min | logic, flow, DRC, LVS and extraction 15 min |
+| wadq | settle | 4 | 4.6 min | 1.2 min | 4 of at most 2 min |
+| wadq | noref | 1 | 3.9 min | 3.9 min | |
+| wadq | logic | 1 | 0.01 min | 0.01 min | |
+| wadq | planted faults (settle, model, logic) | 9 | 11.1 min | 2.0 min | faults 20 min |
+| wadq_array | array | 64 | 9.5 min | 0.26 min | |
+| wadq_array | DRC, LVS, extraction, net_caps, planted fault (LVS) | 5 | 0.7 min | 0.28 min | |
+| all | all sign-off runs | 181 | 143.7 CPU min | 12.4 min | 180 CPU min, no run over 20 min |
 
-On a machine with two cores the runs would take about 68 minutes, within the 120 minutes that CI is
-given. The whole-circuit runs fell from 17.8 to 19.3 minutes in the CI run of e08621d to 14.1 to 14.8
-minutes here. The merged extracted array has 158 devices against the schematic's 172 and no separate
-wire loads; which of the two made the difference was not measured. The trim and
-array runs are over their planned times, but the sum is within its budget. The array bench of the
-array alone simulates Magic's extraction unmerged (920 devices), which is why it takes twice as long
-as the same bench in `signoff/wadq.toml`.
+On a machine with two cores the runs would take about 72 minutes, and the build (with the flow, about
+five minutes there) about ten, within the 120 minutes that CI is given. Every run takes one core.
+The flow bench first ran the flow on four threads beside eight simulations, and the sum of that CI
+run came to 183 minutes (Design failures, "Sign-off over its time budget"). The trim and array runs
+are over their planned times, but the sum is within its budget. The array bench of the array alone
+simulates Magic's extraction unmerged (920 devices), which is why it takes longer than the same bench
+in `signoff/wadq.toml`.
 
 ## Controller
 

@@ -61,7 +61,7 @@ or the two codes of a ring are far apart, so that a missing reference is never s
 
 ## Results
 
-Every figure below comes from one CI run, `bash .ci/run` on a clean clone of commit RUNCOMMIT, unless
+Every figure below comes from one CI run, `bash .ci/run` on a clean clone of commit 98cd49d, unless
 its line says otherwise. The view says what was simulated. "Extracted array" means the drawn array
 from Magic's extraction, with its capacitance, and every other block from its xschem netlist and
 the kit's standard cells. "Model" means the numpy model, fed by block simulations of that view at the
@@ -77,7 +77,7 @@ same corner. The corners are tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -20 C, passi
 | startup | 136.45, 136.45, 136.45, 136.44 cycles | at most 160 | extracted array |
 | function_tt | 0.0041 LSB at tt | at most 0.5 LSB | extracted array |
 | function | 0.0041, 0.0171, 0.0160, 0.0099 LSB | at most 0.5 LSB | extracted array |
-| power | 1.73 mW at tt (supply 1.13 mW, controller 0.59 mW) | at most 2.0 mW | extracted array, routed controller |
+| power | 1.72 mW at tt (supply 1.13 mW, controller 0.59 mW) | at most 2.0 mW | extracted array, routed controller |
 | inband_error | 37.8, 37.8, 37.0, 37.9 dB | at least 20 dB | model |
 | model_agreement | 0.031, 0.070, 0.075, 0.017 % (worse ring) | at most 1 % | model against extracted array |
 | image (stretch) | -63.6, -56.6, -63.7, -63.6 dBc | at most -50 dBc | model |
@@ -101,14 +101,14 @@ These figures are reported and judge nothing:
 | FAULT with the reference absent (the project's own row) | high, all four searches at code 0 | extracted array |
 
 At ss_cold the two searches of ring 1 end one code apart, so the rings differ by 0.27 % after the
-trim. The image of that difference (-56.6 dBc) then sets the SNDR with rotation, and the cells'
-error stays 37.8 dB below thermometer selection. Every other corner ends with the rings within
+trim. The image of that difference limits the SNDR with rotation to 58.8 dB there, while the cells'
+error still lies 37.8 dB below thermometer selection. Every other corner ends with the rings within
 0.03 % of each other.
 
 The power row holds the IP's own supply after READY and the controller's share. The controller's
 share comes from a replay of the run's own controller inputs on its routed netlist, clock tree
 included, with its SPEF and the kit's typical Liberty in OpenSTA. It is 0.59 mW, above the 0.5 mW
-that the power budget gave the controller, and the row holds with 0.27 mW to spare.
+that the power budget gave the controller, and the row holds with 0.28 mW to spare.
 
 ## Curves
 

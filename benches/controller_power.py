@@ -6,11 +6,12 @@ import subprocess
 from pathlib import Path
 
 import figures
+import flow
 
 ROOT = Path(__file__).resolve().parents[1]
 NETLIST = ROOT / "build/syn/wadq_ctrl.v"
-ROUTED_NETLIST = ROOT / "build/flow/results/ihp-sg13g2/wadq_ctrl/base/6_final.v"
-ROUTED_SPEF = ROOT / "build/flow/results/ihp-sg13g2/wadq_ctrl/base/6_final.spef"
+ROUTED_NETLIST = flow.stage_folders(ROOT / "build/flow")["results"] / "6_final.v"
+ROUTED_SPEF = ROUTED_NETLIST.with_suffix(".spef")
 CELL_MODELS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog"
 LIBERTY = "ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib"
 PORTS = {"clk": 1, "rst_n": 1, "en": 1, "di": 4, "dq": 4, "comp": 1}

@@ -42,7 +42,7 @@ def environment():
     return Path(found["SIGNOFF_HEADER"]), Path(found["SIGNOFF_NETLIST"]), Path(found["SIGNOFF_DIR"]), stdcells
 
 
-def deck_body(path, replace=()):
+def deck_body(path):
     """A bench deck without its title and supply parameter, its includes made absolute."""
     lines = Path(path).read_text().splitlines()[1:]
     body = []
@@ -52,9 +52,6 @@ def deck_body(path, replace=()):
         include = re.match(r"(?i)^\.include\s+(\S+)", line)
         if include:
             line = f".include {(Path(path).parent / include[1]).resolve()}"
-        for old, new in replace:
-            if re.match(old, line):
-                line = new
         body.append(line)
     return body
 
@@ -108,10 +105,7 @@ def cell_currents(text):
 
 def trim_result(text):
     """Search codes, applied codes, ring and reference currents and offsets of the trim deck."""
-    result = {}
-    for name, value in trim_post.trim_figures(text):
-        result[name] = value
-    return result
+    return dict(trim_post.trim_figures(text))
 
 
 def main():

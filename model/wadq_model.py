@@ -11,15 +11,15 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from controller import CELLS  # noqa: E402
-from dac import (REFERENCE, UNIT, Dac, centred, image_fit, inband_error, ring_full_scales,  # noqa: E402
-                 seeded_cells, trimmed_cells)
+from dac import (REFERENCE, TRIM_STEP, UNIT, Dac, centred, image_fit, inband_error,  # noqa: E402
+                 ring_full_scales, seeded_cells, trimmed_cells)
 from loop import INPUT_DBFS, MIDDLE, SETTLE_SAMPLES, Loop, ideal_dac, tone  # noqa: E402
 from spectrum import POINTS, TONE_BIN, decibels, sndr  # noqa: E402
 
 SEEDS = range(20)
 SIGMA = 0.01
 OSR = 64
-TRIM_STEP_PCT = 0.5
+TRIM_STEP_PCT = 100 * TRIM_STEP / UNIT
 FULL_SCALE_POWER = MIDDLE**2
 NOMINAL_CELLS = np.full(2 * CELLS, UNIT)
 

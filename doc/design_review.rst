@@ -97,7 +97,7 @@ part stands in ``signoff/pending``.
      - degrades the power margin
      - Power measured after READY; controller budget 0.5 mW.
      - ``whole`` bench, row power, with the controller's share from its routed netlist and SPEF
-       (1.72 mW at tt in the CI run of 98cd49d, controller 0.59 mW, over its 0.5 mW budget). The trim and search registers
+       (1.72 mW at tt in the CI run of 5b3b738, controller 0.59 mW, over its 0.5 mW budget). The trim and search registers
        are clock-gated after READY (C1).
    * - B5
      - The headroom budget asked for a switch source node under 0.45 V, which contradicts the switch
@@ -147,7 +147,7 @@ Nothing here eases a row. Findings still open are marked so.
        replay of the run's own inputs; the trim and search registers' clock stops after READY
        (0.71 to 0.43 mW on the same replay).
      - ``whole`` bench, row power, with the controller replayed on its routed netlist (clock tree
-       included) and its SPEF (1.72 mW at tt in the CI run of 98cd49d, controller 0.59 mW; 1.55 and 0.42 mW on the
+       included) and its SPEF (1.72 mW at tt in the CI run of 5b3b738, controller 0.59 mW; 1.55 and 0.42 mW on the
        synthesised netlist in the CI run of 2068bac); ``tests/test_controller_power.py``: a toggle
        rate of one and of one half a cycle against OpenSTA's own figure for that activity, 50 fF of
        SPEF wiring against its 1/2 C V^2 f, a late window, a garbled VCD, a missing netlist or SPEF
@@ -205,7 +205,7 @@ Nothing here eases a row. Findings still open are marked so.
      - The mismatch row of the full scale on the short trim bench, the start-up in the whole bench,
        ring drivers, lighter dummy loads, kit inverters on the bridged outputs, a looser tolerance
        for the code stream only.
-     - The run times in the README, from signoff's run logs (143.7 CPU minutes in the CI run of 98cd49d, both configurations, longest run 12.4 minutes).
+     - The run times in the README, from signoff's run logs (172.3 CPU minutes in the CI run of 5b3b738, both configurations, longest run 14.2 minutes).
    * - C9
      - Dropping the railed-first-search term, or > turned into >= on the spread limit, passed every
        written vector.
@@ -239,7 +239,7 @@ Review of the changes after the first cut
      - blocks landing on two cores
      - The whole bench gives the start-up's figures, the trim bench takes the mismatch row, the array
        bench sweeps its cells in one DC analysis, and the planted fault aims at the settling row.
-     - The run times in the README (143.7 CPU minutes in the CI run of 98cd49d, both configurations, longest run 12.4 minutes).
+     - The run times in the README (172.3 CPU minutes in the CI run of 5b3b738, both configurations, longest run 14.2 minutes).
    * - D2
      - TREF and its idle units drawn inside the array while its schematic has no TREF port.
      - blocks LVS

@@ -313,4 +313,5 @@ one core under signoff (``make flow`` keeps four), numpy in the model bench is h
 the CI run of 98cd49d summed to 143.7 minutes, with the trim bench at 47.0 and the whole-circuit runs
 at 11.3 to 12.4 minutes instead of 16.0 to 16.7 in the run of 032a6d3. The whole-circuit stream now runs at reltol 5e-3 and
 the start-up without a reference at 2e-3. Both gave the same figures as before, except the power at
-tt, which moved from 1.7255 to 1.7243 mW.
+tt, which moved from 1.7255 to 1.7243 mW. The CI run of 5b3b738, with the same benches on a slower host,
+summed to 172.3 minutes.

@@ -104,8 +104,8 @@ the main curves. This table gives the worst figure of each locked row from the s
 | outip_tref_balance (the project's own row, wadq_array) | -4.72 fF | within 5 fF | extracted array | CI |
 | DRC, LVS (wadq_array) | no violation, matched | | drawn array | CI |
 
-CI is `bash .ci/run` on a clean clone of commit 98cd49d with `../shared` beside it and an empty HOME.
-It passed in 30 minutes on 8 cores. `signoff run signoff/wadq.toml` ended in SIGNOFF OPEN with all
+CI is `bash .ci/run` on a clean clone of commit 5b3b738 with `../shared` beside it and an empty HOME.
+It passed in 36 minutes on 8 cores. `signoff run signoff/wadq.toml` ended in SIGNOFF OPEN with all
 18 rows met, and the only open item is the planted driver fault below. `signoff run
 signoff/wadq_array.toml` ended in SIGNOFF PASS. Four faults are planted. The layout fault (two
 neighbouring gate pins exchanged) fails LVS. The logic fault (the ring that takes I keeps its
@@ -200,26 +200,27 @@ to its last log, post script included), on 8 cores. DRC, LVS and extraction are 
 
 | configuration | bench | runs | sum | longest | budget |
 |---|---|---|---|---|---|
-| wadq | whole | 4 | 47.5 min | 12.4 min (ss_cold) | 4 of at most 18 min |
-| wadq | trim | 24 | 47.0 min | 2.6 min | 24 of at most 1.5 min |
-| wadq | model | 4 | 7.7 min | 2.1 min | 4 of at most 3 min |
-| wadq | array | 64 | 5.9 min | 0.24 min | 64 of at most 0.1 min |
-| wadq | flow (one core) | 1 | 5.7 min | 5.7 min | logic, flow, DRC, LVS and extraction 15 min |
-| wadq | settle | 4 | 4.6 min | 1.2 min | 4 of at most 2 min |
-| wadq | noref | 1 | 3.9 min | 3.9 min | |
+| wadq | whole | 4 | 54.9 min | 14.2 min (ss_cold) | 4 of at most 18 min |
+| wadq | trim | 24 | 55.4 min | 3.3 min | 24 of at most 1.5 min |
+| wadq | model | 4 | 10.7 min | 3.1 min | 4 of at most 3 min |
+| wadq | array | 64 | 5.4 min | 0.20 min | 64 of at most 0.1 min |
+| wadq | flow (one core) | 1 | 8.4 min | 8.4 min | logic, flow, DRC, LVS and extraction 15 min |
+| wadq | settle | 4 | 4.4 min | 1.1 min | 4 of at most 2 min |
+| wadq | noref | 1 | 6.0 min | 6.0 min | |
 | wadq | logic | 1 | 0.01 min | 0.01 min | |
-| wadq | planted faults (settle, model, logic) | 9 | 11.1 min | 2.0 min | faults 20 min |
-| wadq_array | array | 64 | 9.5 min | 0.26 min | |
-| wadq_array | DRC, LVS, extraction, net_caps, planted fault (LVS) | 5 | 0.7 min | 0.28 min | |
-| all | all sign-off runs | 181 | 143.7 CPU min | 12.4 min | 180 CPU min, no run over 20 min |
+| wadq | planted faults (settle, model, logic) | 9 | 13.9 min | 2.8 min | faults 20 min |
+| wadq_array | array | 64 | 12.3 min | 0.33 min | |
+| wadq_array | DRC, LVS, extraction, net_caps, planted fault (LVS) | 5 | 0.9 min | 0.43 min | |
+| all | all sign-off runs | 181 | 172.3 CPU min | 14.2 min | 180 CPU min, no run over 20 min |
 
-On a machine with two cores the runs would take about 72 minutes, and the build (with the flow, about
+On a machine with two cores the runs would take about 86 minutes, and the build (with the flow, about
 five minutes there) about ten, within the 120 minutes that CI is given. Every run takes one core.
-The flow bench first ran the flow on four threads beside eight simulations, and the sum of that CI
-run came to 183 minutes (Design failures, "Sign-off over its time budget"). The trim and array runs
-are over their planned times, but the sum is within its budget. The array bench of the array alone
-simulates Magic's extraction unmerged (920 devices), which is why it takes longer than the same bench
-in `signoff/wadq.toml`.
+The same benches summed to 143.7 minutes in the CI run of 98cd49d, whose benches and circuits are
+those of 5b3b738, so the host's speed alone moves the sum by about 20 %. The flow bench first ran the
+flow on four threads beside eight simulations, and the sum of that CI run came to 183 minutes (Design
+failures, "Sign-off over its time budget"). The trim and array runs are over their planned times, but
+the sum is within its budget. The array bench of the array alone simulates Magic's extraction
+unmerged (920 devices), which is why it takes longer than the same bench in `signoff/wadq.toml`.
 
 ## Controller
 

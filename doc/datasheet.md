@@ -61,7 +61,7 @@ or the two codes of a ring are far apart, so that a missing reference is never s
 
 ## Results
 
-Every figure below comes from one CI run, `bash .ci/run` on a clean clone of commit 98cd49d, unless
+Every figure below comes from one CI run, `bash .ci/run` on a clean clone of commit 5b3b738, unless
 its line says otherwise. The view says what was simulated. "Extracted array" means the drawn array
 from Magic's extraction, with its capacitance, and every other block from its xschem netlist and
 the kit's standard cells. "Model" means the numpy model, fed by block simulations of that view at the

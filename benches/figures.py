@@ -225,6 +225,47 @@ def settle_errors(waves, edges, steps, settled, lsb, after=4e-9, final=9.8e-9, b
     return errors
 
 
+def handover_excursions(waves, edges, steps, settled, lsb, period=10e-9, before=0.1e-9):
+    """Largest excursion in LSB of each channel that keeps its code through an edge, against that code's settled level.
+
+    The rings swap channels at every edge, so a channel whose code stays still changes every cell.
+    The window runs from the edge to the next one. A channel that steps must reach its new code in
+    its window, and a judged channel must sit at its code before the edge, so that a frozen output is
+    refused. Returns a list of (edge, channel, code, excursion).
+    """
+    if len(edges) != len(steps) - 1:
+        raise MeasureError(f"{len(edges)} clock edges for {len(steps) - 1} steps")
+    if all(previous == code for previous, code in zip(steps, steps[1:])):
+        raise MeasureError("no step in the sequence, so a frozen output can't be told apart")
+    time = waves["time"]
+    found = []
+    for index, (edge, previous, code) in enumerate(zip(edges, steps, steps[1:])):
+        end = edges[index + 1] if index + 1 < len(edges) else edge + period
+        for position, channel in enumerate("IQ"):
+            if previous[position] != code[position]:
+                reached = sampled_code(differential(waves, channel, end - before), 0, lsb)
+                if abs(reached - code[position]) > 0.5:
+                    raise MeasureError(f"{channel} after {edge * 1e9:.2f} ns ended at code {reached:.2f}, not {code[position]}")
+                continue
+            level = settled.get((channel, code[position]))
+            if level is None:
+                raise MeasureError(f"no settled level of {channel} at code {code[position]}")
+            start = differential(waves, channel, edge - before)
+            if abs(start - level) > 0.5 * lsb:
+                raise MeasureError(f"{channel} at {edge * 1e9:.2f} ns sat at code {sampled_code(start, 0, lsb):.2f}, not {code[position]}")
+
+            # Every computed point of the window, and the window's ends
+            plus, minus = ("outip", "outin") if channel == "I" else ("outqp", "outqn")
+            values = [start, differential(waves, channel, end - before)]
+            values += [waves[plus][point] - waves[minus][point] for point, moment in enumerate(time) if edge <= moment < end]
+            if len(values) < 12:
+                raise MeasureError(f"{len(values) - 2} points between {edge * 1e9:.2f} and {end * 1e9:.2f} ns, too few to find a peak")
+            found.append((edge, channel, code[position], max(abs(value - level) for value in values) / lsb))
+    if not found:
+        raise MeasureError("no channel keeps its code through an edge")
+    return found
+
+
 # Controller power
 
 def sta_total_power(report):

@@ -1,4 +1,4 @@
-"""Settling error of the settle bench, 4 ns after each CLK edge that steps the outputs."""
+"""Settling and ring handover figures of the settle bench."""
 
 import os
 import sys
@@ -33,6 +33,12 @@ def main():
     for index, error in enumerate(errors):
         print(f"step {index // 2 + 1} {'IQ'[index % 2]} error {error:.4f} LSB")
     print(f"error_lsb = {max(errors):.4f}")
+
+    # Ring handovers of a channel that keeps its code
+    handovers = figures.handover_excursions(waves, edges, steps, settled, lsb)
+    for edge, channel, code, excursion in handovers:
+        print(f"handover at {edge * 1e9:.2f} ns: {channel} at code {code}, excursion {excursion:.4f} LSB")
+    print(f"handover_lsb = {max(excursion for *_, excursion in handovers):.4f}")
 
 
 if __name__ == "__main__":

@@ -131,7 +131,11 @@ def controller_inputs(bench):
 
 
 # Full-scale steps on I and on Q; the first and the last are held long enough to settle
-SETTLE_STEPS = [(8, 8), (0, 8), (8, 0), (0, 8), (8, 0), (8, 8), (0, 0), (8, 8), (0, 0)]
+# Every sample hands the channels over between the rings, so the middle run also keeps one channel
+# at 0 or 8 while the other steps up, steps down or stays
+SETTLE_STEPS = [(8, 8), (0, 8), (8, 0), (0, 8), (8, 0), (8, 8), (0, 0),
+                (0, 0), (0, 8), (8, 8), (8, 0), (0, 0),
+                (8, 8), (0, 0)]
 SETTLE_FIRST_EDGE = 3
 SETTLE_HOLD = 4
 

@@ -170,6 +170,83 @@ def test_settle_refuses_a_missing_edge():
         figures.settle_errors(waves, edges[:-1], SETTLE_CASE, SETTLED, 0.08)
 
 
+HANDOVER_CASE = [(8, 8), (0, 8), (0, 0), (8, 0), (8, 8), (0, 0)]
+
+
+def bump(waves, channel, start, height_lsb, width=0.6e-9, lsb=0.08):
+    """Add a triangular pulse of the given height to a channel's differential output."""
+    plus, minus = ("outip", "outin") if channel == "I" else ("outqp", "outqn")
+    for index, moment in enumerate(waves["time"]):
+        share = max(0.0, 1 - abs(moment - start - width / 2) / (width / 2))
+        waves[plus][index] += share * height_lsb * lsb / 2
+        waves[minus][index] -= share * height_lsb * lsb / 2
+
+
+def test_handover_of_clean_steps_is_the_settling_tail():
+    waves, edges = settle_waves(HANDOVER_CASE, tau=0.5e-9)
+    found = figures.handover_excursions(waves, edges, HANDOVER_CASE, SETTLED, 0.08)
+    # Q keeps 8 at the first edge, I keeps 0 at the second, Q keeps 0 at the third, I keeps 8 at the fourth
+    assert [(channel, code) for _, channel, code, _ in found] == [("Q", 8), ("I", 0), ("Q", 0), ("I", 8)]
+    assert max(excursion for *_, excursion in found) < 1e-6
+
+
+def test_handover_finds_a_planted_bump_and_ignores_a_stepping_channel():
+    waves, edges = settle_waves(HANDOVER_CASE, tau=0.5e-9)
+    bump(waves, "Q", edges[0] + 0.3e-9, -0.7)
+    bump(waves, "I", edges[0] + 0.3e-9, 3.0)
+    found = figures.handover_excursions(waves, edges, HANDOVER_CASE, SETTLED, 0.08)
+    assert found[0][1:3] == ("Q", 8)
+    assert found[0][3] == pytest.approx(0.7, rel=0.02)
+    assert max(excursion for *_, excursion in found[1:]) < 1e-6
+
+
+@pytest.mark.parametrize("first, second", [(0.3, 0.8), (0.8, 0.3)])
+def test_handover_takes_the_larger_bump_in_both_orders(first, second):
+    waves, edges = settle_waves(HANDOVER_CASE, tau=0.5e-9)
+    bump(waves, "Q", edges[0] + 0.3e-9, first)
+    bump(waves, "I", edges[3] + 0.3e-9, -second)
+    found = figures.handover_excursions(waves, edges, HANDOVER_CASE, SETTLED, 0.08)
+    assert found[0][3] == pytest.approx(first, rel=0.02)
+    assert found[3][3] == pytest.approx(second, rel=0.02)
+    assert max(excursion for *_, excursion in found) == pytest.approx(0.8, rel=0.02)
+
+
+def test_handover_refuses_a_frozen_output():
+    waves, edges = settle_waves([HANDOVER_CASE[0]] * len(HANDOVER_CASE))
+    with pytest.raises(figures.MeasureError, match="ended at code"):
+        figures.handover_excursions(waves, edges, HANDOVER_CASE, SETTLED, 0.08)
+
+
+def test_handover_judges_both_channels_where_nothing_steps():
+    steps = [(8, 8), (0, 8), (0, 8), (8, 0)]
+    waves, edges = settle_waves(steps)
+    bump(waves, "I", edges[1] + 0.3e-9, 0.6)
+    found = figures.handover_excursions(waves, edges, steps, SETTLED, 0.08)
+    assert [(channel, code) for _, channel, code, _ in found] == [("Q", 8), ("I", 0), ("Q", 8)]
+    assert found[1][3] == pytest.approx(0.6, rel=0.02)
+
+
+def test_handover_refuses_a_sequence_without_a_step():
+    steps = [(8, 8)] * 4
+    waves, edges = settle_waves(steps)
+    with pytest.raises(figures.MeasureError, match="no step"):
+        figures.handover_excursions(waves, edges, steps, SETTLED, 0.08)
+
+
+def test_handover_refuses_a_channel_away_from_its_code():
+    waves, edges = settle_waves([(8, 4)] + HANDOVER_CASE[1:])
+    with pytest.raises(figures.MeasureError, match="sat at code"):
+        figures.handover_excursions(waves, edges, HANDOVER_CASE, SETTLED, 0.08)
+
+
+def test_settle_post_fails_without_its_table(tmp_path):
+    (tmp_path / "run.log").write_text("load_ohms = 1.0e3\n")
+    result = subprocess.run([sys.executable, str(Path(figures.__file__).with_name("settle_post.py"))],
+                            env={**os.environ, "SIGNOFF_DIR": str(tmp_path), "SIGNOFF_VDD": "1.2"}, capture_output=True, text=True)
+    assert result.returncode == 1
+    assert "settle.txt was not written" in result.stdout
+
+
 def ring_currents(**changed):
     currents = {name: 40e-6 for name in figures.CELL_NAMES}
     currents.update(changed)

@@ -96,7 +96,11 @@ def run_flow(work, cores):
 
 
 def corner_timing(work, corner):
-    """Setup and hold slack of the routed netlist with its scaled SPEF at one corner."""
+    """Setup, hold, recovery and removal slack of the routed netlist with its scaled SPEF at one corner.
+
+    Setup and hold are the worst of every path group, the synchronised resets' recovery and removal
+    included.
+    """
     library, scale = CORNERS[corner]
     results = stage_folders(work)["results"]
     spef = Path(work) / f"6_final_{corner}.spef"
@@ -112,7 +116,7 @@ def corner_timing(work, corner):
     warnings = setup_warnings(report)
     if warnings:
         raise figures.MeasureError(f"check_setup at {corner}: " + "; ".join(warnings[:5]))
-    return worst_slack(report, "setup"), worst_slack(report, "hold")
+    return {check: worst_slack(report, check) for check in ("setup", "hold", "recovery", "removal")}
 
 
 def main():
@@ -131,9 +135,8 @@ def main():
 
     # Slack at each corner
     for corner in CORNERS:
-        setup, hold = corner_timing(work, corner)
-        print(f"setup_slack_{corner}_ns = {setup:.4f}")
-        print(f"hold_slack_{corner}_ns = {hold:.4f}")
+        for check, slack in corner_timing(work, corner).items():
+            print(f"{check}_slack_{corner}_ns = {slack:.4f}")
 
 
 if __name__ == "__main__":

@@ -8,7 +8,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "model"))
-from controller import Rotation  # noqa: E402
+from controller import APPLY_CYCLES, DECISION_CYCLES, RELEASE_EDGES, SETTLE_CYCLES, Rotation  # noqa: E402
 
 PERIOD = 10e-9
 FIRST_RISE = 5e-9
@@ -16,9 +16,11 @@ EDGE = 50e-12
 # The whole-circuit bench's clock source; a 50 ps edge cost about a tenth more Newton iterations
 WHOLE_CLOCK_EDGE = 150e-12
 CODE_DELAY = 1e-9
-RESET_END = 22e-9
+# RST_N rises before the first falling edge, so that its synchroniser frees the trim registers by the
+# falling edge after ENABLE_EDGE
+RESET_END = 12e-9
 ENABLE_EDGE = 4
-TRIM_EDGES = 136
+TRIM_EDGES = SETTLE_CYCLES + 4 * 5 * DECISION_CYCLES + APPLY_CYCLES
 READY_MARGIN = 4
 STREAM_SAMPLES = 128
 SAMPLE_DELAY = 9e-9

@@ -8,6 +8,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import controller_power  # noqa: E402
 import figures  # noqa: E402
 import stimuli  # noqa: E402
+from controller import COMPARE_EDGES  # noqa: E402
 
 DECISIONS = 5
 SEARCHES = ((1, "a"), (1, "b"), (2, "a"), (2, "b"))
@@ -55,8 +56,8 @@ def comparisons(waves, level):
 def search_codes(waves, level):
     """Final code of each search, read from the trim lines and the decisions that the controller took.
 
-    A decision is COMP xor SWAP at the falling clock edge after the comparator clock rises (1 keeps
-    the trial bit). Each trial code must follow from the previous decision, so a misread line fails.
+    A decision is COMP xor SWAP at the second falling clock edge after the comparator clock rises (1
+    keeps the trial bit). Each trial code must follow from the previous decision, so a misread line fails.
     """
     time = waves["time"]
     compares = comparisons(waves, level)
@@ -69,9 +70,10 @@ def search_codes(waves, level):
             trial = trim_code(waves, ring, start, level)
             if trial != expected:
                 raise figures.MeasureError(f"ring {ring} search {order}: trial code {trial}, expected {expected}")
-            edge = next((moment for moment in falls if moment > start), None)
-            if edge is None:
-                raise figures.MeasureError("no clock edge after the last comparison")
+            following = [moment for moment in falls if moment > start]
+            if len(following) < COMPARE_EDGES:
+                raise figures.MeasureError("no decision edge after the last comparison")
+            edge = following[COMPARE_EDGES - 1]
             moment = edge - 0.2e-9
             keep = level_at(waves, "v(xdut.comp_b)", moment, level) != level_at(waves, "v(xdut.swap)", moment, level)
             bit = 1 << (DECISIONS - 1 - step)

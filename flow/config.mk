@@ -15,8 +15,11 @@ export CORNERS           = slow fast
 export HOLD_SLACK_MARGIN = 0.05
 
 # Floorplan and placement
-export CORE_UTILIZATION = 30
-export PLACE_DENSITY    = 0.50
+# A dense core keeps wires short: at 30 % utilisation placement added 62 buffers on long nets.
+# The drivers, the trim DACs and the comparator sit beside the controller, so its ports go unbuffered.
+export CORE_UTILIZATION  = 60
+export PLACE_DENSITY     = 0.70
+export DONT_BUFFER_PORTS = 1
 
 # Clock tree within the kit's fanout limit of 8, on small buffers
 # Latency balancing is off: it put ten buf_8 in series on the ungated clock to match the trim

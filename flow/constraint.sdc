@@ -18,16 +18,28 @@ set_load 0.010 [all_outputs]
 set_input_delay -clock clk -max 2.0 [get_ports {di[*] dq[*] en}]
 set_input_delay -clock clk -min 0.5 [get_ports {di[*] dq[*] en}]
 
-# Comparator decision, started by CMPCLK from a falling edge and sampled at the next one
-set_input_delay -clock clk -clock_fall -max 4.0 [get_ports comp]
-set_input_delay -clock clk -clock_fall -min 0.5 [get_ports comp]
-
 # Outputs launched on the falling edge, taken by the drivers' registers on the next rising edge
 set_output_delay -clock clk -max 1.0 [all_outputs]
 set_output_delay -clock clk -min 0.0 [all_outputs]
 
-# The reset is asynchronous and its release is not synchronised, because the cycle reference leaves
-# reset on the edge after RST_N rises. Its arrival at every flop is bounded and its hold check removed.
+# Comparator clock
+# CMPCLK rises on a falling edge and stays high for two periods of a seven-cycle decision. The
+# generated clock takes its latency from the clock tree and the CMPCLK register, so COMP's arrival
+# moves with them.
+create_generated_clock -name cmpclk -source [get_ports clk] -edges {2 6 16} [get_ports cmpclk]
+
+# Comparator decision after the rise of CMPCLK, ss_hot with margin (its bench: 5.72 ns)
+set comparator_decision 6.0
+
+# COMP is taken at the second falling edge after CMPCLK rises, so its setup gets two periods. The
+# comparator resets once CMPCLK falls, which the hold check takes as at once.
+set_input_delay -clock cmpclk -max $comparator_decision [get_ports comp]
+set_input_delay -clock cmpclk -clock_fall -min 0.0 -add_delay [get_ports comp]
+set_multicycle_path -setup 2 -rise_from [get_clocks cmpclk] -to [get_clocks clk]
+
+# Reset
+# RST_N's release is taken by the reset synchroniser, whose first flop may go metastable by design,
+# and RST_N reaches no other register. The synchronised resets are timed as recovery and removal
+# against each register's own clock.
 set_input_delay -clock clk 0.0 [get_ports rst_n]
-set_max_delay 4.0 -ignore_clock_latency -from [get_ports rst_n]
-set_false_path -hold -from [get_ports rst_n]
+set_false_path -from [get_ports rst_n]

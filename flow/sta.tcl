@@ -17,4 +17,10 @@ puts "== setup =="
 report_checks -path_delay max -fields {slew cap} -digits 4
 puts "== hold =="
 report_checks -path_delay min -fields {slew cap} -digits 4
+
+# Synchronised resets
+puts "== recovery =="
+report_checks -path_delay max -path_group asynchronous -fields {slew cap} -digits 4
+puts "== removal =="
+report_checks -path_delay min -path_group asynchronous -fields {slew cap} -digits 4
 puts "== end =="

@@ -4,13 +4,20 @@ from dataclasses import dataclass, field
 
 CELLS = 8
 SETTLE_CYCLES = 12
-DECISION_CYCLES = 6
+# A decision: the code is set, settles until CMPCLK rises at cycle 4, and COMP is taken two edges later
+DECISION_CYCLES = 7
+CMPCLK_CYCLE = 4
+COMPARE_EDGES = 2
 APPLY_CYCLES = 4
+assert CMPCLK_CYCLE + COMPARE_EDGES == DECISION_CYCLES - 1
+# RST_N's release frees the selection registers after this many falling edges, the trim one edge later
+RELEASE_EDGES = 2
 FAULT_SPREAD = 13
 TRIM_MID = 16
 
 IDLE_CH = 0x00FF
 IDLE_POL = 0x0F0F
+TRIM_SELECTION = {1: (0x00FF, 0x0FFF), 2: (0xFF00, 0xFF0F)}
 
 
 @dataclass
@@ -73,9 +80,14 @@ def trim_word(half_steps):
 
 
 class Controller:
-    """Registers its outputs on each falling clock edge, as the RTL does."""
+    """Registers its outputs on each falling clock edge, as the RTL does.
+
+    The selection registers (CH, POL and the rotation) and the trim registers leave reset on
+    different edges, and the selection follows the trim state as it stood before the edge.
+    """
 
     def __init__(self):
+        self.release = [0] * (RELEASE_EDGES + 1)
         self.reset()
 
     def reset(self):
@@ -85,11 +97,6 @@ class Controller:
         self.rotation = Rotation()
         self.search = None
 
-    def disable(self):
-        fault = self.out.fault
-        self.reset()
-        self.out.fault = fault
-
     def ring_under_trim(self):
         return 2 if self.search and self.search["second_ring"] else 1
 
@@ -98,21 +105,54 @@ class Controller:
 
     def edge(self, rst_n, en, di, dq, comp):
         if not rst_n:
+            self.release = [0] * (RELEASE_EDGES + 1)
             self.reset()
-        elif not en:
-            self.disable()
-        else:
-            getattr(self, "_" + self.phase)(di, dq, comp)
+            return Outputs(**vars(self.out))
+
+        # Trim state before the edge, as the selection registers see it
+        selection_free, trim_free = self.release[RELEASE_EDGES - 1], self.release[RELEASE_EDGES]
+        phase, ring = self.phase, self.ring_under_trim()
+        sample = phase == "run" or phase == "apply" and self.count == APPLY_CYCLES - 1
+
+        # Trim registers
+        if trim_free:
+            if not en:
+                self._disable()
+            else:
+                getattr(self, "_" + self.phase)(comp)
+
+        # Selection registers
+        if selection_free:
+            if not en:
+                self.rotation = Rotation()
+                self.out.ch, self.out.pol = IDLE_CH, IDLE_POL
+            elif sample:
+                self.out.ch, self.out.pol = self.rotation.sample(di, dq)
+            elif phase == "idle":
+                self.out.ch, self.out.pol = IDLE_CH, IDLE_POL
+            else:
+                self.out.ch, self.out.pol = TRIM_SELECTION[ring]
+
+        self.release = [1] + self.release[:-1]
         return Outputs(**vars(self.out))
+
+    def _disable(self):
+        self.phase, self.search = "idle", None
+        self.out.trim1 = self.out.trim2 = TRIM_MID
+        self.out.cmpclk = self.out.swap = self.out.refen = self.out.ready = 0
+        self.out.drven = 1
 
     def _set_trim(self, ring, word):
         setattr(self.out, f"trim{ring}", word)
 
-    def _idle(self, di, dq, comp):
+    def _idle(self, comp):
         self.phase, self.count = "settle", 0
-        self.out = Outputs(ch=IDLE_CH, pol=0x0FFF, refen=1, drven=1)
+        self.out.trim1 = self.out.trim2 = TRIM_MID
+        self.out.refen = self.out.drven = 1
+        self.out.fault = 0
 
-    def _settle(self, di, dq, comp):
+    def _settle(self, comp):
+        self.out.refen = 1
         if self.count >= 1:
             self.out.drven = 0
         if self.count == SETTLE_CYCLES - 1:
@@ -120,13 +160,14 @@ class Controller:
             self.search = dict(second_ring=False, swap=0, bit=4, trial=16, cycle=0, first=None)
         self.count += 1
 
-    def _search(self, di, dq, comp):
+    def _search(self, comp):
         search, out = self.search, self.out
+        out.refen = 1
         if search["cycle"] == 1:
             out.drven = 0
-        if search["cycle"] == 4:
+        if search["cycle"] == CMPCLK_CYCLE:
             out.cmpclk = 1
-        if search["cycle"] != 5:
+        if search["cycle"] != DECISION_CYCLES - 1:
             search["cycle"] += 1
             return
         out.cmpclk, search["cycle"] = 0, 0
@@ -149,17 +190,18 @@ class Controller:
             out.drven = 1
             if ring == 1:
                 search["second_ring"] = True
-                out.trim2, out.ch, out.pol = TRIM_MID, 0xFF00, 0xFF0F
+                out.trim2 = TRIM_MID
             else:
                 self.phase, self.count = "apply", 0
         out.swap = search["swap"]
 
-    def _apply(self, di, dq, comp):
+    def _apply(self, comp):
         if self.count == APPLY_CYCLES - 1:
             self.phase = "run"
             self.out.refen, self.out.ready = 0, 1
-            self.out.ch, self.out.pol = self.rotation.sample(di, dq)
+        else:
+            self.out.refen = 1
         self.count += 1
 
-    def _run(self, di, dq, comp):
-        self.out.ch, self.out.pol = self.rotation.sample(di, dq)
+    def _run(self, comp):
+        pass

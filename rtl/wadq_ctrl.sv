@@ -29,6 +29,16 @@ module wadq_ctrl #(
   localparam logic [15:0] CH_IDLE   = 16'h00ff;
   localparam logic [15:0] POL_IDLE  = 16'h0f0f;
 
+  // Trim selection: the ring under trim serves I at code 8, the other Q at code 4
+  localparam logic [15:0] CH_RING1  = 16'h00ff;
+  localparam logic [15:0] POL_RING1 = 16'h0fff;
+  localparam logic [15:0] CH_RING2  = 16'hff00;
+  localparam logic [15:0] POL_RING2 = 16'hff0f;
+
+  // Decision cycles: CMPCLK rises at cycle 4 and COMP is taken at cycle 6, a full period later
+  localparam logic [2:0]  CMPCLK_CYCLE   = 3'd4;
+  localparam logic [2:0]  DECISION_CYCLE = 3'd6;
+
   phase_t     phase;
   logic [3:0] count;
   logic [2:0] cycle;
@@ -101,6 +111,27 @@ module wadq_ctrl #(
     spread             = (first_code > decided ? first_code - decided : decided - first_code) > 5'(FAULT_SPREAD);
   end
 
+  // Falling clock
+  // One inverter serves both clock domains: the kit has rising-edge flops only. The flow clones an
+  // inverter at every register it drives, which cost a clock buffer's power for each falling-edge
+  // register, so the inverter drives only the two clock gates and the tree is built after them.
+  logic clock_fall;
+
+`ifdef WADQ_KIT_CLOCK_GATE
+  sg13g2_inv_2 clock_inverter (.A(clk), .Y(clock_fall));
+`else
+  assign clock_fall = ~clk;
+`endif
+
+  // Selection clock, always running
+  logic selection_clock;
+
+`ifdef WADQ_KIT_CLOCK_GATE
+  sg13g2_lgcp_1 selection_gate (.CLK(clock_fall), .GATE(1'b1), .GCLK(selection_clock));
+`else
+  assign selection_clock = clock_fall;
+`endif
+
   // Trim clock gate
   // The trim and search registers hold still in normal operation, so their clock stops once READY
   // is up and enable stays high. The latch is open while CLK is high, so the gated clock can't glitch.
@@ -115,18 +146,42 @@ module wadq_ctrl #(
 `ifdef WADQ_KIT_CLOCK_GATE
   // The flow takes the kit's integrated gate, the same latch and AND gate on the inverted clock, so
   // that timing checks the enable against the gate and the clock tree passes through it.
-  sg13g2_lgcp_1 trim_gate (.CLK(~clk), .GATE(trim_clock_enable), .GCLK(trim_clock));
+  sg13g2_lgcp_1 trim_gate (.CLK(clock_fall), .GATE(trim_clock_enable), .GCLK(trim_clock));
 `else
   always_latch
-    if (clk)
+    if (!clock_fall)
       trim_enable_latched = trim_clock_enable;
 
-  assign trim_clock = ~clk & trim_enable_latched;
+  assign trim_clock = clock_fall & trim_enable_latched;
 `endif
 
+  // Reset release
+  // RST_N clears every register at once. Its release passes two flops, which free the selection
+  // registers, and then a third, which frees the trim registers one edge later. The clock tree is not
+  // balanced, so the trim registers may be clocked up to 0.7 ns after the selection registers, and a
+  // release that reached both on one edge could split them. The three flops run on the trim clock,
+  // which runs whenever the trim is in reset, so that they draw nothing in normal operation.
+  logic [1:0] release_sync;
+  logic       selection_reset_n;
+  logic       trim_reset_n;
+
+  always_ff @(posedge trim_clock or negedge rst_n)
+    if (!rst_n)
+      release_sync <= '0;
+    else
+      release_sync <= {release_sync[0], 1'b1};
+
+  assign selection_reset_n = release_sync[1];
+
+  always_ff @(posedge trim_clock or negedge rst_n)
+    if (!rst_n)
+      trim_reset_n <= 1'b0;
+    else
+      trim_reset_n <= selection_reset_n;
+
   // Trim sequence
-  always_ff @(posedge trim_clock or negedge rst_n) begin
-    if (!rst_n) begin
+  always_ff @(posedge trim_clock or negedge trim_reset_n) begin
+    if (!trim_reset_n) begin
       phase       <= IDLE;
       count       <= '0;
       cycle       <= '0;
@@ -166,6 +221,7 @@ module wadq_ctrl #(
         end
 
         SETTLE: begin
+          refen <= 1'b1;
           count <= count + 4'd1;
           if (count >= 4'd1)
             drven <= 1'b0;
@@ -180,11 +236,12 @@ module wadq_ctrl #(
         end
 
         SEARCH: begin
+          refen <= 1'b1;
           if (cycle == 3'd1)
             drven <= 1'b0;
-          if (cycle == 3'd4)
+          if (cycle == CMPCLK_CYCLE)
             cmpclk <= 1'b1;
-          if (cycle != 3'd5) begin
+          if (cycle != DECISION_CYCLE) begin
             cycle <= cycle + 3'd1;
           end else begin
             cmpclk <= 1'b0;
@@ -234,6 +291,8 @@ module wadq_ctrl #(
             phase <= RUN;
             refen <= 1'b0;
             ready <= 1'b1;
+          end else begin
+            refen <= 1'b1;
           end
         end
 
@@ -245,14 +304,12 @@ module wadq_ctrl #(
   end
 
   // Cell selection
-  // The trim steers ring 1 to I at full scale and ring 2 to Q at mid scale, then exchanges them
-  // after both searches of ring 1. Normal operation starts at the edge that raises READY.
-  logic first_ring_done;
-
-  assign first_ring_done = phase == SEARCH && cycle == 3'd5 && bit_index == 3'd0 && swap && !second_ring;
-
-  always_ff @(negedge clk or negedge rst_n) begin
-    if (!rst_n) begin
+  // During the trim the selection follows the trim's phase at every edge rather than being written
+  // once, so that no single edge can lose it: ring 1 serves I at full scale and ring 2 Q at mid
+  // scale, exchanged once ring 1's searches are done. Normal operation starts at the edge that
+  // raises READY.
+  always_ff @(posedge selection_clock or negedge selection_reset_n) begin
+    if (!selection_reset_n) begin
       pointer <= '0;
       forward <= 2'b11;
       i_ring  <= 1'b1;
@@ -273,10 +330,10 @@ module wadq_ctrl #(
       pol                  <= run_pol;
     end else if (phase == IDLE) begin
       ch  <= CH_IDLE;
-      pol <= 16'h0fff;
-    end else if (first_ring_done) begin
-      ch  <= 16'hff00;
-      pol <= 16'hff0f;
+      pol <= POL_IDLE;
+    end else begin
+      ch  <= second_ring ? CH_RING2 : CH_RING1;
+      pol <= second_ring ? POL_RING2 : POL_RING1;
     end
   end
 

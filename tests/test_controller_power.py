@@ -1,5 +1,6 @@
 """Known answers of the controller's power from a replay."""
 
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -135,3 +136,66 @@ def test_comp_events_follow_the_falling_edges():
     events = controller_power.comp_events(time, clock, comp, 0.6)
     assert [event[2] for event in events] == [0, 1, 1, 1]
     assert events[0][0] == pytest.approx(3e-9, abs=0.06e-9)
+
+
+# Hand-made SDF: each inverter's unconditional delay, a conditional one and a timing check that
+# Icarus can't read, and wiring with a minimum below its maximum
+CHAIN_SDF = """(DELAYFILE (SDFVERSION "3.0") (DESIGN "chain") (DIVIDER .) (VOLTAGE 1.2::1.2) (TIMESCALE 1ns)
+ (CELL (CELLTYPE "chain") (INSTANCE)
+  (DELAY (ABSOLUTE (INTERCONNECT i2.Y i3.A (0.02::0.05) (0.02::0.05)))))
+ (CELL (CELLTYPE "sg13g2_inv_1") (INSTANCE i1) (DELAY (ABSOLUTE (IOPATH A Y (0.1::0.1) (0.1::0.1)))))
+ (CELL (CELLTYPE "sg13g2_inv_4") (INSTANCE i2) (DELAY (ABSOLUTE (IOPATH A Y (0.2::0.2) (0.2::0.2))
+  (COND A == 1'b1 (IOPATH A Y (0.9::0.9) (0.9::0.9))))))
+ (CELL (CELLTYPE "sg13g2_inv_4") (INSTANCE i3) (DELAY (ABSOLUTE (IOPATH A Y (0.3::0.3) (0.3::0.3)))))
+ (CELL (CELLTYPE "sg13g2_inv_1") (INSTANCE i4) (DELAY (ABSOLUTE (IOPATH A Y (0.4::0.4) (0.4::0.4))))
+  (TIMINGCHECK (WIDTH (posedge A) (0.5))))
+)
+"""
+
+
+def chain_delay(folder, sdf_text):
+    """Time from a rise of the chain's input to the rise of its output, in ns, with the SDF's delays."""
+    folder.mkdir(exist_ok=True)
+    (folder / "chain.v").write_text(CHAIN)
+    sdf = folder / "chain.sdf"
+    sdf.write_text(sdf_text)
+    (folder / "tb.v").write_text(f"""`timescale 1ns/1ps
+module tb;
+  reg a = 0;
+  wire y;
+  chain dut (.clk(1'b0), .a(a), .y(y));
+  initial begin $sdf_annotate("{sdf}", dut); #10 a = 1; #10 $finish; end
+  always @(posedge y) $display("rise %.4f", $realtime);
+endmodule
+""")
+    sources = [folder / "tb.v", folder / "chain.v", *controller_power.timed_models(folder)]
+    subprocess.run(["iverilog", "-g2012", "-gspecify", "-ginterconnect", "-o", str(folder / "tb.vvp"), *map(str, sources)],
+                   check=True, capture_output=True, timeout=300)
+    text = subprocess.run(["vvp", "-n", str(folder / "tb.vvp")], check=True, capture_output=True, text=True, timeout=300).stdout
+    assert "SDF" not in text, text
+    rises = [float(value) for value in re.findall(r"(?m)^rise ([\d.]+)$", text)]
+    assert len(rises) == 1, text
+    return rises[0] - 10
+
+
+def test_sdf_delays_reach_the_cell_models(tmp_path):
+    assert chain_delay(tmp_path / "plain", controller_power.icarus_sdf(CHAIN_SDF)) == pytest.approx(1.05, abs=0.005)
+
+
+@pytest.mark.parametrize("text", ["(DELAYFILE (CELL (INSTANCE i1))", "(DELAYFILE (SDFVERSION \"3.0\")))",
+                                  "(TIMESCALE 1ns)", "(DELAYFILE (SDFVERSION \"3.0\"))"])
+def test_icarus_sdf_refuses_a_garbled_file(text):
+    with pytest.raises(figures.MeasureError):
+        controller_power.icarus_sdf(text)
+
+
+def test_written_sdf_slows_the_chain_by_its_wiring(tmp_path):
+    (tmp_path / "chain.v").write_text(CHAIN)
+    (tmp_path / "chain.spef").write_text(CHAIN_SPEF)
+    liberty = controller_power.pdk_file(controller_power.LIBERTY)
+    bare = chain_delay(tmp_path / "bare", controller_power.icarus_sdf(CHAIN_SDF.replace("0.02::0.05", "0.0::0.0")))
+    assert bare == pytest.approx(1.0, abs=0.005)
+    sdf = controller_power.write_sdf(tmp_path / "chain.v", tmp_path / "chain.spef", liberty, tmp_path / "typical.sdf", top="chain")
+    delay = chain_delay(tmp_path / "routed", sdf.read_text())
+    heavier = controller_power.write_sdf(tmp_path / "chain.v", tmp_path / "chain.spef", liberty, tmp_path / "heavy.sdf", 4.0, top="chain")
+    assert 0.05 < delay < chain_delay(tmp_path / "heavy", heavier.read_text()) < 2.0

@@ -298,8 +298,13 @@ def clock(waves):
 
 
 def trim_run(targets, start=200e-9, invert_comp=False):
-    """Four searches that end on the given codes: a trial is kept while it is at most the target."""
-    waves = Waves(start + 22 * 60e-9)
+    """Four searches that end on the given codes: a trial is kept while it is at most the target.
+
+    Each decision takes seven cycles: CMPCLK is high from the fourth to the sixth falling edge, and
+    COMP shows the opposite of the decision until 2 ns after the first falling edge of that window,
+    so that only a reading at the second edge finds the right code.
+    """
+    waves = Waves(start + 22 * 70e-9)
     clock(waves)
     for name in ["v(xdut.cmpclk)", "v(xdut.swap)", "v(xdut.comp_b)"] + [f"v(xdut.t{ring}_{bit})" for ring in (1, 2) for bit in range(5)]:
         waves.set(name, 0, 0.0)
@@ -307,13 +312,15 @@ def trim_run(targets, start=200e-9, invert_comp=False):
         ring, swap = 1 + number // 2, number % 2
         trial = 16
         for step in range(5):
-            begin = start + (number * 5 + step) * 60e-9
+            begin = start + (number * 5 + step) * 70e-9
             for bit in range(5):
                 waves.logic(f"v(xdut.t{ring}_{bit})", begin, trial >> bit & 1)
             waves.logic("v(xdut.swap)", begin, swap)
-            waves.logic("v(xdut.cmpclk)", begin + 40.3e-9, True, begin + 50.3e-9)
+            waves.logic("v(xdut.cmpclk)", begin + 40.3e-9, True, begin + 60.3e-9)
             keep = trial <= target
-            waves.logic("v(xdut.comp_b)", begin + 44e-9, (keep != bool(swap)) != invert_comp, begin + 60e-9)
+            decision = (keep != bool(swap)) != invert_comp
+            waves.logic("v(xdut.comp_b)", begin + 40.3e-9, not decision, begin + 52e-9)
+            waves.logic("v(xdut.comp_b)", begin + 52e-9, decision, begin + 70e-9)
             bit = 1 << (4 - step)
             decided = trial if keep else trial & ~bit
             trial = decided | (bit >> 1)
@@ -347,8 +354,8 @@ def test_search_codes_refuse_a_stuck_trim_line_and_a_missing_comparison():
 def test_trim_cycles():
     waves = Waves(2e-6)
     waves.logic("v(en)", 46e-9, True)
-    waves.logic("v(ready)", 46e-9 + 136.5 * PERIOD, True)
-    assert whole_post.trim_cycles(waves.columns, 0.6) == pytest.approx(136.5, abs=0.06)
+    waves.logic("v(ready)", 46e-9 + 156.5 * PERIOD, True)
+    assert whole_post.trim_cycles(waves.columns, 0.6) == pytest.approx(156.5, abs=0.06)
     waves.logic("v(ready)", 0, False)
     with pytest.raises(figures.MeasureError):
         whole_post.trim_cycles(waves.columns, 0.6)

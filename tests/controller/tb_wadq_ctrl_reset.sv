@@ -12,21 +12,47 @@ module tb_wadq_ctrl_reset;
 
   wadq_ctrl dut (.*);
 
+  localparam int STARTUP_LIMIT = 160;
+  localparam int RELEASE_EDGES = 3;
+
   integer checks, unknowns;
   logic [63:0] outputs;
+  logic [2:0]  release_registers;
 
   always #5 clk = ~clk;
 
-  // Count unknown output bits
+  // Count unknown output bits and release registers
   task automatic check(input string step);
     outputs = {ch, pol, trim1, trim2, cmpclk, swap, drven, refen, ready, fault};
+    release_registers = {dut.release_sync, dut.trim_reset_n};
     checks = checks + 1;
     for (int bit_number = 0; bit_number < 58; bit_number++)
       if ($isunknown(outputs[bit_number]))
         unknowns = unknowns + 1;
+    for (int bit_number = 0; bit_number < 3; bit_number++)
+      if ($isunknown(release_registers[bit_number]))
+        unknowns = unknowns + 1;
+    if ($isunknown(release_registers))
+      $display("reset: unknown release register after %s at %0t ns: %b", step, $time, release_registers);
     if ($isunknown(outputs) && unknowns <= 58)
       $display("reset: unknown output after %s at %0t ns: ch %b pol %b trim %b %b cmpclk %b swap %b drven %b refen %b ready %b fault %b",
                step, $time, ch, pol, trim1, trim2, cmpclk, swap, drven, refen, ready, fault);
+  endtask
+
+  // Wait for READY within the start-up limit, checking every edge
+  task automatic check_startup(input string step, input int limit);
+    int edges;
+    edges = 0;
+    while (ready !== 1'b1 && edges < limit) begin
+      check_edges(step, 1);
+      edges = edges + 1;
+    end
+    if (ready !== 1'b1) begin
+      $display("reset: READY is not up %0d cycles after %s", limit, step);
+      $fatal(1);
+    end
+    $display("reset: READY %0d cycles after %s", edges, step);
+    check_edges(step, 4);
   endtask
 
   // Check after each of the next falling edges
@@ -63,11 +89,7 @@ module tb_wadq_ctrl_reset;
     en = 1'b1;
     di = 4'd4;
     dq = 4'd4;
-    check_edges("trim", 150);
-    if (ready !== 1'b1) begin
-      $display("reset: READY is not up 150 cycles after enable");
-      $fatal(1);
-    end
+    check_startup("enable", STARTUP_LIMIT);
 
     // Reset during normal operation, every other input unknown
     @(posedge clk);
@@ -77,6 +99,17 @@ module tb_wadq_ctrl_reset;
     #1;
     check("reset in operation");
     check_edges("reset in operation", 3);
+
+    // Release with enable already high: the trim starts once both domains are free
+    @(posedge clk);
+    #1;
+    en = 1'b1;
+    {comp, di, dq} = '0;
+    check_edges("reset with enable high", 2);
+    @(posedge clk);
+    #1;
+    rst_n = 1'b1;
+    check_startup("release with enable high", STARTUP_LIMIT + RELEASE_EDGES);
 
     $display("reset: checks = %0d", checks);
     $display("reset: unknowns = %0d", unknowns);

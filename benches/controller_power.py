@@ -87,11 +87,21 @@ def sdf_tree(text):
 
 
 def icarus_sdf(text):
-    """OpenSTA's SDF as Icarus reads it: no COND or TIMINGCHECK entries, and the larger of min::max."""
+    """OpenSTA's SDF as Icarus reads it: no COND or TIMINGCHECK entries, and the larger of min::max.
+
+    Icarus finds no wire at a bit of a vector port, so the wiring between the ports and the cells
+    goes too: at most 2 ps on the routed controller, against 14 ps for the wires between cells.
+    """
+    def dropped(child):
+        if not isinstance(child, list) or not child:
+            return False
+        at_port = child[0] == "INTERCONNECT" and any("." not in pin for pin in child[1:3])
+        return child[0] in ("COND", "TIMINGCHECK") or at_port
+
     def clean(node):
         if not isinstance(node, list):
             return node.split("::")[1] if "::" in node and not node.startswith('"') else node
-        return [clean(child) for child in node if not (isinstance(child, list) and child and child[0] in ("COND", "TIMINGCHECK"))]
+        return [clean(child) for child in node if not dropped(child)]
 
     def write(node):
         return "(" + " ".join(write(child) for child in node) + ")" if isinstance(node, list) else node
@@ -99,12 +109,15 @@ def icarus_sdf(text):
     tree = sdf_tree(text)
     if not any(isinstance(child, list) and child and child[0] == "CELL" for child in tree):
         raise figures.MeasureError("the SDF has no CELL entry")
-    return write(clean(tree)) + "\n"
+    # One entry a line, so that Icarus's messages name the entry
+    entries = [write(child) for child in clean(tree)[1:]]
+    return "(DELAYFILE\n" + "\n".join(entries) + "\n)\n"
 
 
 def write_sdf(netlist, spef, liberty, path, scale=1.0, top="wadq_ctrl"):
     """Delays of a routed netlist with its SPEF, capacitance scaled, as an SDF that Icarus reads."""
-    folder = Path(path).parent
+    path = Path(path).resolve()
+    folder = path.parent
     scaled = folder / f"{Path(path).stem}.spef"
     flow.scaled_spef(spef, scaled, scale)
     raw = folder / f"{Path(path).stem}.sta.sdf"
@@ -219,7 +232,7 @@ def controller_power_w(events, start, stop, period, first_rise, folder, netlist=
     takes the routed one, clock tree included, with its extracted wiring. With delays the replay runs
     with the netlist's typical delays from that SPEF, so that glitches count.
     """
-    folder = Path(folder)
+    folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     sdf = None
     if delays:

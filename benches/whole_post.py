@@ -182,6 +182,12 @@ def main():
     print(f"controller_power_mw = {controller_mw:.4f}")
     print(f"power_mw = {supply_mw + controller_mw:.4f}")
 
+    # The same replay with the routed netlist's typical delays, glitches included
+    print("whole: replaying the controller's inputs with the routed netlist's delays")
+    timed_mw = 1e3 * controller_power.controller_power_w(events, start, stop, stimuli.PERIOD, stimuli.FIRST_RISE, folder / "controller_timed",
+                                                         netlist=controller_power.ROUTED_NETLIST, spef=controller_power.ROUTED_SPEF, delays=True)
+    print(f"controller_power_timed_mw = {timed_mw:.4f}")
+
 
 if __name__ == "__main__":
     figures.run_post(main, "whole_post")

@@ -47,10 +47,13 @@ module wadq_ctrl #(
   logic [4:0] trial;
   logic [4:0] first_code;
 
-  logic [1:0][2:0] pointer;
-  logic [1:0]      forward;
-  logic            i_ring;
-  logic            sample;
+  // Rotation state by role: the ring that served I in the last sample, and the other
+  logic [2:0] i_pointer;
+  logic [2:0] q_pointer;
+  logic       i_forward;
+  logic       q_forward;
+  logic       i_ring;
+  logic       sample;
 
   // Codes above full scale
   function automatic logic [3:0] clamp(input logic [3:0] code);
@@ -61,8 +64,13 @@ module wadq_ctrl #(
     return 8'((16'd1 << cells) - 16'd1);
   endfunction
 
+  // Rotation to the left in three stages
   function automatic logic [7:0] rotate(input logic [7:0] mask, input logic [2:0] by);
-    return 8'({mask, mask} >> (4'd8 - {1'b0, by}));
+    logic [7:0] rotated;
+    rotated = by[0] ? {mask[6:0], mask[7]} : mask;
+    rotated = by[1] ? {rotated[5:0], rotated[7:6]} : rotated;
+    rotated = by[2] ? {rotated[3:0], rotated[7:4]} : rotated;
+    return rotated;
   endfunction
 
   // Cells taken from boundary p in direction d
@@ -87,11 +95,11 @@ module wadq_ctrl #(
   always_comb begin
     sample        = phase == RUN || phase == APPLY && count == 4'(APPLY_CYCLES - 1);
     run_i_ring    = ~i_ring;
-    run_i_forward = ~forward[run_i_ring];
-    run_i_cells   = taken(pointer[run_i_ring], run_i_forward, clamp(di));
-    run_q_cells   = taken(pointer[~run_i_ring], forward[~run_i_ring], clamp(dq));
-    run_i_pointer = moved(pointer[run_i_ring], run_i_forward, clamp(di));
-    run_q_pointer = moved(pointer[~run_i_ring], forward[~run_i_ring], clamp(dq));
+    run_i_forward = ~q_forward;
+    run_i_cells   = taken(q_pointer, run_i_forward, clamp(di));
+    run_q_cells   = taken(i_pointer, i_forward, clamp(dq));
+    run_i_pointer = moved(q_pointer, run_i_forward, clamp(di));
+    run_q_pointer = moved(i_pointer, i_forward, clamp(dq));
     run_ch        = run_i_ring ? 16'hff00 : 16'h00ff;
     run_pol       = run_i_ring ? {run_i_cells, run_q_cells} : {run_q_cells, run_i_cells};
   end
@@ -112,9 +120,9 @@ module wadq_ctrl #(
   end
 
   // Falling clock
-  // One inverter serves both clock domains: the kit has rising-edge flops only. The flow clones an
+  // One inverter serves every register: the kit has rising-edge flops only. The flow clones an
   // inverter at every register it drives, which cost a clock buffer's power for each falling-edge
-  // register, so the inverter drives only the two clock gates and the tree is built after them.
+  // register, so the inverter drives only the selection clock gate and the tree is built after it.
   logic clock_fall;
 
 `ifdef WADQ_KIT_CLOCK_GATE
@@ -144,15 +152,15 @@ module wadq_ctrl #(
   assign trim_clock_enable = phase != RUN || !en;
 
 `ifdef WADQ_KIT_CLOCK_GATE
-  // The flow takes the kit's integrated gate, the same latch and AND gate on the inverted clock, so
+  // The flow takes the kit's integrated gate, the same latch and AND gate on the selection clock, so
   // that timing checks the enable against the gate and the clock tree passes through it.
-  sg13g2_lgcp_1 trim_gate (.CLK(clock_fall), .GATE(trim_clock_enable), .GCLK(trim_clock));
+  sg13g2_lgcp_1 trim_gate (.CLK(selection_clock), .GATE(trim_clock_enable), .GCLK(trim_clock));
 `else
   always_latch
-    if (!clock_fall)
+    if (!selection_clock)
       trim_enable_latched = trim_clock_enable;
 
-  assign trim_clock = clock_fall & trim_enable_latched;
+  assign trim_clock = selection_clock & trim_enable_latched;
 `endif
 
   // Reset release
@@ -310,24 +318,29 @@ module wadq_ctrl #(
   // raises READY.
   always_ff @(posedge selection_clock or negedge selection_reset_n) begin
     if (!selection_reset_n) begin
-      pointer <= '0;
-      forward <= 2'b11;
-      i_ring  <= 1'b1;
-      ch      <= CH_IDLE;
-      pol     <= POL_IDLE;
+      i_pointer <= '0;
+      q_pointer <= '0;
+      i_forward <= 1'b1;
+      q_forward <= 1'b1;
+      i_ring    <= 1'b1;
+      ch        <= CH_IDLE;
+      pol       <= POL_IDLE;
     end else if (!en) begin
-      pointer <= '0;
-      forward <= 2'b11;
-      i_ring  <= 1'b1;
-      ch      <= CH_IDLE;
-      pol     <= POL_IDLE;
+      i_pointer <= '0;
+      q_pointer <= '0;
+      i_forward <= 1'b1;
+      q_forward <= 1'b1;
+      i_ring    <= 1'b1;
+      ch        <= CH_IDLE;
+      pol       <= POL_IDLE;
     end else if (sample) begin
-      i_ring               <= run_i_ring;
-      forward[run_i_ring]  <= run_i_forward;
-      pointer[run_i_ring]  <= run_i_pointer;
-      pointer[~run_i_ring] <= run_q_pointer;
-      ch                   <= run_ch;
-      pol                  <= run_pol;
+      i_ring    <= run_i_ring;
+      i_pointer <= run_i_pointer;
+      q_pointer <= run_q_pointer;
+      i_forward <= run_i_forward;
+      q_forward <= i_forward;
+      ch        <= run_ch;
+      pol       <= run_pol;
     end else if (phase == IDLE) begin
       ch  <= CH_IDLE;
       pol <= POL_IDLE;

@@ -199,3 +199,42 @@ def test_written_sdf_slows_the_chain_by_its_wiring(tmp_path):
     delay = chain_delay(tmp_path / "routed", sdf.read_text())
     heavier = controller_power.write_sdf(tmp_path / "chain.v", tmp_path / "chain.spef", liberty, tmp_path / "heavy.sdf", 4.0, top="chain")
     assert 0.05 < delay < chain_delay(tmp_path / "heavy", heavier.read_text()) < 2.0
+
+
+GLITCH = """module glitch (clk, a, y);
+  input clk, a;
+  output y;
+  wire n1, n2, n3, n4;
+  sg13g2_inv_1 i1 (.Y(n1), .A(a));
+  sg13g2_inv_1 i2 (.Y(n2), .A(n1));
+  sg13g2_inv_1 i3 (.Y(n3), .A(n2));
+  sg13g2_inv_1 i4 (.Y(n4), .A(n3));
+  sg13g2_xor2_1 x (.X(y), .A(a), .B(n4));
+endmodule
+"""
+
+GLITCH_SPEF = CHAIN_SPEF.replace('*DESIGN "chain"', '*DESIGN "glitch"').replace("*I i3:A I", "*I i3:A I").replace(
+    "*D_NET n2 0.05\n*CONN\n*I i2:Y O\n*I i3:A I\n*CAP\n1 i2:Y 0.025\n2 i3:A 0.025\n*RES\n1 i2:Y i3:A 10\n",
+    "*D_NET n4 0.01\n*CONN\n*I i4:Y O\n*I x:B I\n*CAP\n1 i4:Y 0.005\n2 x:B 0.005\n*RES\n1 i4:Y x:B 10\n")
+
+
+def test_replay_with_delays_counts_glitches(tmp_path):
+    netlist, spef = tmp_path / "glitch.v", tmp_path / "glitch.spef"
+    netlist.write_text(GLITCH)
+    spef.write_text(GLITCH_SPEF)
+    events = [(PERIOD * (1 + index) + 1e-9, "a", (index + 1) % 2) for index in range(48)]
+    figures_w = {}
+    for delays in (False, True):
+        folder = tmp_path / ("timed" if delays else "plain")
+        folder.mkdir()
+        bench = controller_power.testbench(events, 0.0, 40 * PERIOD, PERIOD, 5e-9, "replay.vcd", top="glitch",
+                                           ports={"clk": 1, "a": 1}, outputs={"y": 1},
+                                           sdf=controller_power.write_sdf(netlist, spef, controller_power.pdk_file(controller_power.LIBERTY),
+                                                                          folder / "typical.sdf", top="glitch") if delays else None)
+        vcd = controller_power.replay(netlist, bench, folder, timed=delays)
+        figures_w[delays] = controller_power.sta_power(netlist, vcd, PERIOD, top="glitch", folder=folder, spef=spef)
+
+    print(f"glitch: {figures_w[False] * 1e6:.3f} uW without delays, {figures_w[True] * 1e6:.3f} uW with them")
+
+    # The XOR's output never moves without delays, and pulses at every input edge with them
+    assert figures_w[True] > 1.15 * figures_w[False]

@@ -29,6 +29,16 @@ module wadq_ctrl #(
   localparam logic [15:0] CH_IDLE   = 16'h00ff;
   localparam logic [15:0] POL_IDLE  = 16'h0f0f;
 
+  // Trim selection: the ring under trim serves I at code 8, the other Q at code 4
+  localparam logic [15:0] CH_RING1  = 16'h00ff;
+  localparam logic [15:0] POL_RING1 = 16'h0fff;
+  localparam logic [15:0] CH_RING2  = 16'hff00;
+  localparam logic [15:0] POL_RING2 = 16'hff0f;
+
+  // Decision cycles: CMPCLK rises at cycle 4 and COMP is taken at cycle 6, a full period later
+  localparam logic [2:0]  CMPCLK_CYCLE   = 3'd4;
+  localparam logic [2:0]  DECISION_CYCLE = 3'd6;
+
   phase_t     phase;
   logic [3:0] count;
   logic [2:0] cycle;
@@ -37,10 +47,13 @@ module wadq_ctrl #(
   logic [4:0] trial;
   logic [4:0] first_code;
 
-  logic [1:0][2:0] pointer;
-  logic [1:0]      forward;
-  logic            i_ring;
-  logic            sample;
+  // Rotation state by role: the ring that served I in the last sample, and the other
+  logic [2:0] i_pointer;
+  logic [2:0] q_pointer;
+  logic       i_forward;
+  logic       q_forward;
+  logic       i_ring;
+  logic       sample;
 
   // Codes above full scale
   function automatic logic [3:0] clamp(input logic [3:0] code);
@@ -51,8 +64,13 @@ module wadq_ctrl #(
     return 8'((16'd1 << cells) - 16'd1);
   endfunction
 
+  // Rotation to the left in three stages
   function automatic logic [7:0] rotate(input logic [7:0] mask, input logic [2:0] by);
-    return 8'({mask, mask} >> (4'd8 - {1'b0, by}));
+    logic [7:0] rotated;
+    rotated = by[0] ? {mask[6:0], mask[7]} : mask;
+    rotated = by[1] ? {rotated[5:0], rotated[7:6]} : rotated;
+    rotated = by[2] ? {rotated[3:0], rotated[7:4]} : rotated;
+    return rotated;
   endfunction
 
   // Cells taken from boundary p in direction d
@@ -77,11 +95,11 @@ module wadq_ctrl #(
   always_comb begin
     sample        = phase == RUN || phase == APPLY && count == 4'(APPLY_CYCLES - 1);
     run_i_ring    = ~i_ring;
-    run_i_forward = ~forward[run_i_ring];
-    run_i_cells   = taken(pointer[run_i_ring], run_i_forward, clamp(di));
-    run_q_cells   = taken(pointer[~run_i_ring], forward[~run_i_ring], clamp(dq));
-    run_i_pointer = moved(pointer[run_i_ring], run_i_forward, clamp(di));
-    run_q_pointer = moved(pointer[~run_i_ring], forward[~run_i_ring], clamp(dq));
+    run_i_forward = ~q_forward;
+    run_i_cells   = taken(q_pointer, run_i_forward, clamp(di));
+    run_q_cells   = taken(i_pointer, i_forward, clamp(dq));
+    run_i_pointer = moved(q_pointer, run_i_forward, clamp(di));
+    run_q_pointer = moved(i_pointer, i_forward, clamp(dq));
     run_ch        = run_i_ring ? 16'hff00 : 16'h00ff;
     run_pol       = run_i_ring ? {run_i_cells, run_q_cells} : {run_q_cells, run_i_cells};
   end
@@ -101,6 +119,27 @@ module wadq_ctrl #(
     spread             = (first_code > decided ? first_code - decided : decided - first_code) > 5'(FAULT_SPREAD);
   end
 
+  // Falling clock
+  // One inverter serves every register: the kit has rising-edge flops only. The flow clones an
+  // inverter at every register it drives, which cost a clock buffer's power for each falling-edge
+  // register, so the inverter drives only the selection clock gate and the tree is built after it.
+  logic clock_fall;
+
+`ifdef WADQ_KIT_CLOCK_GATE
+  sg13g2_inv_2 clock_inverter (.A(clk), .Y(clock_fall));
+`else
+  assign clock_fall = ~clk;
+`endif
+
+  // Selection clock, always running
+  logic selection_clock;
+
+`ifdef WADQ_KIT_CLOCK_GATE
+  sg13g2_lgcp_1 selection_gate (.CLK(clock_fall), .GATE(1'b1), .GCLK(selection_clock));
+`else
+  assign selection_clock = clock_fall;
+`endif
+
   // Trim clock gate
   // The trim and search registers hold still in normal operation, so their clock stops once READY
   // is up and enable stays high. The latch is open while CLK is high, so the gated clock can't glitch.
@@ -113,20 +152,44 @@ module wadq_ctrl #(
   assign trim_clock_enable = phase != RUN || !en;
 
 `ifdef WADQ_KIT_CLOCK_GATE
-  // The flow takes the kit's integrated gate, the same latch and AND gate on the inverted clock, so
+  // The flow takes the kit's integrated gate, the same latch and AND gate on the selection clock, so
   // that timing checks the enable against the gate and the clock tree passes through it.
-  sg13g2_lgcp_1 trim_gate (.CLK(~clk), .GATE(trim_clock_enable), .GCLK(trim_clock));
+  sg13g2_lgcp_1 trim_gate (.CLK(selection_clock), .GATE(trim_clock_enable), .GCLK(trim_clock));
 `else
   always_latch
-    if (clk)
+    if (!selection_clock)
       trim_enable_latched = trim_clock_enable;
 
-  assign trim_clock = ~clk & trim_enable_latched;
+  assign trim_clock = selection_clock & trim_enable_latched;
 `endif
 
+  // Reset release
+  // RST_N clears every register at once. Its release passes two flops, which free the selection
+  // registers, and then a third, which frees the trim registers one edge later. The clock tree is not
+  // balanced, so the trim registers may be clocked up to 0.7 ns after the selection registers, and a
+  // release that reached both on one edge could split them. The three flops run on the trim clock,
+  // which runs whenever the trim is in reset, so that they draw nothing in normal operation.
+  logic [1:0] release_sync;
+  logic       selection_reset_n;
+  logic       trim_reset_n;
+
+  always_ff @(posedge trim_clock or negedge rst_n)
+    if (!rst_n)
+      release_sync <= '0;
+    else
+      release_sync <= {release_sync[0], 1'b1};
+
+  assign selection_reset_n = release_sync[1];
+
+  always_ff @(posedge trim_clock or negedge rst_n)
+    if (!rst_n)
+      trim_reset_n <= 1'b0;
+    else
+      trim_reset_n <= selection_reset_n;
+
   // Trim sequence
-  always_ff @(posedge trim_clock or negedge rst_n) begin
-    if (!rst_n) begin
+  always_ff @(posedge trim_clock or negedge trim_reset_n) begin
+    if (!trim_reset_n) begin
       phase       <= IDLE;
       count       <= '0;
       cycle       <= '0;
@@ -166,6 +229,7 @@ module wadq_ctrl #(
         end
 
         SETTLE: begin
+          refen <= 1'b1;
           count <= count + 4'd1;
           if (count >= 4'd1)
             drven <= 1'b0;
@@ -180,11 +244,12 @@ module wadq_ctrl #(
         end
 
         SEARCH: begin
+          refen <= 1'b1;
           if (cycle == 3'd1)
             drven <= 1'b0;
-          if (cycle == 3'd4)
+          if (cycle == CMPCLK_CYCLE)
             cmpclk <= 1'b1;
-          if (cycle != 3'd5) begin
+          if (cycle != DECISION_CYCLE) begin
             cycle <= cycle + 3'd1;
           end else begin
             cmpclk <= 1'b0;
@@ -234,6 +299,8 @@ module wadq_ctrl #(
             phase <= RUN;
             refen <= 1'b0;
             ready <= 1'b1;
+          end else begin
+            refen <= 1'b1;
           end
         end
 
@@ -245,38 +312,41 @@ module wadq_ctrl #(
   end
 
   // Cell selection
-  // The trim steers ring 1 to I at full scale and ring 2 to Q at mid scale, then exchanges them
-  // after both searches of ring 1. Normal operation starts at the edge that raises READY.
-  logic first_ring_done;
-
-  assign first_ring_done = phase == SEARCH && cycle == 3'd5 && bit_index == 3'd0 && swap && !second_ring;
-
-  always_ff @(negedge clk or negedge rst_n) begin
-    if (!rst_n) begin
-      pointer <= '0;
-      forward <= 2'b11;
-      i_ring  <= 1'b1;
-      ch      <= CH_IDLE;
-      pol     <= POL_IDLE;
+  // During the trim the selection follows the trim's phase at every edge rather than being written
+  // once, so that no single edge can lose it: ring 1 serves I at full scale and ring 2 Q at mid
+  // scale, exchanged once ring 1's searches are done. Normal operation starts at the edge that
+  // raises READY.
+  always_ff @(posedge selection_clock or negedge selection_reset_n) begin
+    if (!selection_reset_n) begin
+      i_pointer <= '0;
+      q_pointer <= '0;
+      i_forward <= 1'b1;
+      q_forward <= 1'b1;
+      i_ring    <= 1'b1;
+      ch        <= CH_IDLE;
+      pol       <= POL_IDLE;
     end else if (!en) begin
-      pointer <= '0;
-      forward <= 2'b11;
-      i_ring  <= 1'b1;
-      ch      <= CH_IDLE;
-      pol     <= POL_IDLE;
+      i_pointer <= '0;
+      q_pointer <= '0;
+      i_forward <= 1'b1;
+      q_forward <= 1'b1;
+      i_ring    <= 1'b1;
+      ch        <= CH_IDLE;
+      pol       <= POL_IDLE;
     end else if (sample) begin
-      i_ring               <= run_i_ring;
-      forward[run_i_ring]  <= run_i_forward;
-      pointer[run_i_ring]  <= run_i_pointer;
-      pointer[~run_i_ring] <= run_q_pointer;
-      ch                   <= run_ch;
-      pol                  <= run_pol;
+      i_ring    <= run_i_ring;
+      i_pointer <= run_i_pointer;
+      q_pointer <= run_q_pointer;
+      i_forward <= run_i_forward;
+      q_forward <= i_forward;
+      ch        <= run_ch;
+      pol       <= run_pol;
     end else if (phase == IDLE) begin
       ch  <= CH_IDLE;
-      pol <= 16'h0fff;
-    end else if (first_ring_done) begin
-      ch  <= 16'hff00;
-      pol <= 16'hff0f;
+      pol <= POL_IDLE;
+    end else begin
+      ch  <= second_ring ? CH_RING2 : CH_RING1;
+      pol <= second_ring ? POL_RING2 : POL_RING1;
     end
   end
 

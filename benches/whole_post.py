@@ -173,21 +173,20 @@ def main():
     print(f"max_error_lsb = {abs(figures.worst_error(results)[4]):.4f}")
 
     # Replay the run's own controller inputs at gate level for the controller's share
-    print("whole: replaying the controller's inputs on its routed netlist with its wiring")
+    print("whole: replaying the controller's inputs on its routed netlist with its wiring, zero delay")
     start, stop = figures.printed(log, "power_from"), figures.printed(log, "power_to")
     events = stimuli.input_events("whole") + controller_power.comp_events(waves["time"], waves["v(clk)"], waves["v(xdut.comp_b)"], level)
     controller_mw = 1e3 * controller_power.controller_power_w(events, start, stop, stimuli.PERIOD, stimuli.FIRST_RISE, folder / "controller",
                                                              netlist=controller_power.ROUTED_NETLIST, spef=controller_power.ROUTED_SPEF)
-    supply_mw = figures.printed(log, "supply_power_mw")
     print(f"controller_power_mw = {controller_mw:.4f}")
-    print(f"power_mw = {supply_mw + controller_mw:.4f}")
 
-    # The same replay with the routed netlist's typical delays, glitches included
+    # The power row counts the replay with the routed netlist's typical delays, which adds the glitches
     print("whole: replaying the controller's inputs with the routed netlist's delays")
     timed_mw = 1e3 * controller_power.controller_power_w(events, start, stop, stimuli.PERIOD, stimuli.FIRST_RISE, folder / "controller_timed",
                                                          netlist=controller_power.ROUTED_NETLIST, spef=controller_power.ROUTED_SPEF, delays=True)
+    supply_mw = figures.printed(log, "supply_power_mw")
     print(f"controller_power_timed_mw = {timed_mw:.4f}")
-
+    print(f"power_mw = {supply_mw + timed_mw:.4f}")
 
 if __name__ == "__main__":
     figures.run_post(main, "whole_post")

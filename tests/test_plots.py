@@ -57,23 +57,29 @@ def settle_folder(folder, drop=None, post=None):
 def test_settle_curves_of_ideal_steps(tmp_path):
     lsb, curves = runs.settle_curves(settle_folder(tmp_path / "ss_hot"))
     assert lsb == pytest.approx(LSB)
-    assert len(curves) == 16
+    steps = runs.stimuli.SETTLE_STEPS
+    held_pairs = [(index + 1, channel) for index, (previous, code) in enumerate(zip(steps, steps[1:]))
+                  for position, channel in enumerate("IQ") if previous[position] == code[position]]
+    assert len(curves) == 2 * (len(steps) - 1)
     stepped = [curve for curve in curves if curve["stepped"]]
-    assert len(stepped) == 14
+    assert len(stepped) == len(curves) - len(held_pairs)
     expected = 8 * math.exp(-runs.SAMPLE_AFTER / TAU)
     for curve in stepped:
         assert curve["at_sample"] == pytest.approx(expected, abs=2e-5)
         assert abs(curve["error"][0]) == pytest.approx(8, abs=1e-6)
         assert curve["time"][0] == pytest.approx(0, abs=1e-15)
     held = [curve for curve in curves if not curve["stepped"]]
-    assert [(curve["step"], curve["channel"]) for curve in held] == [(1, "Q"), (5, "I")]
+    assert [(curve["step"], curve["channel"]) for curve in held] == held_pairs
     assert all(max(map(abs, curve["error"])) < 1e-9 for curve in held)
 
 
 def test_settle_curves_agree_with_the_post_script(tmp_path):
     expected = 8 * math.exp(-runs.SAMPLE_AFTER / TAU)
-    lines = "".join(f"step {step} {channel} error {0.0 if (step, channel) in ((1, 'Q'), (5, 'I')) else expected:.4f} LSB\n"
-                    for step in range(1, 9) for channel in "IQ")
+    steps = runs.stimuli.SETTLE_STEPS
+    held_pairs = [(index + 1, channel) for index, (previous, code) in enumerate(zip(steps, steps[1:]))
+                  for position, channel in enumerate("IQ") if previous[position] == code[position]]
+    lines = "".join(f"step {step} {channel} error {0.0 if (step, channel) in held_pairs else expected:.4f} LSB\n"
+                    for step in range(1, len(steps)) for channel in "IQ")
     folder = settle_folder(tmp_path / "ss_hot", post=lines)
     runs.check_settle_post(folder, runs.settle_curves(folder)[1])
     (folder / "post.log").write_text(lines.replace(f"step 3 I error {expected:.4f}", "step 3 I error 0.0500"))

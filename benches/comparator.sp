@@ -24,8 +24,12 @@ XC2 inn vld cap_cmim w=14.09e-6 l=14.09e-6 m=1
 I2 inn 0 PULSE({iref} {iref} 18n 100p 100p 1u 2u)
 R2 inn 0 30Meg
 
-* clock two decisions, then hold CLK low
-Vclk clksrc 0 PWL(0 0 5n 0 5.05n {vdd} 15.05n {vdd} 15.1n 0 25n 0 25.05n {vdd} 35.05n {vdd} 35.1n 0)
+* enable as the controller's REFEN, then clock two decisions as the controller does (10 ns high,
+* 50 ns low) and hold CLK low; EN falls at 180 ns for the rest state
+Ven ensrc 0 PWL(0 {vdd} 180n {vdd} 180.05n 0)
+Ren ensrc ena 1k
+Xben en ena vbf 0 sg13g2_buf_1
+Vclk clksrc 0 PWL(0 0 5n 0 5.05n {vdd} 15.05n {vdd} 15.1n 0 65n 0 65.05n {vdd} 75.05n {vdd} 75.1n 0)
 Rclk clksrc clka 1k
 Xbclk clk clka vbf 0 sg13g2_buf_1
 Vswap swsrc 0 0
@@ -52,7 +56,7 @@ Cnoise noisediff 0 1p
 Rnoise noisediff 0 1G
 
 * compare and drive one buffer
-xcmp vdd 0 clk swap inp inn out wadq_comparator
+xcmp vdd 0 en clk swap inp inn out wadq_comparator
 Xbout outbuf out vbf 0 sg13g2_buf_1
 
 * start the output latch from a known state
@@ -61,7 +65,7 @@ Xbout outbuf out vbf 0 sg13g2_buf_1
 
 .control
 set num_threads=1
-save v(vdd) v(inp) v(inn) v(clk) v(out) i(VDD) i(Vld) i(Vbf) v(xcmp.evalt) v(xcmp.dp) v(xcmp.dn) v(xcmp.qp) v(xcmp.qn)
+save v(vdd) v(inp) v(inn) v(clk) v(out) i(VDD) i(Vld) i(Vbf) v(xcmp.evalt) v(xcmp.dp) v(xcmp.dn) v(xcmp.qp) v(xcmp.qn) v(xcmp.gp) v(xcmp.gn)
 
 * read the supply and set the search range
 op
@@ -89,10 +93,10 @@ foreach order 0 1
     set mid = "$&mid"
     set itot = "$&itot"
     alter @i2[pulse] = [ $itot $itot 18n 100p 100p 1u 2u ]
-    tran 100p 36n
+    tran 100p 76n
     let vdiff = v(inp) - v(inn)
-    meas tran vd find vdiff at=24.9n
-    meas tran dec find v(out) at=34.95n
+    meas tran vd find vdiff at=64.9n
+    meas tran dec find v(out) at=74.95n
     let high = dec gt $vsup / 2
     let above = high
     if $order = 1
@@ -127,7 +131,7 @@ foreach order 0 1
   set ifirst = "$&ifirst"
   set isecond = "$&isecond"
   alter @i2[pulse] = [ $ifirst $isecond 18n 100p 100p 1u 2u ]
-  tran 100p 200n
+  tran 100p 240n
   meas tran tclk1 when v(clk)=$vsup/2 rise=1
   meas tran tclk2 when v(clk)=$vsup/2 rise=2
   meas tran tfall2 when v(clk)=$vsup/2 fall=2
@@ -139,12 +143,21 @@ foreach order 0 1
   set ok$order = "$&ok"
   if $order = 0
     let icmp = -i(VDD) - i(Vld) - i(Vbf)
-    meas tran itrim avg icmp from=5n to=25n
-    meas tran iidle avg icmp from=160n to=200n
+    meas tran itrim avg icmp from=5n to=65n
+    meas tran ireset avg icmp from=120n to=180n
+    meas tran irest avg icmp from=200n to=240n
     let itrim = 1e6 * itrim
-    let iidle = 1e6 * iidle
+    let ireset = 1e6 * ireset
+    let irest = 1e6 * irest
     set itrim = "$&itrim"
-    set iidle = "$&iidle"
+    set ireset = "$&ireset"
+    set irest = "$&irest"
+
+* the pair's gates at rest, clamped to VSS
+    let gates = max(v(xcmp.gp), v(xcmp.gn))
+    meas tran gaterest max gates from=200n to=240n
+    let gaterest = 1e3 * gaterest
+    set gaterest = "$&gaterest"
 
 * kickback on the inputs during the first decision, against the level just before it
     let vdf = v(inp) - v(inn)
@@ -158,6 +171,12 @@ foreach order 0 1
     let kickcm = 1e3 * (vcmbefore - vcmlow)
     set kickdiff = "$&kickdiff"
     set kickcm = "$&kickcm"
+
+* what is left of the first decision's kick on the pair's gates as the second one starts
+    let residue = (v(xcmp.gp) - v(xcmp.gn)) - vdf
+    meas tran trackres find residue at=64.9n
+    let trackres = 1e3 * trackres
+    set trackres = "$&trackres"
 
 * integration time: tail on until DP and DN have fallen by about one NMOS threshold
     let dmean = (v(xcmp.dp) + v(xcmp.dn)) / 2
@@ -181,8 +200,17 @@ set density = "$&density"
 set densitynv = "$&densitynv"
 destroy all
 
+* noise that the pair's gates hold when the switches open: the whole band of the gate difference
+* while they track, which the load resistors and the switches set (kT/C of the gates)
+noise v(xcmp.gp, xcmp.gn) i2 dec 10 1e3 1e11
+setplot noise2
+let sampled = 1e3 * onoise_total
+set sampled = "$&sampled"
+destroy all
+
 * integrate the white density over the integration window
 let noise = 1e3 * $density / sqrt(2 * $tint)
+let noisetotal = sqrt(noise^2 + $sampled^2)
 let tintns = 1e9 * $tint
 
 * print the figures
@@ -199,12 +227,17 @@ echo "resolve_quarter_step_swap0 = $ok0"
 echo "resolve_quarter_step_swap1 = $ok1"
 echo "load_resistance_ohm = $rload"
 echo "supply_current_trim_ua = $itrim"
-echo "supply_current_idle_ua = $iidle"
+echo "supply_current_reset_ua = $ireset"
+echo "supply_current_rest_ua = $irest"
+echo "gates_at_rest_mv = $gaterest"
 echo "kickback_differential_mv = $kickdiff"
 echo "kickback_common_mv = $kickcm"
+echo "tracking_residue_mv = $trackres"
 echo "integration_time_ns = $&tintns"
 echo "noise_density_nv = $densitynv"
 echo "input_noise_estimate_mv = $&noise"
+echo "sampled_noise_mv = $sampled"
+echo "input_noise_total_mv = $&noisetotal"
 .endc
 
 .end

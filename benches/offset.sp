@@ -23,15 +23,19 @@ XC2 inn vld cap_cmim w=14.09e-6 l=14.09e-6 m=1
 I2 inn 0 {iref}
 R2 inn 0 30Meg
 
-* clock a first decision that leaves the gates at the input level, then the measured one
-Vclk clksrc 0 PWL(0 0 1n 0 1.05n {vdd} 4.05n {vdd} 4.1n 0 8n 0 8.05n {vdd} 18n {vdd} 18.1n 0)
+* enable as the controller's REFEN, and clock as the controller does (10 ns high, 50 ns low): a
+* first decision, whose kick the gates must shed while they track, then the measured one
+Ven ensrc 0 {vdd}
+Ren ensrc ena 1k
+Xben en ena vbf 0 sg13g2_buf_1
+Vclk clksrc 0 PWL(0 0 1n 0 1.05n {vdd} 11.05n {vdd} 11.1n 0 61n 0 61.05n {vdd} 71.05n {vdd} 71.1n 0)
 Rclk clksrc clka 1k
 Xbclk clk clka vbf 0 sg13g2_buf_1
 Vswap swsrc 0 0
 Rswap swsrc swa 1k
 Xbswap swap swa vbf 0 sg13g2_buf_1
 
-xcmp vdd 0 clk swap inp inn out wadq_comparator
+xcmp vdd 0 en clk swap inp inn out wadq_comparator
 Xbout outbuf out vbf 0 sg13g2_buf_1
 
 .ic v(out)=0
@@ -66,10 +70,10 @@ foreach order 0 1
     let itot = 320e-6 + mid
     set itot = "$&itot"
     alter i2 dc = $itot
-    tran 50p 14n
-    meas tran vp find v(inp) at=7.9n
-    meas tran vn find v(inn) at=7.9n
-    meas tran dec find v(out) at=13.9n
+    tran 50p 71n
+    meas tran vp find v(inp) at=60.9n
+    meas tran vn find v(inn) at=60.9n
+    meas tran dec find v(out) at=70.9n
     let above = dec gt $vsup / 2
     if $order = 1
       let above = 1 - above

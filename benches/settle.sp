@@ -12,6 +12,7 @@ Rbias ibias 0 100Meg
 * Static controls and trim code 16, each through a kit cell as in wadq; the clock goes straight to the drivers
 Vhigh high 0 {vdd}
 xbdrven drven high vdd 0 sg13g2_buf_1
+xbrefen refen 0 vdd 0 sg13g2_buf_1
 xbcmpclk cmpclk 0 vdd 0 sg13g2_buf_1
 xbswap swap 0 vdd 0 sg13g2_buf_1
 xbt4 t4 high vdd 0 sg13g2_buf_1
@@ -37,7 +38,7 @@ xbpol13 pol13_b pol13 vdd 0 sg13g2_buf_1
 xbpol14 pol14_b pol14 vdd 0 sg13g2_buf_1
 xbpol15 pol15_b pol15 vdd 0 sg13g2_buf_1
 
-xcore vdd 0 ibias tref clk drven cmpclk swap comp t0 t4 t0 t0 t0 t0 t0 t4 t0 t0 t0 t0
+xcore vdd 0 ibias tref clk drven refen cmpclk swap comp t0 t4 t0 t0 t0 t0 t0 t4 t0 t0 t0 t0
 + ch1_b ch2_b
 + pol0_b pol1_b pol2_b pol3_b pol4_b pol5_b pol6_b pol7_b pol8_b pol9_b pol10_b pol11_b pol12_b pol13_b pol14_b pol15_b
 + outip outin outqp outqn wadq_core

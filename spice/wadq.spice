@@ -81,7 +81,7 @@ xbfault FAULT FAULT_A VDD VSS sg13g2_inv_1
 xbdrven DRVEN DRVEN_A VDD VSS sg13g2_inv_1
 
 * The drivers take the clock pin itself, to keep their clock path short
-xcore VDD VSS IBIAS TREF CLK DRVEN CMPCLK SWAP COMP H1 T1_4 T1_3 T1_2 T1_1 T1_0 H2 T2_4 T2_3 T2_2 T2_1 T2_0
+xcore VDD VSS IBIAS TREF CLK DRVEN REFEN CMPCLK SWAP COMP H1 T1_4 T1_3 T1_2 T1_1 T1_0 H2 T2_4 T2_3 T2_2 T2_1 T2_0
 + CH1 CH2
 + POL0 POL1 POL2 POL3 POL4 POL5 POL6 POL7 POL8 POL9 POL10 POL11 POL12 POL13 POL14 POL15
 + OUTIP OUTIN OUTQP OUTQN wadq_core

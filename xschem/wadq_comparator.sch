@@ -1080,24 +1080,24 @@ N -20 2600 -40 2600 {lab=QP}
 C {lab_pin.sym} -40 2600 0 0 {name=l247 sig_type=std_logic lab=QP}
 N 20 2600 40 2600 {lab=VSS}
 C {lab_pin.sym} 40 2600 2 0 {name=l248 sig_type=std_logic lab=VSS}
-T {state-independent load on Q} 45 2645 0 0 0.2 0.2 {}
+T {holds SET low until QP falls} 45 2645 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 360 2600 0 0 {name=MPQP
 l=0.13u
-w=1u
+w=2u
 ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-N 380 2570 380 2550 {lab=VDD}
-C {lab_pin.sym} 380 2550 3 0 {name=l249 sig_type=std_logic lab=VDD}
+N 380 2570 380 2550 {lab=QN}
+C {lab_pin.sym} 380 2550 3 0 {name=l249 sig_type=std_logic lab=QN}
 N 380 2630 380 2650 {lab=SET}
 C {lab_pin.sym} 380 2650 1 0 {name=l250 sig_type=std_logic lab=SET}
 N 340 2600 320 2600 {lab=QP}
 C {lab_pin.sym} 320 2600 0 0 {name=l251 sig_type=std_logic lab=QP}
 N 380 2600 400 2600 {lab=VDD}
 C {lab_pin.sym} 400 2600 2 0 {name=l252 sig_type=std_logic lab=VDD}
-T {state-independent load on Q} 405 2645 0 0 0.2 0.2 {}
+T {fed from QN: no SET while both Q fall} 405 2645 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 720 2600 0 0 {name=MNQN
 l=0.13u
 w=0.5u
@@ -1114,24 +1114,24 @@ N 700 2600 680 2600 {lab=QN}
 C {lab_pin.sym} 680 2600 0 0 {name=l255 sig_type=std_logic lab=QN}
 N 740 2600 760 2600 {lab=VSS}
 C {lab_pin.sym} 760 2600 2 0 {name=l256 sig_type=std_logic lab=VSS}
-T {state-independent load on Q} 765 2645 0 0 0.2 0.2 {}
+T {holds RST low until QN falls} 765 2645 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1080 2600 0 0 {name=MPQN
 l=0.13u
-w=1u
+w=2u
 ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-N 1100 2570 1100 2550 {lab=VDD}
-C {lab_pin.sym} 1100 2550 3 0 {name=l257 sig_type=std_logic lab=VDD}
+N 1100 2570 1100 2550 {lab=QP}
+C {lab_pin.sym} 1100 2550 3 0 {name=l257 sig_type=std_logic lab=QP}
 N 1100 2630 1100 2650 {lab=RST}
 C {lab_pin.sym} 1100 2650 1 0 {name=l258 sig_type=std_logic lab=RST}
 N 1060 2600 1040 2600 {lab=QN}
 C {lab_pin.sym} 1040 2600 0 0 {name=l259 sig_type=std_logic lab=QN}
 N 1100 2600 1120 2600 {lab=VDD}
 C {lab_pin.sym} 1120 2600 2 0 {name=l260 sig_type=std_logic lab=VDD}
-T {state-independent load on Q} 1125 2645 0 0 0.2 0.2 {}
+T {fed from QP: no RST while both Q fall} 1125 2645 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1440 2600 0 0 {name=MNSR1A
 l=0.13u
 w=0.5u

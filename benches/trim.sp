@@ -23,71 +23,14 @@ Vsel2 sel2_src 0 PULSE(0 0 1n 50p 50p 1 2)
 Rsel2 sel2_src sel2 1k
 Vlow low 0 0
 
-* Cell gates, each from its own kit cell
-xbg1_0ip g1_0ip sel1 vdd 0 sg13g2_buf_1
-xbg1_0in g1_0in low vdd 0 sg13g2_buf_1
-xbg1_0qp g1_0qp sel2 vdd 0 sg13g2_buf_1
-xbg1_0qn g1_0qn low vdd 0 sg13g2_buf_1
-xbg1_1ip g1_1ip sel1 vdd 0 sg13g2_buf_1
-xbg1_1in g1_1in low vdd 0 sg13g2_buf_1
-xbg1_1qp g1_1qp sel2 vdd 0 sg13g2_buf_1
-xbg1_1qn g1_1qn low vdd 0 sg13g2_buf_1
-xbg1_2ip g1_2ip sel1 vdd 0 sg13g2_buf_1
-xbg1_2in g1_2in low vdd 0 sg13g2_buf_1
-xbg1_2qp g1_2qp sel2 vdd 0 sg13g2_buf_1
-xbg1_2qn g1_2qn low vdd 0 sg13g2_buf_1
-xbg1_3ip g1_3ip sel1 vdd 0 sg13g2_buf_1
-xbg1_3in g1_3in low vdd 0 sg13g2_buf_1
-xbg1_3qp g1_3qp sel2 vdd 0 sg13g2_buf_1
-xbg1_3qn g1_3qn low vdd 0 sg13g2_buf_1
-xbg1_4ip g1_4ip sel1 vdd 0 sg13g2_buf_1
-xbg1_4in g1_4in low vdd 0 sg13g2_buf_1
-xbg1_4qp g1_4qp low vdd 0 sg13g2_buf_1
-xbg1_4qn g1_4qn sel2 vdd 0 sg13g2_buf_1
-xbg1_5ip g1_5ip sel1 vdd 0 sg13g2_buf_1
-xbg1_5in g1_5in low vdd 0 sg13g2_buf_1
-xbg1_5qp g1_5qp low vdd 0 sg13g2_buf_1
-xbg1_5qn g1_5qn sel2 vdd 0 sg13g2_buf_1
-xbg1_6ip g1_6ip sel1 vdd 0 sg13g2_buf_1
-xbg1_6in g1_6in low vdd 0 sg13g2_buf_1
-xbg1_6qp g1_6qp low vdd 0 sg13g2_buf_1
-xbg1_6qn g1_6qn sel2 vdd 0 sg13g2_buf_1
-xbg1_7ip g1_7ip sel1 vdd 0 sg13g2_buf_1
-xbg1_7in g1_7in low vdd 0 sg13g2_buf_1
-xbg1_7qp g1_7qp low vdd 0 sg13g2_buf_1
-xbg1_7qn g1_7qn sel2 vdd 0 sg13g2_buf_1
-xbg2_0ip g2_0ip sel2 vdd 0 sg13g2_buf_1
-xbg2_0in g2_0in low vdd 0 sg13g2_buf_1
-xbg2_0qp g2_0qp sel1 vdd 0 sg13g2_buf_1
-xbg2_0qn g2_0qn low vdd 0 sg13g2_buf_1
-xbg2_1ip g2_1ip sel2 vdd 0 sg13g2_buf_1
-xbg2_1in g2_1in low vdd 0 sg13g2_buf_1
-xbg2_1qp g2_1qp sel1 vdd 0 sg13g2_buf_1
-xbg2_1qn g2_1qn low vdd 0 sg13g2_buf_1
-xbg2_2ip g2_2ip sel2 vdd 0 sg13g2_buf_1
-xbg2_2in g2_2in low vdd 0 sg13g2_buf_1
-xbg2_2qp g2_2qp sel1 vdd 0 sg13g2_buf_1
-xbg2_2qn g2_2qn low vdd 0 sg13g2_buf_1
-xbg2_3ip g2_3ip sel2 vdd 0 sg13g2_buf_1
-xbg2_3in g2_3in low vdd 0 sg13g2_buf_1
-xbg2_3qp g2_3qp sel1 vdd 0 sg13g2_buf_1
-xbg2_3qn g2_3qn low vdd 0 sg13g2_buf_1
-xbg2_4ip g2_4ip sel2 vdd 0 sg13g2_buf_1
-xbg2_4in g2_4in low vdd 0 sg13g2_buf_1
-xbg2_4qp g2_4qp low vdd 0 sg13g2_buf_1
-xbg2_4qn g2_4qn sel1 vdd 0 sg13g2_buf_1
-xbg2_5ip g2_5ip sel2 vdd 0 sg13g2_buf_1
-xbg2_5in g2_5in low vdd 0 sg13g2_buf_1
-xbg2_5qp g2_5qp low vdd 0 sg13g2_buf_1
-xbg2_5qn g2_5qn sel1 vdd 0 sg13g2_buf_1
-xbg2_6ip g2_6ip sel2 vdd 0 sg13g2_buf_1
-xbg2_6in g2_6in low vdd 0 sg13g2_buf_1
-xbg2_6qp g2_6qp low vdd 0 sg13g2_buf_1
-xbg2_6qn g2_6qn sel1 vdd 0 sg13g2_buf_1
-xbg2_7ip g2_7ip sel2 vdd 0 sg13g2_buf_1
-xbg2_7in g2_7in low vdd 0 sg13g2_buf_1
-xbg2_7qp g2_7qp low vdd 0 sg13g2_buf_1
-xbg2_7qn g2_7qn sel1 vdd 0 sg13g2_buf_1
+* Cell gates held through kit cells, one for each group of gates that switch together: a
+* ring's eight I gates, its four QP and four QN gates, and its unused gates
+xbg1_sel1 g1_sel1 sel1 vdd 0 sg13g2_buf_4
+xbg1_low g1_low low vdd 0 sg13g2_buf_4
+xbg1_sel2 g1_sel2 sel2 vdd 0 sg13g2_buf_4
+xbg2_sel2 g2_sel2 sel2 vdd 0 sg13g2_buf_4
+xbg2_low g2_low low vdd 0 sg13g2_buf_4
+xbg2_sel1 g2_sel1 sel1 vdd 0 sg13g2_buf_4
 
 * Trim bits, each stepped from its present level to the next by a PULSE
 Vh1 h1_src 0 PULSE(0 0 1n 50p 50p 1 2)
@@ -127,6 +70,11 @@ Vt2_0 t2_0_src 0 PULSE(0 0 1n 50p 50p 1 2)
 Rt2_0 t2_0_src t2_0_in 1k
 xbt2_0 t2_0 t2_0_in vdd 0 sg13g2_buf_1
 
+* REFEN high through the whole search, as the controller holds it during the trim
+Vrefen refen_src 0 {vdd}
+Rrefen refen_src refen_in 1k
+xbrefen refen refen_in vdd 0 sg13g2_buf_1
+
 * Comparator clock 50 ns after each code step, and the input order
 Vcmpclk cmpclk_src 0 PULSE(0 {vdd} 60n 100p 100p 9.9n 60n)
 Rcmpclk cmpclk_src cmpclk_in 1k
@@ -135,11 +83,11 @@ Vswap swap_src 0 PULSE(0 0 1n 50p 50p 1 2)
 Rswap swap_src swap_in 1k
 xbswap swap swap_in vdd 0 sg13g2_buf_1
 
-xcore vdd 0 ibias tref cmpclk swap comp h1 t1_4 t1_3 t1_2 t1_1 t1_0 h2 t2_4 t2_3 t2_2 t2_1 t2_0
-+ g1_0ip g1_0in g1_0qp g1_0qn g1_1ip g1_1in g1_1qp g1_1qn g1_2ip g1_2in g1_2qp g1_2qn g1_3ip g1_3in g1_3qp g1_3qn
-+ g1_4ip g1_4in g1_4qp g1_4qn g1_5ip g1_5in g1_5qp g1_5qn g1_6ip g1_6in g1_6qp g1_6qn g1_7ip g1_7in g1_7qp g1_7qn
-+ g2_0ip g2_0in g2_0qp g2_0qn g2_1ip g2_1in g2_1qp g2_1qn g2_2ip g2_2in g2_2qp g2_2qn g2_3ip g2_3in g2_3qp g2_3qn
-+ g2_4ip g2_4in g2_4qp g2_4qn g2_5ip g2_5in g2_5qp g2_5qn g2_6ip g2_6in g2_6qp g2_6qn g2_7ip g2_7in g2_7qp g2_7qn
+xcore vdd 0 ibias tref refen cmpclk swap comp h1 t1_4 t1_3 t1_2 t1_1 t1_0 h2 t2_4 t2_3 t2_2 t2_1 t2_0
++ g1_sel1 g1_low g1_sel2 g1_low g1_sel1 g1_low g1_sel2 g1_low g1_sel1 g1_low g1_sel2 g1_low g1_sel1 g1_low g1_sel2 g1_low
++ g1_sel1 g1_low g1_low g1_sel2 g1_sel1 g1_low g1_low g1_sel2 g1_sel1 g1_low g1_low g1_sel2 g1_sel1 g1_low g1_low g1_sel2
++ g2_sel2 g2_low g2_sel1 g2_low g2_sel2 g2_low g2_sel1 g2_low g2_sel2 g2_low g2_sel1 g2_low g2_sel2 g2_low g2_sel1 g2_low
++ g2_sel2 g2_low g2_low g2_sel1 g2_sel2 g2_low g2_low g2_sel1 g2_sel2 g2_low g2_low g2_sel1 g2_sel2 g2_low g2_low g2_sel1
 + outip outin outqp outqn wadq_core_analog
 xbcomp comp_b comp vdd 0 sg13g2_buf_1
 
@@ -170,9 +118,11 @@ set swaplevel = 0
 
 * One transient for the whole search, stopped before each code step to take the decision.
 * A code step comes every 60 ns (six 10 ns cycles) and the comparator is clocked 50 ns after it.
+* The largest step is 2 ns, because the nodes are flat between the comparator's events; 1 ns gave
+* the same codes and full-scale errors at tt and ss_hot in 70 % more time.
 set step = 10
 stop when time > 1e-9
-tran 0.5n 3u 0 1n
+tran 0.5n 3u 0 2n
 
 * Search each ring in both input orders
 foreach ring 1 2

@@ -201,9 +201,9 @@ set densitynv = "$&densitynv"
 destroy all
 
 * noise that the pair's gates hold when the switches open: the whole band of the gate difference
-* while they track, which the load resistors and the switches set (kT/C of the gates)
-noise v(xcmp.gp, xcmp.gn) i2 dec 10 1e3 1e11
-setplot noise2
+* while they track, which the loads and the switches set; the replica's source stands in as the
+* input, which the output noise does not depend on, and the integrated plot is the current one
+noise v(xcmp.gp, xcmp.gn) vnoise dec 10 1e3 1e11
 let sampled = 1e3 * onoise_total
 set sampled = "$&sampled"
 destroy all

@@ -70,7 +70,9 @@ foreach order 0 1
     let itot = 320e-6 + mid
     set itot = "$&itot"
     alter i2 dc = $itot
-    tran 50p 71n
+*   steps up to 0.5 ns while the gates track; one sample at ff_cold gave the same trip points within
+*   the bisection's last step as with 50 ps steps throughout, in a third of the time
+    tran 50p 71n 0 0.5n
     meas tran vp find v(inp) at=60.9n
     meas tran vn find v(inn) at=60.9n
     meas tran dec find v(out) at=70.9n

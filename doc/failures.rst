@@ -315,3 +315,81 @@ at 11.3 to 12.4 minutes instead of 16.0 to 16.7 in the run of 032a6d3. The whole
 the start-up without a reference at 2e-3. Both gave the same figures as before, except the power at
 tt, which moved from 1.7255 to 1.7243 mW. The CI run of 5b3b738, with the same benches on a slower host,
 summed to 172.3 minutes.
+
+Ring handover above the code boundary (open)
+--------------------------------------------
+
+The settle bench now prints the largest excursion of a channel whose code stays while the rings hand
+it over (``handover_lsb``), and the project's row holds it at 0.5 LSB. The landed driver and cell
+failed it on the extracted array at two corners: 0.452, 0.612, 0.365 and 0.565 LSB at tt, ss_cold,
+ss_hot and ff_cold (``signoff sim signoff/wadq.toml settle --corner tt,ss_cold,ss_hot,ff_cold
+--samples 0`` on commit 3f9c21d). The worst edges keep a channel at 0 or 8 while all sixteen cells
+change output. Three causes show in the gate waveforms. A cell that changes CH alone leaves its
+output through one NOR pull-down, a cell that also changes POL through two, so the two rings do not
+leave an output together and it carries up to 12 cells for 0.1 to 0.3 ns. The departing gate is
+lifted above VDD by the switch's source node before it falls. The switch gates' overlap charge lands
+on the output, because make before break puts every arrival ahead of every departure.
+
+Five changes of the driver were tried on copies of its netlist, each at two or more corners: NOR
+pull-downs from 0.4 to 0.8 um, stronger CH keepers (4.8 and 7.2 um), a common foot under each NOR's
+pull-down pair so that one- and two-input falls match, transmission-gate or buffered slave outputs,
+and a handshake foot that lets a gate fall only once one of its cell's other gates has risen, with
+and without a weak always-on foot. The best, the handshake with a weak foot, gave 0.40 at tt, 0.54
+at ss_cold, 0.23 at ss_hot and 0.66 at ff_cold, so no change lowered every corner and none was kept.
+Once the cell's switches were widened to 5.5 um at 0.13 um for their headroom (see below), the same
+bench read 0.70, 0.65, 0.48 and 1.00 LSB, and seven more driver changes on that cell (faster and
+slower NORs, a raised low level through a diode, a delayed register rise) all read 0.70 to 1.8 LSB
+at tt and ff_cold. Ideal gate sources in place of the drivers showed that every make-before-break
+shape stays above 0.67 LSB at tt, and that only fast (50 ps), simultaneous and symmetric edges reach
+0.29 at tt and 0.42 at ff_cold. The excursion times the load resistance is about the same at every
+corner, which marks a fixed charge, so ff_cold with the smallest load reads highest. Meeting the row
+needs a different driver (a register and matched output stage for every switch gate, a crossing at
+mid-swing) and was not attempted here. The row and its planted fault stand in ``signoff/pending``.
+
+Comparator gates pulled down once isolated
+------------------------------------------
+
+With the input switches opening before the tail, the pair's gates followed the tail node down by
+0.36 V when it fired, the held input difference shrank about three times as the pair turned on, and
+the decision at ss_hot took 6.56 ns. 216 fF of cap_cmim on each gate and a two-inverter delay
+(L 0.25 um) before the tail brought the decision to 5.19 ns at ss_hot and the kick on the inputs to
+0.013 mV or less (``signoff sim signoff/wadq.toml comparator --corner tt,ss_hot,ff_cold --samples 0``
+on commit 22483e6).
+
+Trim stopped at ff, 1.08 V, 85 C while the latch regenerated
+-----------------------------------------------------------
+
+With the four-phase comparator the trim bench stopped with 'timestep too small' at ``ff_low_hot``
+(at IBIAS, then TREF). Both latch nodes fell together to about 0.5 V, under the 0.57 V threshold of
+the SET and RST inverters, so both rose at once and fought in the output latch. Each inverter's PMOS
+is now fed from the opposite latch node, so neither can rise while both nodes fall, and every run at
+the locked and crossed corners without mismatch completed.
+
+Start-up selection lost for a reset release between the clock domains
+---------------------------------------------------------------------
+
+The routed controller of the earlier release, run at gate level with its SDF at the slow corner,
+ended ring 1's trim at code 31 with FAULT high for RST_N released 9.45 and 9.55 ns after a falling
+edge, where zero delay gives code 0x31 (``tests/test_gate_release.py`` pointed at that release's RTL
+and build). The selection registers were released after their clock edge and the trim's SETTLE bit
+before its own, so the trim left IDLE without the one-cycle write of POL that the search needs. The
+release is now ordered through a two-flop synchroniser and a third flop, and the selection follows
+the trim's phase at every edge.
+
+Shared clock inversion undone by the flow
+-----------------------------------------
+
+An explicit inverter on the clock for the falling-edge registers came back from clock tree synthesis
+as a copy at every register, because the stock script repairs clock inverters. The inverter now
+drives an always-open kit clock gate, and the tree is built after the gate. With unbuffered ports and
+70 % utilisation this took the controller from 0.603 to 0.540 mW in the zero-delay replay.
+
+Delays of the kit's SDF missing in Icarus
+-----------------------------------------
+
+The first replay with the routed netlist's delays gave the zero-delay power. Icarus annotated none
+of the kit models' edge-sensitive or conditional paths, rejected OpenSTA's COND entries and min:max
+values, and could not find single bits of vector ports. ``benches/controller_power.py`` now keeps
+one plain path a pin pair in the models it compiles, and drops COND, TIMINGCHECK and port wiring
+(2 ps at most) from the SDF it passes, taking the larger value. The figure stays an approximation:
+pulses shorter than a cell's delay are swallowed.

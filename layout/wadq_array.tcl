@@ -148,9 +148,10 @@ proc wadq::place {cell column row name} {
 # Connect one switch gate to its line from the bottom edge
 proc wadq::gate_line {column row k} {
     variable switch_x
+    variable switch_column
     variable stack_y
     variable row_a_offset
-    set gx [expr {[lindex $switch_x $k] + 0.63}]
+    set gx [expr {[lindex $switch_x $k] + $switch_column}]
     if {$row eq "A"} {
         set lx [expr {$gx + $row_a_offset}]
         urect $column $row metal3 [expr {$gx - 0.2}] [expr {$stack_y - 0.2}] [expr {$lx + 0.2}] [expr {$stack_y + 0.2}]
@@ -259,7 +260,7 @@ foreach row {A B} {
             wadq::tie_source_gate $column $row
             lappend vdd_lines [wadq::gate_line $column $row 0]
             foreach k {1 2 3} {
-                wadq::strip_tie $column $row [expr {[lindex $wadq::switch_x $k] + 0.63}]
+                wadq::strip_tie $column $row [expr {[lindex $wadq::switch_x $k] + $wadq::switch_column}]
             }
             # Join each pair of idle units in one strap, and tap TREF once per pair
             set first [lindex $wadq::switch_x 0]
@@ -288,12 +289,11 @@ foreach row {bottom top} {
     for {set column 0} {$column < $wadq::columns} {incr column} {
         wadq::tie_source_gate $column $row
         wadq::tie_cascode_gate $column $row
-        wadq::urect $column $row metal1 6.85 [expr {$wadq::source_y + 3.17}] 7.15 8.75
-        wadq::uvia $column $row via1 7.0 8.6 0.2 0.3
+        wadq::uvia $column $row via1 [expr {$wadq::center - 2.88}] 8.8 0.3 0.4
         wadq::uvia $column $row via1 [lindex [wadq::columns $wadq::center 1 8] 1] 17.05 0.2 0.3
         foreach x $wadq::switch_x {
             wadq::strip_tie $column $row $x
-            wadq::strip_tie $column $row [expr {$x + 0.63}]
+            wadq::strip_tie $column $row [expr {$x + $wadq::switch_column}]
         }
     }
 }

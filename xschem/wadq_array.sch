@@ -79,7 +79,7 @@ C {iopin.sym} -150 -2300 0 0 {name=p71 lab=OUTQN}
 C {iopin.sym} -150 -2360 0 0 {name=p73 lab=TREF}
 C {ipin.sym} -300 -2390 0 0 {name=p74 lab=VDD}
 C {iopin.sym} -150 -2330 0 0 {name=p72 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 -200 0 0 {name=MR1S w=10u l=2.5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 -200 0 0 {name=MR1S w=20u l=2.5u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 220 -230 220 -260 {lab=XR1}
 C {lab_pin.sym} 220 -260 0 0 {name=l1 sig_type=std_logic lab=XR1}
 N 180 -200 140 -200 {lab=VG1}
@@ -99,7 +99,7 @@ C {lab_pin.sym} 580 -140 0 0 {name=l7 sig_type=std_logic lab=XR1}
 N 580 -200 620 -200 {lab=VSS}
 C {lab_pin.sym} 620 -200 0 0 {name=l8 sig_type=std_logic lab=VSS}
 T {ring reference cascode, same as unit} 630 -160 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/sg13_lv_nmos.sym} 920 -200 0 0 {name=MR2S w=10u l=2.5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 920 -200 0 0 {name=MR2S w=20u l=2.5u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 940 -230 940 -260 {lab=XR2}
 C {lab_pin.sym} 940 -260 0 0 {name=l9 sig_type=std_logic lab=XR2}
 N 900 -200 860 -200 {lab=VG2}

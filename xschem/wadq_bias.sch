@@ -117,7 +117,7 @@ C {lab_pin.sym} 1660 -400 0 0 {name=l41 sig_type=std_logic lab=NX}
 N 1660 -460 1700 -460 {lab=VSS}
 C {lab_pin.sym} 1700 -460 0 0 {name=l42 sig_type=std_logic lab=VSS}
 T {quarter of the unit cascode} 1710 -420 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 -460 0 0 {name=MN4 w=1.2u l=2.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 -460 0 0 {name=MN4 w=1.6u l=2.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 2020 -490 2020 -520 {lab=NX}
 C {lab_pin.sym} 2020 -520 0 0 {name=l43 sig_type=std_logic lab=NX}
 N 1980 -460 1940 -460 {lab=VCAS}
@@ -126,4 +126,4 @@ N 2020 -430 2020 -400 {lab=VSS}
 C {lab_pin.sym} 2020 -400 0 0 {name=l45 sig_type=std_logic lab=VSS}
 N 2020 -460 2060 -460 {lab=VSS}
 C {lab_pin.sym} 2060 -460 0 0 {name=l46 sig_type=std_logic lab=VSS}
-T {triode, sets unit source Vds} 2070 -420 0 0 0.2 0.2 {layer=8}
+T {triode, sets unit source Vds: 0.26 V at ss_hot, 37 mV over the source's vdss at code 31} 2070 -420 0 0 0.2 0.2 {layer=8}

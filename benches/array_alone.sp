@@ -1,15 +1,18 @@
-WADQ array alone: each of the sixteen cells in turn to OUTIP
+WADQ array alone: each of the sixteen cells in turn to OUTIP, then full scale at codes 16 and 31
 .param vdd=1.2
 .param vout={vdd-0.3}
 
 Vdd vdd 0 {vdd}
 
-* Ring references fed as the bias and trim at code 16 feed them
-Iring1 vdd vg1 40u
-Iring2 vdd vg2 40u
+* Ring references fed as the bias and trim feed them: 40 uA at code 16, 7.5 % more at code 31
+Vcode31 code31 0 0
+Bring1 vdd vg1 I=40u*(1 + 0.075*v(code31)/{vdd})
+Bring2 vdd vg2 I=40u*(1 + 0.075*v(code31)/{vdd})
 
-* Hold the cascode bias 0.14 V above the ring node, as the bias block does (0.11 to 0.17 V over the corners)
-Bvcas vcas 0 V=v(vg1)+0.14
+* Cascode bias from a copy of the bias block's VCAS branch (MN3 and MN4 with its 10 uA)
+Ivcas vdd vcas 10u
+Xvcas_cascode vcas vcas vcas_source 0 sg13_lv_nmos w=10u l=1u ng=2
+Xvcas_triode vcas_source vcas 0 0 sg13_lv_nmos w=1.6u l=2.5u ng=1
 
 .include array_cells.inc
 .end

@@ -7,8 +7,7 @@ Ibias ibias 0 40u
 Rbias ibias 0 100Meg
 xbias vdd 0 ibias vcas vbp vbpc wadq_bias
 
-* Trim at code 16, or at code 31 with code31 at the supply
-Vcode31 code31 0 0
+* Trim at code 16, or at code 31 with code31 at the supply (array_cells.inc)
 xtrim1 vdd 0 vbp vbpc 0 vdd code31 code31 code31 code31 vg1 wadq_trimdac
 xtrim2 vdd 0 vbp vbpc 0 vdd code31 code31 code31 code31 vg2 wadq_trimdac
 

@@ -5,7 +5,6 @@ WADQ array alone: each of the sixteen cells in turn to OUTIP, then full scale at
 Vdd vdd 0 {vdd}
 
 * Ring references fed as the bias and trim feed them: 40 uA at code 16, 7.5 % more at code 31
-Vcode31 code31 0 0
 Bring1 vdd vg1 I=40u*(1 + 0.075*v(code31)/{vdd})
 Bring2 vdd vg2 I=40u*(1 + 0.075*v(code31)/{vdd})
 

@@ -2,18 +2,19 @@
 
 * Outputs held at the load's voltage
 Vip outip 0 {vout}
-Vin hold_in 0 {vout}
-Rhold_in hold_in outin 1
 Vqp outqp 0 {vout}
-Vqn hold_qn 0 {vout}
-Rhold_qn hold_qn outqn 1
 Vtref tref 0 {vout}
 
-* Loads of OUTIN and OUTQN for the full-scale state, sized as in wadq_load; they carry no current
-* until their tops are raised to the supply and the holds are opened
-Vload_in load_in 0 {vout}
+* OUTIN and OUTQN, where the idle cells go, also through loads sized as in wadq_load on supplies of
+* their own. Their holds open below select = -0.5, where the loads alone set them.
+Vin hold_in 0 {vout}
+Sin hold_in outin select 0 hold
+Vqn hold_qn 0 {vout}
+Sqn hold_qn outqn select 0 hold
+.model hold sw vt=-0.5 vh=0 ron=1 roff=1e12
+Vload_in load_in 0 {vdd}
 Xload_in load_in outin 0 rsil w=2.5e-6 l=358.7e-6 m=1 b=0
-Vload_qn load_qn 0 {vout}
+Vload_qn load_qn 0 {vdd}
 Xload_qn load_qn outqn 0 rsil w=2.5e-6 l=358.7e-6 m=1 b=0
 
 * Idle cells of ring 1 on OUTIN, of ring 2 on OUTQN
@@ -27,7 +28,10 @@ xarray vg1 vg2 vcas
 * Cell k is on OUTIP alone at select = k
 * Each cell fades in as the one before fades out, so every point of the sweep starts from the last.
 * An op for each cell took 1.6 s, because each one restarted with gmin stepping.
-Vselect select 0 -1
+* Below select = 0 every cell is on its idle output, which is full scale there: trim code 31 at
+* select = -2, code 16 from select = -1, with code31 driving the trim bits in between.
+Vselect select 0 -2
+Bcode31 code31 0 V={vdd}*min(1, max(0, -1-v(select)))
 Bgip_r1c0 r1c0ip 0 V={vdd}*max(0, 1-abs(v(select)-0))
 Bgidle_r1c0 r1c0idle 0 V={vdd}*min(1, abs(v(select)-0))
 Bgip_r1c1 r1c1ip 0 V={vdd}*max(0, 1-abs(v(select)-1))
@@ -150,7 +154,14 @@ Xswitch_r2c7 drain_r2 r2c7idle s_r2c7 0 sg13_lv_nmos w=5.5u l=0.13u ng=2
 
 .control
 set num_threads=1
-dc vselect -1 15 0.25
+save i(vip) v(outin) v(outqn) i(vload_in) i(vload_qn)
+foreach cell r1c0 r1c1 r1c2 r1c3 r1c4 r1c5 r1c6 r1c7 r2c0 r2c1 r2c2 r2c3 r2c4 r2c5 r2c6 r2c7
+  save v(x_$cell) v(s_$cell)
+  foreach device source cascode switch
+    save @n.x{$device}_{$cell}.nsg13_lv_nmos[vdss] @n.x{$device}_{$cell}.nsg13_lv_nmos[ids]
+  end
+end
+dc vselect -2 15 0.25
 let current = -i(vip)
 
 * Read each cell at its own point
@@ -160,29 +171,16 @@ foreach cell r1c0 r1c1 r1c2 r1c3 r1c4 r1c5 r1c6 r1c7 r2c0 r2c1 r2c2 r2c3 r2c4 r2
   let position = position + 1
 end
 
-* Full scale at trim codes 16 and 31: ring 1 on OUTIN, ring 2 on OUTQN, each through its load
-let supply = v(vdd)[0]
-alter vselect dc = -1
-alter rhold_in = 1e12
-alter rhold_qn = 1e12
-alter vload_in dc = $&supply
-alter vload_qn dc = $&supply
-save v(outin) v(outqn) i(vload_in) i(vload_qn)
-foreach cell r1c0 r1c1 r1c2 r1c3 r1c4 r1c5 r1c6 r1c7 r2c0 r2c1 r2c2 r2c3 r2c4 r2c5 r2c6 r2c7
-  save v(x_$cell) v(s_$cell)
-  foreach device source cascode switch
-    save @n.x{$device}_{$cell}.nsg13_lv_nmos[vdss] @n.x{$device}_{$cell}.nsg13_lv_nmos[ids]
-  end
-end
-dc vcode31 0 $&supply $&supply
+* Print each cell's node voltages at full scale with its replicas' vdss and currents
 let ring_r1 = -i(vload_in)
 let ring_r2 = -i(vload_qn)
 let output_r1 = v(outin)
 let output_r2 = v(outqn)
-
-* Print each cell's node voltages with its replicas' vdss and currents
-let point = 0
 foreach code 16 31
+  let point = 4
+  if $code = 31
+    let point = 0
+  end
   foreach ring r1 r2
     let ring_current = ring_{$ring}[point]
     let output = output_{$ring}[point]
@@ -200,6 +198,5 @@ foreach code 16 31
       echo "headroom $ring$k $code $&x $&s $&output $&vdss_source $&vdss_cascode $&vdss_switch $&ids_source $&ids_cascode $&ids_switch $&ring_current"
     end
   end
-  let point = point + 1
 end
 .endc

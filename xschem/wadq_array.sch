@@ -523,11 +523,11 @@ N 360 -3090 380 -3090 {lab=TREF}
 C {lab_pin.sym} 380 -3090 0 1 {name=l307 sig_type=std_logic lab=TREF}
 N 360 -3070 380 -3070 {lab=TREF}
 C {lab_pin.sym} 380 -3070 0 1 {name=l308 sig_type=std_logic lab=TREF}
-N 360 -3050 380 -3050 {lab=TREF}
-C {lab_pin.sym} 380 -3050 0 1 {name=l309 sig_type=std_logic lab=TREF}
+N 360 -3050 380 -3050 {lab=VSS}
+C {lab_pin.sym} 380 -3050 0 1 {name=l309 sig_type=std_logic lab=VSS}
 N 360 -3030 380 -3030 {lab=VSS}
 C {lab_pin.sym} 380 -3030 0 1 {name=l310 sig_type=std_logic lab=VSS}
-T {TREF idle unit: source off, IP switch on} 140 -2970 0 0 0.2 0.2 {layer=8}
+T {TREF idle unit: source off, IP switch on, QN drain on VSS so that TREF carries OUTIP's capacitance} 140 -2970 0 0 0.2 0.2 {layer=8}
 C {wadq_unit.sym} 800 -3000 0 0 {name=xidle1}
 N 640 -3110 620 -3110 {lab=VSS}
 C {lab_pin.sym} 620 -3110 0 0 {name=l311 sig_type=std_logic lab=VSS}
@@ -547,11 +547,11 @@ N 960 -3090 980 -3090 {lab=TREF}
 C {lab_pin.sym} 980 -3090 0 1 {name=l318 sig_type=std_logic lab=TREF}
 N 960 -3070 980 -3070 {lab=TREF}
 C {lab_pin.sym} 980 -3070 0 1 {name=l319 sig_type=std_logic lab=TREF}
-N 960 -3050 980 -3050 {lab=TREF}
-C {lab_pin.sym} 980 -3050 0 1 {name=l320 sig_type=std_logic lab=TREF}
+N 960 -3050 980 -3050 {lab=VSS}
+C {lab_pin.sym} 980 -3050 0 1 {name=l320 sig_type=std_logic lab=VSS}
 N 960 -3030 980 -3030 {lab=VSS}
 C {lab_pin.sym} 980 -3030 0 1 {name=l321 sig_type=std_logic lab=VSS}
-T {TREF idle unit: source off, IP switch on} 740 -2970 0 0 0.2 0.2 {layer=8}
+T {TREF idle unit: source off, IP switch on, QN drain on VSS so that TREF carries OUTIP's capacitance} 740 -2970 0 0 0.2 0.2 {layer=8}
 C {wadq_unit.sym} 1400 -3000 0 0 {name=xidle2}
 N 1240 -3110 1220 -3110 {lab=VSS}
 C {lab_pin.sym} 1220 -3110 0 0 {name=l322 sig_type=std_logic lab=VSS}
@@ -571,11 +571,11 @@ N 1560 -3090 1580 -3090 {lab=TREF}
 C {lab_pin.sym} 1580 -3090 0 1 {name=l329 sig_type=std_logic lab=TREF}
 N 1560 -3070 1580 -3070 {lab=TREF}
 C {lab_pin.sym} 1580 -3070 0 1 {name=l330 sig_type=std_logic lab=TREF}
-N 1560 -3050 1580 -3050 {lab=TREF}
-C {lab_pin.sym} 1580 -3050 0 1 {name=l331 sig_type=std_logic lab=TREF}
+N 1560 -3050 1580 -3050 {lab=VSS}
+C {lab_pin.sym} 1580 -3050 0 1 {name=l331 sig_type=std_logic lab=VSS}
 N 1560 -3030 1580 -3030 {lab=VSS}
 C {lab_pin.sym} 1580 -3030 0 1 {name=l332 sig_type=std_logic lab=VSS}
-T {TREF idle unit: source off, IP switch on} 1340 -2970 0 0 0.2 0.2 {layer=8}
+T {TREF idle unit: source off, IP switch on, QN drain on VSS so that TREF carries OUTIP's capacitance} 1340 -2970 0 0 0.2 0.2 {layer=8}
 C {wadq_unit.sym} 2000 -3000 0 0 {name=xidle3}
 N 1840 -3110 1820 -3110 {lab=VSS}
 C {lab_pin.sym} 1820 -3110 0 0 {name=l333 sig_type=std_logic lab=VSS}
@@ -595,11 +595,11 @@ N 2160 -3090 2180 -3090 {lab=TREF}
 C {lab_pin.sym} 2180 -3090 0 1 {name=l340 sig_type=std_logic lab=TREF}
 N 2160 -3070 2180 -3070 {lab=TREF}
 C {lab_pin.sym} 2180 -3070 0 1 {name=l341 sig_type=std_logic lab=TREF}
-N 2160 -3050 2180 -3050 {lab=TREF}
-C {lab_pin.sym} 2180 -3050 0 1 {name=l342 sig_type=std_logic lab=TREF}
+N 2160 -3050 2180 -3050 {lab=VSS}
+C {lab_pin.sym} 2180 -3050 0 1 {name=l342 sig_type=std_logic lab=VSS}
 N 2160 -3030 2180 -3030 {lab=VSS}
 C {lab_pin.sym} 2180 -3030 0 1 {name=l343 sig_type=std_logic lab=VSS}
-T {TREF idle unit: source off, IP switch on} 1940 -2970 0 0 0.2 0.2 {layer=8}
+T {TREF idle unit: source off, IP switch on, QN drain on VSS so that TREF carries OUTIP's capacitance} 1940 -2970 0 0 0.2 0.2 {layer=8}
 C {wadq_unit.sym} 200 -3400 0 0 {name=xidle4}
 N 40 -3510 20 -3510 {lab=VSS}
 C {lab_pin.sym} 20 -3510 0 0 {name=l344 sig_type=std_logic lab=VSS}
@@ -619,11 +619,11 @@ N 360 -3490 380 -3490 {lab=TREF}
 C {lab_pin.sym} 380 -3490 0 1 {name=l351 sig_type=std_logic lab=TREF}
 N 360 -3470 380 -3470 {lab=TREF}
 C {lab_pin.sym} 380 -3470 0 1 {name=l352 sig_type=std_logic lab=TREF}
-N 360 -3450 380 -3450 {lab=TREF}
-C {lab_pin.sym} 380 -3450 0 1 {name=l353 sig_type=std_logic lab=TREF}
+N 360 -3450 380 -3450 {lab=VSS}
+C {lab_pin.sym} 380 -3450 0 1 {name=l353 sig_type=std_logic lab=VSS}
 N 360 -3430 380 -3430 {lab=VSS}
 C {lab_pin.sym} 380 -3430 0 1 {name=l354 sig_type=std_logic lab=VSS}
-T {TREF idle unit: source off, IP switch on} 140 -3370 0 0 0.2 0.2 {layer=8}
+T {TREF idle unit: source off, IP switch on, QN drain on VSS so that TREF carries OUTIP's capacitance} 140 -3370 0 0 0.2 0.2 {layer=8}
 C {wadq_unit.sym} 800 -3400 0 0 {name=xidle5}
 N 640 -3510 620 -3510 {lab=VSS}
 C {lab_pin.sym} 620 -3510 0 0 {name=l355 sig_type=std_logic lab=VSS}
@@ -643,11 +643,11 @@ N 960 -3490 980 -3490 {lab=TREF}
 C {lab_pin.sym} 980 -3490 0 1 {name=l362 sig_type=std_logic lab=TREF}
 N 960 -3470 980 -3470 {lab=TREF}
 C {lab_pin.sym} 980 -3470 0 1 {name=l363 sig_type=std_logic lab=TREF}
-N 960 -3450 980 -3450 {lab=TREF}
-C {lab_pin.sym} 980 -3450 0 1 {name=l364 sig_type=std_logic lab=TREF}
+N 960 -3450 980 -3450 {lab=VSS}
+C {lab_pin.sym} 980 -3450 0 1 {name=l364 sig_type=std_logic lab=VSS}
 N 960 -3430 980 -3430 {lab=VSS}
 C {lab_pin.sym} 980 -3430 0 1 {name=l365 sig_type=std_logic lab=VSS}
-T {TREF idle unit: source off, IP switch on} 740 -3370 0 0 0.2 0.2 {layer=8}
+T {TREF idle unit: source off, IP switch on, QN drain on VSS so that TREF carries OUTIP's capacitance} 740 -3370 0 0 0.2 0.2 {layer=8}
 C {wadq_unit.sym} 1400 -3400 0 0 {name=xidle6}
 N 1240 -3510 1220 -3510 {lab=VSS}
 C {lab_pin.sym} 1220 -3510 0 0 {name=l366 sig_type=std_logic lab=VSS}
@@ -667,11 +667,11 @@ N 1560 -3490 1580 -3490 {lab=TREF}
 C {lab_pin.sym} 1580 -3490 0 1 {name=l373 sig_type=std_logic lab=TREF}
 N 1560 -3470 1580 -3470 {lab=TREF}
 C {lab_pin.sym} 1580 -3470 0 1 {name=l374 sig_type=std_logic lab=TREF}
-N 1560 -3450 1580 -3450 {lab=TREF}
-C {lab_pin.sym} 1580 -3450 0 1 {name=l375 sig_type=std_logic lab=TREF}
+N 1560 -3450 1580 -3450 {lab=VSS}
+C {lab_pin.sym} 1580 -3450 0 1 {name=l375 sig_type=std_logic lab=VSS}
 N 1560 -3430 1580 -3430 {lab=VSS}
 C {lab_pin.sym} 1580 -3430 0 1 {name=l376 sig_type=std_logic lab=VSS}
-T {TREF idle unit: source off, IP switch on} 1340 -3370 0 0 0.2 0.2 {layer=8}
+T {TREF idle unit: source off, IP switch on, QN drain on VSS so that TREF carries OUTIP's capacitance} 1340 -3370 0 0 0.2 0.2 {layer=8}
 C {wadq_unit.sym} 2000 -3400 0 0 {name=xidle7}
 N 1840 -3510 1820 -3510 {lab=VSS}
 C {lab_pin.sym} 1820 -3510 0 0 {name=l377 sig_type=std_logic lab=VSS}
@@ -691,8 +691,8 @@ N 2160 -3490 2180 -3490 {lab=TREF}
 C {lab_pin.sym} 2180 -3490 0 1 {name=l384 sig_type=std_logic lab=TREF}
 N 2160 -3470 2180 -3470 {lab=TREF}
 C {lab_pin.sym} 2180 -3470 0 1 {name=l385 sig_type=std_logic lab=TREF}
-N 2160 -3450 2180 -3450 {lab=TREF}
-C {lab_pin.sym} 2180 -3450 0 1 {name=l386 sig_type=std_logic lab=TREF}
+N 2160 -3450 2180 -3450 {lab=VSS}
+C {lab_pin.sym} 2180 -3450 0 1 {name=l386 sig_type=std_logic lab=VSS}
 N 2160 -3430 2180 -3430 {lab=VSS}
 C {lab_pin.sym} 2180 -3430 0 1 {name=l387 sig_type=std_logic lab=VSS}
-T {TREF idle unit: source off, IP switch on} 1940 -3370 0 0 0.2 0.2 {layer=8}
+T {TREF idle unit: source off, IP switch on, QN drain on VSS so that TREF carries OUTIP's capacitance} 1940 -3370 0 0 0.2 0.2 {layer=8}

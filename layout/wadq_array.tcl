@@ -256,12 +256,14 @@ foreach row {A B} {
                 wadq::tap $column $row [lindex $wadq::switch_x $k] $wadq::drain_top $output
             }
         } else {
-            # Idle unit: source off, IP gate on VDD, drains joined onto TREF
+            # Idle unit: source off, IP gate on VDD, three drains joined onto TREF
+            # The QN drain goes to VSS, so that TREF carries what OUTIP does in the trim state.
             wadq::tie_source_gate $column $row
             lappend vdd_lines [wadq::gate_line $column $row 0]
             foreach k {1 2 3} {
                 wadq::strip_tie $column $row [expr {[lindex $wadq::switch_x $k] + $wadq::switch_column}]
             }
+            wadq::strip_tie $column $row [lindex $wadq::switch_x 3]
             # Join each pair of idle units in one strap, and tap TREF once per pair
             set first [lindex $wadq::switch_x 0]
             set last [lindex $wadq::switch_x end]
@@ -272,7 +274,7 @@ foreach row {A B} {
             }
             wadq::urect $column $row metal3 [expr {$first - 0.15}] [expr {$wadq::strap_y - 0.15}] \
                 [expr {$last + 0.15}] [expr {$wadq::strap_y + 0.15}]
-            foreach x $wadq::switch_x {
+            foreach x [lrange $wadq::switch_x 0 2] {
                 wadq::uvia $column $row via2 $x $wadq::strap_y 0.2 0.3
             }
         }

@@ -28,42 +28,44 @@ xarray vg1 vg2 vcas
 * Cell k is on OUTIP alone at select = k
 * Each cell fades in as the one before fades out, so every point of the sweep starts from the last.
 * An op for each cell took 1.6 s, because each one restarted with gmin stepping.
+* A cell's second switch turns fully on before its first turns off. With both half on at once, the
+* 0.13 um switches sent every step at ff_cold into gmin stepping (15 times, 108 s a run).
 * Below select = 0 every cell is on its idle output, which is full scale there: trim code 31 at
 * select = -2, code 16 from select = -1, with code31 driving the trim bits in between.
 Vselect select 0 -2
 Bcode31 code31 0 V={vdd}*min(1, max(0, -1-v(select)))
-Bgip_r1c0 r1c0ip 0 V={vdd}*max(0, 1-abs(v(select)-0))
-Bgidle_r1c0 r1c0idle 0 V={vdd}*min(1, abs(v(select)-0))
-Bgip_r1c1 r1c1ip 0 V={vdd}*max(0, 1-abs(v(select)-1))
-Bgidle_r1c1 r1c1idle 0 V={vdd}*min(1, abs(v(select)-1))
-Bgip_r1c2 r1c2ip 0 V={vdd}*max(0, 1-abs(v(select)-2))
-Bgidle_r1c2 r1c2idle 0 V={vdd}*min(1, abs(v(select)-2))
-Bgip_r1c3 r1c3ip 0 V={vdd}*max(0, 1-abs(v(select)-3))
-Bgidle_r1c3 r1c3idle 0 V={vdd}*min(1, abs(v(select)-3))
-Bgip_r1c4 r1c4ip 0 V={vdd}*max(0, 1-abs(v(select)-4))
-Bgidle_r1c4 r1c4idle 0 V={vdd}*min(1, abs(v(select)-4))
-Bgip_r1c5 r1c5ip 0 V={vdd}*max(0, 1-abs(v(select)-5))
-Bgidle_r1c5 r1c5idle 0 V={vdd}*min(1, abs(v(select)-5))
-Bgip_r1c6 r1c6ip 0 V={vdd}*max(0, 1-abs(v(select)-6))
-Bgidle_r1c6 r1c6idle 0 V={vdd}*min(1, abs(v(select)-6))
-Bgip_r1c7 r1c7ip 0 V={vdd}*max(0, 1-abs(v(select)-7))
-Bgidle_r1c7 r1c7idle 0 V={vdd}*min(1, abs(v(select)-7))
-Bgip_r2c0 r2c0ip 0 V={vdd}*max(0, 1-abs(v(select)-8))
-Bgidle_r2c0 r2c0idle 0 V={vdd}*min(1, abs(v(select)-8))
-Bgip_r2c1 r2c1ip 0 V={vdd}*max(0, 1-abs(v(select)-9))
-Bgidle_r2c1 r2c1idle 0 V={vdd}*min(1, abs(v(select)-9))
-Bgip_r2c2 r2c2ip 0 V={vdd}*max(0, 1-abs(v(select)-10))
-Bgidle_r2c2 r2c2idle 0 V={vdd}*min(1, abs(v(select)-10))
-Bgip_r2c3 r2c3ip 0 V={vdd}*max(0, 1-abs(v(select)-11))
-Bgidle_r2c3 r2c3idle 0 V={vdd}*min(1, abs(v(select)-11))
-Bgip_r2c4 r2c4ip 0 V={vdd}*max(0, 1-abs(v(select)-12))
-Bgidle_r2c4 r2c4idle 0 V={vdd}*min(1, abs(v(select)-12))
-Bgip_r2c5 r2c5ip 0 V={vdd}*max(0, 1-abs(v(select)-13))
-Bgidle_r2c5 r2c5idle 0 V={vdd}*min(1, abs(v(select)-13))
-Bgip_r2c6 r2c6ip 0 V={vdd}*max(0, 1-abs(v(select)-14))
-Bgidle_r2c6 r2c6idle 0 V={vdd}*min(1, abs(v(select)-14))
-Bgip_r2c7 r2c7ip 0 V={vdd}*max(0, 1-abs(v(select)-15))
-Bgidle_r2c7 r2c7idle 0 V={vdd}*min(1, abs(v(select)-15))
+Bgip_r1c0 r1c0ip 0 V={vdd}*min(1, max(0, 2-2*abs(v(select)-0)))
+Bgidle_r1c0 r1c0idle 0 V={vdd}*min(1, 2*abs(v(select)-0))
+Bgip_r1c1 r1c1ip 0 V={vdd}*min(1, max(0, 2-2*abs(v(select)-1)))
+Bgidle_r1c1 r1c1idle 0 V={vdd}*min(1, 2*abs(v(select)-1))
+Bgip_r1c2 r1c2ip 0 V={vdd}*min(1, max(0, 2-2*abs(v(select)-2)))
+Bgidle_r1c2 r1c2idle 0 V={vdd}*min(1, 2*abs(v(select)-2))
+Bgip_r1c3 r1c3ip 0 V={vdd}*min(1, max(0, 2-2*abs(v(select)-3)))
+Bgidle_r1c3 r1c3idle 0 V={vdd}*min(1, 2*abs(v(select)-3))
+Bgip_r1c4 r1c4ip 0 V={vdd}*min(1, max(0, 2-2*abs(v(select)-4)))
+Bgidle_r1c4 r1c4idle 0 V={vdd}*min(1, 2*abs(v(select)-4))
+Bgip_r1c5 r1c5ip 0 V={vdd}*min(1, max(0, 2-2*abs(v(select)-5)))
+Bgidle_r1c5 r1c5idle 0 V={vdd}*min(1, 2*abs(v(select)-5))
+Bgip_r1c6 r1c6ip 0 V={vdd}*min(1, max(0, 2-2*abs(v(select)-6)))
+Bgidle_r1c6 r1c6idle 0 V={vdd}*min(1, 2*abs(v(select)-6))
+Bgip_r1c7 r1c7ip 0 V={vdd}*min(1, max(0, 2-2*abs(v(select)-7)))
+Bgidle_r1c7 r1c7idle 0 V={vdd}*min(1, 2*abs(v(select)-7))
+Bgip_r2c0 r2c0ip 0 V={vdd}*min(1, max(0, 2-2*abs(v(select)-8)))
+Bgidle_r2c0 r2c0idle 0 V={vdd}*min(1, 2*abs(v(select)-8))
+Bgip_r2c1 r2c1ip 0 V={vdd}*min(1, max(0, 2-2*abs(v(select)-9)))
+Bgidle_r2c1 r2c1idle 0 V={vdd}*min(1, 2*abs(v(select)-9))
+Bgip_r2c2 r2c2ip 0 V={vdd}*min(1, max(0, 2-2*abs(v(select)-10)))
+Bgidle_r2c2 r2c2idle 0 V={vdd}*min(1, 2*abs(v(select)-10))
+Bgip_r2c3 r2c3ip 0 V={vdd}*min(1, max(0, 2-2*abs(v(select)-11)))
+Bgidle_r2c3 r2c3idle 0 V={vdd}*min(1, 2*abs(v(select)-11))
+Bgip_r2c4 r2c4ip 0 V={vdd}*min(1, max(0, 2-2*abs(v(select)-12)))
+Bgidle_r2c4 r2c4idle 0 V={vdd}*min(1, 2*abs(v(select)-12))
+Bgip_r2c5 r2c5ip 0 V={vdd}*min(1, max(0, 2-2*abs(v(select)-13)))
+Bgidle_r2c5 r2c5idle 0 V={vdd}*min(1, 2*abs(v(select)-13))
+Bgip_r2c6 r2c6ip 0 V={vdd}*min(1, max(0, 2-2*abs(v(select)-14)))
+Bgidle_r2c6 r2c6idle 0 V={vdd}*min(1, 2*abs(v(select)-14))
+Bgip_r2c7 r2c7ip 0 V={vdd}*min(1, max(0, 2-2*abs(v(select)-15)))
+Bgidle_r2c7 r2c7idle 0 V={vdd}*min(1, 2*abs(v(select)-15))
 
 * Replicas of each cell's source, cascode and switch at the cell's own terminal voltages
 * The extracted array's devices are renumbered, so their vdss can't be read. Each replica sits at

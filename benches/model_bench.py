@@ -80,8 +80,8 @@ def simulate(deck, folder):
 
 
 def at_code_zero(body):
-    """The array deck with both trim DACs at T = 0, H = 0 in place of code 16."""
-    pattern = r"(?i)^(xtrim\d vdd 0 vbp vbpc) 0 vdd 0 0 0 0 (vg\d wadq_trimdac)$"
+    """The array deck with both trim DACs at T = 0, H = 0 in place of code 16 (and 31 at full scale)."""
+    pattern = r"(?i)^(xtrim\d vdd 0 vbp vbpc) 0 vdd code31 code31 code31 code31 (vg\d wadq_trimdac)$"
     changed = [re.sub(pattern, r"\1 0 0 0 0 0 0 \2", line) for line in body]
     if sum(old != new for old, new in zip(body, changed)) != 2:
         raise figures.MeasureError("the array deck does not hold both trim DACs at code 16")

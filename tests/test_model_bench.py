@@ -24,7 +24,7 @@ def test_array_deck_goes_to_code_zero():
 
 def test_array_deck_without_code_16_is_refused():
     print("model bench: a deck with one trim DAC at another code")
-    body = ["xtrim1 vdd 0 vbp vbpc 0 vdd 0 0 0 0 vg1 wadq_trimdac",
+    body = ["xtrim1 vdd 0 vbp vbpc 0 vdd code31 code31 code31 code31 vg1 wadq_trimdac",
             "xtrim2 vdd 0 vbp vbpc 0 0 vdd 0 0 0 vg2 wadq_trimdac"]
     with pytest.raises(figures.MeasureError):
         model_bench.at_code_zero(body)

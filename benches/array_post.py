@@ -13,7 +13,9 @@ CODES = (16, 31)
 DEVICES = ("source", "cascode", "switch")
 HEADROOM_FIELDS = ("x", "s", "output", "vdss_source", "vdss_cascode", "vdss_switch",
                    "ids_source", "ids_cascode", "ids_switch", "ring_current")
-REPLICA_LIMIT_PCT = 5.0
+# A replica's own mismatch draw moves its current from its cell's: about 0.7 % sigma for the source
+# and the cascode, but about 5 % for the 0.7 um2 switch. The limits refuse a replica of another size.
+REPLICA_LIMIT_PCT = {"source": 5.0, "cascode": 5.0, "switch": 30.0}
 
 
 def read_headroom(log):
@@ -52,7 +54,7 @@ def margins(point):
         raise figures.MeasureError(f"ring current {point['ring_current']:.4g} A is not positive")
     for device in DEVICES:
         current = point[f"ids_{device}"]
-        if abs(current / share - 1) * 100 > REPLICA_LIMIT_PCT:
+        if abs(current / share - 1) * 100 > REPLICA_LIMIT_PCT[device]:
             raise figures.MeasureError(f"{device} replica carries {current:.4g} A against the cell's {share:.4g} A")
     return {
         "source": point["x"] - point["vdss_source"],

@@ -18,7 +18,7 @@ namespace eval wadq {
 
     # Track pitches from the row A side down. TREF's VSS neighbour sits far off and OUTIP's
     # close, so that the two buses differ by what the idle units' extra drains add to TREF.
-    variable track_pitches {1.3 1.5 5.0 1.5 1.5 1.5 1.5 1.5 1.5}
+    variable track_pitches {1.0 1.5 5.0 1.5 1.5 1.5 1.5 1.5 1.5}
     variable channel [expr {1.8 + [::tcl::mathop::+ {*}$track_pitches]}]
     variable track_width 0.5
     variable right [expr {$left + $columns * $pitch + 3.0}]

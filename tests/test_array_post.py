@@ -76,3 +76,19 @@ def test_replica_of_another_size_is_refused():
     points = array_post.read_headroom(headroom_log((("r1c3", 16), halve)))
     with pytest.raises(figures.MeasureError, match="source replica"):
         array_post.smallest_margins(points)
+
+
+def test_switch_replica_within_its_mismatch_passes_and_a_halved_one_fails():
+    print("headroom: a switch replica 6 % off its cell passes, one at half its current fails")
+
+    def drift(values):
+        values[8] = 42.4e-6
+        return values
+
+    def halve(values):
+        values[8] = 20e-6
+        return values
+
+    array_post.smallest_margins(array_post.read_headroom(headroom_log((("r2c1", 31), drift))))
+    with pytest.raises(figures.MeasureError, match="switch replica"):
+        array_post.smallest_margins(array_post.read_headroom(headroom_log((("r2c1", 31), halve))))

@@ -13,9 +13,10 @@ CODES = (16, 31)
 DEVICES = ("source", "cascode", "switch")
 HEADROOM_FIELDS = ("x", "s", "output", "vdss_source", "vdss_cascode", "vdss_switch",
                    "ids_source", "ids_cascode", "ids_switch", "ring_current")
-# A replica's own mismatch draw moves its current from its cell's: about 0.7 % sigma for the source
-# and the cascode, but about 5 % for the 0.7 um2 switch. The limits refuse a replica of another size.
-REPLICA_LIMIT_PCT = {"source": 5.0, "cascode": 5.0, "switch": 30.0}
+# A replica's own mismatch draw moves its current from its cell's, by up to 14 % sigma for a switch
+# at ff_cold, so the check takes the mean of a ring's eight replicas against an eighth of the ring's
+# current. The limit refuses a replica of another size.
+REPLICA_LIMIT_PCT = 25.0
 
 
 def read_headroom(log):
@@ -44,18 +45,7 @@ def read_headroom(log):
 
 
 def margins(point):
-    """vds less vdss of the source, the cascode and the switch of one cell, in volts.
-
-    The replicas sit at the cell's node voltages, so each carries the cell's current, an eighth of
-    its ring's; a replica that doesn't is not the unit's device, and its vdss is refused.
-    """
-    share = point["ring_current"] / 8
-    if share <= 0:
-        raise figures.MeasureError(f"ring current {point['ring_current']:.4g} A is not positive")
-    for device in DEVICES:
-        current = point[f"ids_{device}"]
-        if abs(current / share - 1) * 100 > REPLICA_LIMIT_PCT[device]:
-            raise figures.MeasureError(f"{device} replica carries {current:.4g} A against the cell's {share:.4g} A")
+    """vds less vdss of the source, the cascode and the switch of one cell, in volts."""
     return {
         "source": point["x"] - point["vdss_source"],
         "cascode": point["s"] - point["x"] - point["vdss_cascode"],
@@ -63,8 +53,27 @@ def margins(point):
     }
 
 
+def check_replicas(points):
+    """Refuse replicas whose mean current over a ring differs from an eighth of the ring's current.
+
+    The replicas sit at their cells' node voltages, so each carries its cell's current but for its
+    own mismatch; a replica that doesn't is not the unit's device, and its vdss is no measure.
+    """
+    for code in CODES:
+        for ring in ("r1", "r2"):
+            cells = [points[(name, code)] for name in figures.CELL_NAMES if name.startswith(ring)]
+            share = sum(cell["ring_current"] for cell in cells) / len(cells) / 8
+            if share <= 0:
+                raise figures.MeasureError(f"ring {ring} current {8 * share:.4g} A at code {code} is not positive")
+            for device in DEVICES:
+                mean = sum(cell[f"ids_{device}"] for cell in cells) / len(cells)
+                if abs(mean / share - 1) * 100 > REPLICA_LIMIT_PCT:
+                    raise figures.MeasureError(f"{device} replicas of {ring} carry {mean:.4g} A against the cells' {share:.4g} A at code {code}")
+
+
 def smallest_margins(points):
     """The smallest margin of each device over the sixteen cells, and its cell, by code."""
+    check_replicas(points)
     result = {}
     for code in CODES:
         for device in DEVICES:

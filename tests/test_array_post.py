@@ -66,29 +66,26 @@ def test_garbled_line_fails(line):
         array_post.read_headroom(headroom_log() + line + "\n")
 
 
-def test_replica_of_another_size_is_refused():
-    print("headroom: a source replica at half the cell's current must fail")
+def test_replicas_of_another_size_are_refused():
+    print("headroom: source replicas of ring 1 at half the cells' current must fail")
 
     def halve(values):
         values[6] = 20e-6
         return values
 
-    points = array_post.read_headroom(headroom_log((("r1c3", 16), halve)))
-    with pytest.raises(figures.MeasureError, match="source replica"):
-        array_post.smallest_margins(points)
+    log = headroom_log()
+    for cell in [name for name in figures.CELL_NAMES if name.startswith("r1")]:
+        log = log.replace(f"headroom {cell} 16 0.26 0.46 0.62 0.22 0.16 0.17 4e-05", f"headroom {cell} 16 0.26 0.46 0.62 0.22 0.16 0.17 2e-05")
+    with pytest.raises(figures.MeasureError, match="source replicas of r1"):
+        array_post.smallest_margins(array_post.read_headroom(log))
 
 
-def test_switch_replica_within_its_mismatch_passes_and_a_halved_one_fails():
-    print("headroom: a switch replica 6 % off its cell passes, one at half its current fails")
+def test_one_switch_replica_off_by_its_mismatch_passes():
+    print("headroom: one switch replica 35 % off its cell, as mismatch at ff_cold can put it, passes")
 
     def drift(values):
-        values[8] = 42.4e-6
+        values[8] = 54e-6
         return values
 
-    def halve(values):
-        values[8] = 20e-6
-        return values
-
-    array_post.smallest_margins(array_post.read_headroom(headroom_log((("r2c1", 31), drift))))
-    with pytest.raises(figures.MeasureError, match="switch replica"):
-        array_post.smallest_margins(array_post.read_headroom(headroom_log((("r2c1", 31), halve))))
+    smallest = array_post.smallest_margins(array_post.read_headroom(headroom_log((("r2c1", 31), drift))))
+    assert smallest[("source", 31)][0] == pytest.approx(0.04)

@@ -18,7 +18,7 @@ namespace eval wadq {
 
     # Track pitches from the row A side down. TREF's VSS neighbour sits far off and OUTIP's
     # close, so that the two buses differ by what the idle units' extra drains add to TREF.
-    variable track_pitches {1.3 1.5 5.0 1.5 1.5 1.5 1.5 1.5 1.5}
+    variable track_pitches {1.0 1.5 5.0 1.5 1.5 1.5 1.5 1.5 1.5}
     variable channel [expr {1.8 + [::tcl::mathop::+ {*}$track_pitches]}]
     variable track_width 0.5
     variable right [expr {$left + $columns * $pitch + 3.0}]
@@ -148,9 +148,10 @@ proc wadq::place {cell column row name} {
 # Connect one switch gate to its line from the bottom edge
 proc wadq::gate_line {column row k} {
     variable switch_x
+    variable switch_column
     variable stack_y
     variable row_a_offset
-    set gx [expr {[lindex $switch_x $k] + 0.63}]
+    set gx [expr {[lindex $switch_x $k] + $switch_column}]
     if {$row eq "A"} {
         set lx [expr {$gx + $row_a_offset}]
         urect $column $row metal3 [expr {$gx - 0.2}] [expr {$stack_y - 0.2}] [expr {$lx + 0.2}] [expr {$stack_y + 0.2}]
@@ -255,12 +256,14 @@ foreach row {A B} {
                 wadq::tap $column $row [lindex $wadq::switch_x $k] $wadq::drain_top $output
             }
         } else {
-            # Idle unit: source off, IP gate on VDD, drains joined onto TREF
+            # Idle unit: source off, IP gate on VDD, three drains joined onto TREF
+            # The QN drain goes to VSS, so that TREF carries what OUTIP does in the trim state.
             wadq::tie_source_gate $column $row
             lappend vdd_lines [wadq::gate_line $column $row 0]
             foreach k {1 2 3} {
-                wadq::strip_tie $column $row [expr {[lindex $wadq::switch_x $k] + 0.63}]
+                wadq::strip_tie $column $row [expr {[lindex $wadq::switch_x $k] + $wadq::switch_column}]
             }
+            wadq::strip_tie $column $row [lindex $wadq::switch_x 3]
             # Join each pair of idle units in one strap, and tap TREF once per pair
             set first [lindex $wadq::switch_x 0]
             set last [lindex $wadq::switch_x end]
@@ -271,7 +274,7 @@ foreach row {A B} {
             }
             wadq::urect $column $row metal3 [expr {$first - 0.15}] [expr {$wadq::strap_y - 0.15}] \
                 [expr {$last + 0.15}] [expr {$wadq::strap_y + 0.15}]
-            foreach x $wadq::switch_x {
+            foreach x [lrange $wadq::switch_x 0 2] {
                 wadq::uvia $column $row via2 $x $wadq::strap_y 0.2 0.3
             }
         }
@@ -288,12 +291,11 @@ foreach row {bottom top} {
     for {set column 0} {$column < $wadq::columns} {incr column} {
         wadq::tie_source_gate $column $row
         wadq::tie_cascode_gate $column $row
-        wadq::urect $column $row metal1 6.85 [expr {$wadq::source_y + 3.17}] 7.15 8.75
-        wadq::uvia $column $row via1 7.0 8.6 0.2 0.3
+        wadq::uvia $column $row via1 [expr {$wadq::center - 2.88}] 8.8 0.3 0.4
         wadq::uvia $column $row via1 [lindex [wadq::columns $wadq::center 1 8] 1] 17.05 0.2 0.3
         foreach x $wadq::switch_x {
             wadq::strip_tie $column $row $x
-            wadq::strip_tie $column $row [expr {$x + 0.63}]
+            wadq::strip_tie $column $row [expr {$x + $wadq::switch_column}]
         }
     }
 }

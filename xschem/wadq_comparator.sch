@@ -1268,44 +1268,3 @@ C {lab_pin.sym} 1040 2800 0 0 {name=l291 sig_type=std_logic lab=OUT}
 N 1100 2800 1120 2800 {lab=VDD}
 C {lab_pin.sym} 1120 2800 2 0 {name=l292 sig_type=std_logic lab=VDD}
 T {minimum logic NOR latch} 1125 2845 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1800 3000 0 0 {name=C5
-model=cap_cmim
-w=1.2u
-l=1.2u
-m=1
-spiceprefix=X}
-N 1800 2970 1800 2950 {lab=SET}
-C {lab_pin.sym} 1800 2950 3 0 {name=l_C5_t sig_type=std_logic lab=SET}
-N 1800 3030 1800 3050 {lab=VSS}
-C {lab_pin.sym} 1800 3050 1 0 {name=l_C5_b sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 2160 3000 0 0 {name=C6
-model=cap_cmim
-w=1.2u
-l=1.2u
-m=1
-spiceprefix=X}
-N 2160 2970 2160 2950 {lab=RST}
-C {lab_pin.sym} 2160 2950 3 0 {name=l_C6_t sig_type=std_logic lab=RST}
-N 2160 3030 2160 3050 {lab=VSS}
-C {lab_pin.sym} 2160 3050 1 0 {name=l_C6_b sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 2520 3000 0 0 {name=C7
-model=cap_cmim
-w=1.2u
-l=1.2u
-m=1
-spiceprefix=X}
-N 2520 2970 2520 2950 {lab=OUT}
-C {lab_pin.sym} 2520 2950 3 0 {name=l_C7_t sig_type=std_logic lab=OUT}
-N 2520 3030 2520 3050 {lab=VSS}
-C {lab_pin.sym} 2520 3050 1 0 {name=l_C7_b sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 2880 3000 0 0 {name=C8
-model=cap_cmim
-w=1.2u
-l=1.2u
-m=1
-spiceprefix=X}
-N 2880 2970 2880 2950 {lab=OUTB}
-C {lab_pin.sym} 2880 2950 3 0 {name=l_C8_t sig_type=std_logic lab=OUTB}
-N 2880 3030 2880 3050 {lab=VSS}
-C {lab_pin.sym} 2880 3050 1 0 {name=l_C8_b sig_type=std_logic lab=VSS}
-T {2 fF on each SR latch node, without which ngspice stopped at a decision in rare mismatch samples} 1755 3095 0 0 0.2 0.2 {}

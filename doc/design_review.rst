@@ -260,3 +260,82 @@ Review of the changes after the first cut
      - false FAULT
      - Set from 30 samples at ff_cold, with the upper bound of sigma and rail trips included.
      - ``make offset-record``.
+
+Review of the signed-off design
+-------------------------------
+
+The design that met every locked row was read again as a designer would, with operating points over
+every code at ss_hot, settle decks with the source nodes saved, a split-reset copy of the RTL,
+OpenSTA on the routed netlist and a power replay. A second review read the plan for the merged
+selection mode and these repairs. The merged and thermometer modes, the model's noise, dynamic
+error and trim residue (R1, R4, N1, E1, E3 and E5) are the next stage of the design and are not
+built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 40 12 30 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R2, E4
+     - RST_N's release was neither synchronised nor timed. The always-running registers are clocked
+       0.34 ns after the falling edge at the slow corner and the gated trim registers up to 1.02 ns
+       after it, so a release between the two, with EN high, lost the start-up selection and ring 1
+       trimmed to code 31 with FAULT high. A synchroniser alone lands in the same window.
+     - blocks start-up
+     - Two synchroniser flops release the selection registers, a third releases the trim registers
+       one edge later, the start-up selection follows the trim's phase at every edge, and the SDC
+       times recovery and removal of the synchronised resets on each register's own clock.
+     - ``tests/test_gate_release.py``: the routed netlist with its SDF in Icarus, RST_N released with
+       EN high at 20 offsets across a period, slow and fast delays, READY, FAULT and trim codes
+       against zero delay (the earlier release fails it at the slow corner); the ``logic`` bench's
+       reset test; recovery and removal slack in the ``flow`` bench.
+   * - R3
+     - COMP was taken as arriving 4.0 ns after the falling edge, while it arrives about 7.3 ns after
+       it at ss_hot, and its worst path had -0.10 ns of slack at the slow corner.
+     - timing hole in the trim
+     - CMPCLK is a generated clock, COMP arrives 6.0 ns after it (5.19 ns in the comparator bench at
+       ss_hot), and it is taken at the second falling edge after CMPCLK rises. A decision takes seven
+       cycles and the trim 156.
+     - ``flow`` bench, setup and hold rows at both corners (COMP's worst path +10.35 ns at the slow
+       corner in OpenSTA); ``whole`` bench, row startup.
+   * - R5
+     - At ss_hot with the trim at code 31 the cascode ran 33 mV below its vdss and the switch 50 mV.
+     - degrades output impedance
+     - Source 20 um by 2.5 um (WL 50 um2), switches 5.5 um by 0.13 um, VCAS re-centred (0.608 V at
+       ss_hot); the idle units' QN drains moved to VSS so that TREF keeps OUTIP's capacitance.
+     - ``array`` bench, reported margins over vdss from replicas at the cells' node voltages:
+       source 36.9 mV and cascode 39.1 mV at code 31, switch 13.7 mV at code 16, ss_hot.
+   * - R6
+     - The comparator's input switches stayed closed while its tail fired, and the kick moved OUTIP
+       and TREF unequally, so the trim ended at 0.79 % at ff, 1.08 V, 85 C without mismatch.
+     - degrades fs_error
+     - Four phases while EN (REFEN) is high, the switches opening before the tail; at rest the
+       switches are open, the gates clamped and the tail off.
+     - ``signoff/wadq_crossed.toml``, row trim_crossed (within 0.5 %) at four crossings; the
+       ``comparator`` bench (kick 0.013 mV or less); rows fs_error and fs_error_mismatch.
+   * - R7
+     - The settling row can't see the switches' crossing, so the planted break-before-make driver
+       passed it.
+     - the slip passes
+     - The settle bench prints handover_lsb, the largest excursion of a channel that keeps its code
+       through a ring handover, held at 0.5 LSB by the project's row handover.
+     - ``settle`` bench, row handover, and the planted driver judged by it. The landed driver and
+       cell miss the row (Design failures, "Ring handover above the code boundary"), so both stand
+       in ``signoff/pending``.
+   * - R8
+     - The controller drew 0.59 mW against its 0.5 mW budget.
+     - degrades the power margin
+     - One clock inversion through an always-open kit clock gate, 70 % utilisation, no port buffers,
+       buf_2 clock buffers, the rotation state kept by role.
+     - ``whole`` bench, row power, which counts the replay with the routed netlist's typical delays
+       (0.521 mW, still over the budget; 0.452 mW with zero delay).
+   * - E2
+     - A comparator held in reset at rest would load OUTIP with its 400 fF input pair and take
+       settling at ss_hot from 0.047 to about 0.45 LSB.
+     - blocks settling
+     - The comparator rests with its switches open whenever EN is low.
+     - ``settle`` bench, which holds REFEN low, row settling at every corner.

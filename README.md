@@ -239,11 +239,21 @@ unmerged (920 devices), which is why it takes longer than the same bench in `sig
 | ready | out | trim done, normal operation |
 | fault | out | a search ended at code 0 or 31, or the two codes of a ring differ by more than 13 |
 
-While READY is low both channels get code 4. The trim takes 136 cycles from enable: 12 for the ring
-nodes to settle, four searches of five decisions of six cycles, and four to apply. Each ring is searched
-once with the comparator inputs in each order, and the ring then gets cA + cB + 1 half steps, the mean
-of the two codes plus half a step. Once READY is up and EN stays high, the clock of the trim and search
-registers stops (a latch-based gate, open while CLK is high); the rotation registers keep running.
+While READY is low both channels get code 4. The trim takes 156 cycles from enable: 12 for the ring
+nodes to settle, four searches of five decisions of seven cycles, and four to apply. A decision sets
+the trial code, lets the ring settle four cycles, raises CMPCLK for two cycles and takes COMP at the
+second falling edge after CMPCLK rises. Each ring is searched once with the comparator inputs in each
+order, and the ring then gets cA + cB + 1 half steps, the mean of the two codes plus half a step.
+Once READY is up and EN stays high, the clock of the trim and search registers stops (a latch-based
+gate, open while CLK is high); the selection registers keep running.
+
+RST_N clears every register at once. Its release passes two synchroniser flops, which free the
+selection registers, and a third flop, which frees the trim registers one falling edge later. The
+clock tree is not balanced, so this order keeps a release that falls between the two domains' clock
+arrivals from splitting them. The start-up selection (ring 1 on I at code 8, then ring 2) follows the
+trim's phase at every edge. RST_N may be released with EN low or high: the trim registers leave
+reset on the third falling edge after the release, and a trim with EN high starts from its first
+search there.
 
 In normal operation the ring that served Q in the previous sample serves I. The I ring reverses its
 direction and takes i cells from its pointer (its first cell is the last one it used), and the Q ring
@@ -254,17 +264,26 @@ there do not shape the error at +fs/4 and are not used.
 
 The controller goes through the kit's stock OpenROAD flow with `benches/flow.py`, which the `flow`
 bench and `make flow` both run. The flow reads `flow/config.mk` and `flow/constraint.sdc`: a 100 MHz
-clock, DI, DQ and EN launched after the rising edge and sampled on the falling edge, COMP sampled on
-the falling edge after the comparator clock, outputs launched on the falling edge and taken by the
-drivers on the next rising edge, and a 5 % derate. RST_N is asynchronous and its release is not
-synchronised, because the cycle reference leaves reset on the edge after RST_N rises, so the SDC
-bounds its arrival at 4 ns and removes its hold check. With the define `WADQ_KIT_CLOCK_GATE`, which
-only the flow sets, the trim clock gate is the kit's `sg13g2_lgcp_1` on the inverted clock, the same
-latch and AND gate as the RTL, so that timing checks its enable and the clock tree passes through
-it. The logic bench runs both versions against the vectors. The clock tree is built without latency
-balancing, because balancing put ten buf_8 in series on the ungated clock (0.09 mW at 100 MHz). The
-slack at each corner comes from OpenSTA on the routed database with the SPEF, its capacitance scaled
-1.12 at the slow corner and 0.88 at the fast one.
+clock, DI, DQ and EN launched after the rising edge and sampled on the falling edge, outputs launched
+on the falling edge and taken by the drivers on the next rising edge, and a 5 % derate. CMPCLK is a
+generated clock, and COMP arrives 6.0 ns after it (the comparator bench's decision at ss_hot is
+5.19 ns), with two periods for its setup. RST_N reaches only the synchroniser, and the synchronised
+resets are timed for recovery and removal against each register's own clock. One inverter makes the
+falling clock and drives an always-open kit clock gate (`sg13g2_lgcp_1`), after which the tree is
+built, because the stock flow otherwise puts a copy of an explicit clock inverter at every register.
+With the define `WADQ_KIT_CLOCK_GATE`, which only the flow sets, both clock gates are the kit's cell,
+so that timing checks the trim gate's enable and the clock tree passes through it. The logic bench
+runs both versions against the vectors. The core is placed at 70 % utilisation without port buffers,
+and the clock tree is built on buf_2 without latency balancing. The slack at each corner comes from
+OpenSTA on the routed database with the SPEF, its capacitance scaled 1.12 at the slow corner and 0.88
+at the fast one.
+
+The controller's power comes from a gate-level replay of the whole-circuit run's own inputs on the
+routed netlist with its SPEF and the kit's typical Liberty in OpenSTA (`benches/controller_power.py`).
+The power row counts the replay with the routed netlist's typical delays from an SDF, which adds the
+glitches of the rotation logic. The replay is an estimate: Icarus takes one plain delay for each pin
+pair of a cell and swallows pulses shorter than a cell's delay. The zero-delay replay is printed
+beside it.
 
 ## Open items
 

@@ -56,6 +56,31 @@ def deck_body(path):
     return body
 
 
+def extracted_probes(body, netlist_text):
+    """Probes of the array's inner nets named as in a flat extraction, where x1.n becomes x1_n.
+
+    signoff renames these probes in the decks that it runs itself, but not in a command's own decks,
+    and a probe of a net that is not there leaves a floating node.
+    """
+    def rename(match):
+        flat = "_".join(match[1].split("."))
+        return f"xarray.{flat}" if re.search(rf"(?m)\b{re.escape(flat)}\b", netlist_text) else match[0]
+
+    return [re.sub(r"\bxarray\.(\w+(?:\.\w+)+)", rename, line) for line in body]
+
+
+def inline_bench_includes(body):
+    """The bench's own included files written into the body, so that their probes can be renamed."""
+    lines = []
+    for line in body:
+        include = re.match(r"(?i)^\.include\s+(\S+)$", line)
+        if include and Path(include[1]).parent == ROOT / "benches":
+            lines += Path(include[1]).read_text().splitlines()
+        else:
+            lines.append(line)
+    return lines
+
+
 def write_deck(folder, name, title, header, netlist, stdcells, body):
     """A deck in the run folder that takes the corner from signoff's header."""
     path = folder / f"{name}.sp"
@@ -114,6 +139,7 @@ def main():
 
     # Cells at trim code 0, each alone into a held output
     body = at_code_zero(deck_body(ROOT / "benches/array.sp"))
+    body = extracted_probes(inline_bench_includes(body), netlist.read_text())
     cells_deck = write_deck(folder, "cells", "WADQ model bench: the sixteen cells at trim code 0", header, netlist, stdcells, body)
     cells = cell_currents(simulate(cells_deck, folder))
 

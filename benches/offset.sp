@@ -39,9 +39,9 @@ xcmp vdd 0 en clk swap inp inn out wadq_comparator
 Xbout outbuf out vbf 0 sg13g2_buf_1
 
 .ic v(out)=0
-* A 1 TOhm shunt on every node, as in the trim bench, because one sample at ff_cold stopped with
-* 'timestep too small' while the output latch flipped; it moved no trip point of the samples tried
-.option method=gear rshunt=1e12
+* A 1 TOhm shunt on every node and reltol 1e-4, because 3 of 60 samples stopped with 'timestep too
+* small' while the output latch flipped; with both, all 60 completed
+.option method=gear rshunt=1e12 reltol=1e-4
 
 .control
 set num_threads=1

@@ -393,3 +393,41 @@ values, and could not find single bits of vector ports. ``benches/controller_pow
 one plain path a pin pair in the models it compiles, and drops COND, TIMINGCHECK and port wiring
 (2 ps at most) from the SDF it passes, taking the larger value. The figure stays an approximation:
 pulses shorter than a cell's delay are swallowed.
+
+Trim off at ff_cold with the wider switches
+-------------------------------------------
+
+Once the cell's switches were widened to 5.5 um for their headroom, TREF carried 34 fF more than
+OUTIP in the trim state, because each idle unit put four switch drains on TREF. Both input orders
+then shifted the same way by about 1 %, and the trim bench at ff_cold ended at code 12 with
+fs_error 1.008 %, over the 1 % row. The idle units' QN drains now go to VSS, which brought TREF back
+to OUTIP's load (160.8 against 166.7 fF at 1.09 V in a one-off AC deck of the extracted array) and the
+trim at ff_cold to 0.002 %.
+
+Array bench in gmin stepping at ff_cold
+---------------------------------------
+
+With the 0.13 um switches every half-on step of the array bench's fade fell into gmin stepping at
+ff_cold (15 times, 108 s a run). The fade now turns a cell's second switch fully on before its first
+turns off, as the drivers do, which left two gmin steppings and 32 s a run.
+
+Switch replicas judged one by one
+---------------------------------
+
+The array bench's first check of its replicas, which give each cell's vdss, compared each replica's
+current with its own cell and failed under mismatch, because a switch replica drifts by up to about
+14 % (one sigma) at ff_cold. It now compares the mean over a ring. Note that the replicas in
+``benches/array_cells.inc`` are sized by hand beside the unit, and a change of one size that stays
+within 25 % of the current passes the check, so a resize of the unit must change them too.
+
+Rare 'timestep too small' at a comparator decision
+--------------------------------------------------
+
+With the four-phase comparator, ngspice stopped with 'timestep too small' while the output latch
+flipped in about one mismatch sample in 20 to 60: trim sample 2 at ff_cold, and 3 of the 60 samples
+of the offset bench at ff_cold and ss_hot, each reported at a different node (g2_sel2, inp). Any small
+change of the deck moved the failure to another sample. 2 fF on each SR latch node and a 1 fF shunt
+capacitor on every node each left 3 of 60 offset samples failing, and were not kept. The offset bench
+now runs with reltol 1e-4 beside its 1 TOhm shunt. The trim bench keeps its settings, with which all
+24 mismatch samples of the final design completed (``signoff sim signoff/wadq.toml trim --corner
+tt,ss_cold,ss_hot,ff_cold --samples 6`` on commit 012b67b).

@@ -30,6 +30,21 @@ def test_array_deck_without_code_16_is_refused():
         model_bench.at_code_zero(body)
 
 
+def test_probes_follow_a_flat_extraction():
+    print("model bench: array probes renamed where the extraction is flat, kept where it is not")
+    body = ["Bs s 0 V=v(xarray.xr1c0.s)", "Bx x 0 V=v(xarray.xr2c7.x)", "Vip outip 0 1"]
+    flat = "R1 xr1c0_s 0 1\nR2 xr2c7_x 0 1\n"
+    assert model_bench.extracted_probes(body, flat) == ["Bs s 0 V=v(xarray.xr1c0_s)", "Bx x 0 V=v(xarray.xr2c7_x)", "Vip outip 0 1"]
+    assert model_bench.extracted_probes(body, ".subckt wadq_unit VG VCAS\n") == body
+
+
+def test_array_deck_includes_its_cells_inline():
+    print("model bench: the array deck's cells written into its body")
+    body = model_bench.inline_bench_includes(model_bench.deck_body(ROOT / "benches/array.sp"))
+    assert not any(line.lower().startswith(".include") and "benches" in line for line in body)
+    assert any("xarray.xr1c0.s" in line for line in body)
+
+
 def test_agreement_known_answer():
     print("model bench: ring 2 of the model 2 % high")
     errors, worst = model_bench.agreement([320e-6, 326.4e-6], [320e-6, 320e-6])

@@ -15,11 +15,11 @@ a StrongARM comparator, and then raises READY.
 | IBIAS | in | 40 uA bias current, drawn out of the pin by a current sink to VSS |
 | TREF | in | the comparator's reference input, with its Rref branch (1 kOhm rsil and 0.3 pF to VDD) outside; the 320 uA reference current flows out of it while REFEN is high |
 | CLK | in | 100 MHz sample clock |
-| RST_N | in | asynchronous reset, active low |
+| RST_N | in | reset, active low; asserted at once, released through a synchroniser on the falling edges of CLK |
 | EN | in | a rise starts the trim; a fall stops it, and the next rise restarts it |
 | DI[3:0], DQ[3:0] | in | I and Q codes, 0 to 8 (codes above 8 are taken as 8), valid at the falling edge of CLK |
 | OUTIP, OUTIN, OUTQP, OUTQN | out | current outputs into the integrator's inputs, specified into 1 kOhm rsil and 0.3 pF to VDD each (`wadq_load`, placed beside the array) |
-| REFEN | out | asks for the 320 uA reference during the trim |
+| REFEN | out | asks for the 320 uA reference during the trim; inside, it also wakes the comparator |
 | READY | out | the trim is done and the DAC follows DI and DQ |
 | FAULT | out | a search ended at code 0 or 31, or the two codes of a ring differ by more than 13 |
 
@@ -55,9 +55,19 @@ other, and the model below gives the image that remains.
 EN starts the trim. For each ring in turn the ring serves I at code 8 into OUTIP while REFEN asks for
 the reference into TREF, and the comparator compares OUTIP with TREF. A 5-bit successive-approximation
 search runs once with the comparator's inputs in each order, and the ring then applies the mean of the
-two codes plus half a step, so that the comparator's offset cancels. READY rises 136 cycles after EN.
+two codes plus half a step, so that the comparator's offset cancels. READY rises 156 cycles after EN.
 While READY is low both channels get code 4. FAULT rises, and READY still rises, when a search rails
 or the two codes of a ring are far apart, so that a missing reference is never silent.
+
+The comparator works only while REFEN is high. Each decision has four phases: its input switches
+track OUTIP and TREF while CMPCLK is low, open when CMPCLK rises, and the tail fires after them, so
+that the kick of the decision reaches neither input. While REFEN is low the switches are open, the
+input pair's gates are held at VSS and the comparator draws no current, so it never loads OUTIP in
+normal operation.
+
+RST_N may be released with EN low or high. The controller's selection registers leave reset on the
+second falling edge of CLK after the release and its trim registers on the third, and a trim with EN
+high starts from its first search there.
 
 ## Results
 

@@ -1,4 +1,4 @@
-"""Unit-cell errors and cell headroom of the array bench."""
+"""Unit-cell errors of the array bench, and cell headroom of the headroom bench."""
 
 import math
 import os
@@ -82,10 +82,8 @@ def smallest_margins(points):
     return result
 
 
-def main():
-    log = (Path(os.environ.get("SIGNOFF_DIR", ".")) / "run.log").read_text(errors="replace")
+def unit_errors(log):
     currents = {name: figures.printed(log, f"cell_current_{name}") for name in figures.CELL_NAMES}
-
     print("array: each cell against the other seven of its ring")
     errors = figures.ring_errors(currents)
     for name, error in errors.items():
@@ -95,7 +93,9 @@ def main():
     print(f"worst_cell_error_pct = {abs(error):.5f}")
     print(f"unit_error_pct = {errors['r1c0']:.5f}")
 
-    print("array: headroom of every cell at full scale, vds less vdss")
+
+def headroom(log):
+    print("headroom: every cell at full scale, vds less vdss")
     points = read_headroom(log)
     for code in CODES:
         print(f"full_scale_output_{code}_v = {min(points[(cell, code)]['output'] for cell in figures.CELL_NAMES):.4f}")
@@ -103,6 +103,15 @@ def main():
         print(f"{device}_margin_{code}_mv = {1000 * margin:.2f}")
         print(f"{device}_margin_{code}_cell = {figures.CELL_NAMES.index(cell)}")
 
+
+def main():
+    if sys.argv[1:] not in ([], ["headroom"]):
+        raise figures.MeasureError(f"usage: array_post.py [headroom], not {' '.join(sys.argv[1:])}")
+    log = (Path(os.environ.get("SIGNOFF_DIR", ".")) / "run.log").read_text(errors="replace")
+    if sys.argv[1:] == ["headroom"]:
+        headroom(log)
+    else:
+        unit_errors(log)
 
 if __name__ == "__main__":
     figures.run_post(main, "array_post")

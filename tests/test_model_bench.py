@@ -42,7 +42,7 @@ def test_array_deck_includes_its_cells_inline():
     print("model bench: the array deck's cells written into its body")
     body = model_bench.inline_bench_includes(model_bench.deck_body(ROOT / "benches/array.sp"))
     assert not any(line.lower().startswith(".include") and "benches" in line for line in body)
-    assert any("xarray.xr1c0.s" in line for line in body)
+    assert any(line.startswith("Vselect") for line in body)
 
 
 def test_agreement_known_answer():

@@ -36,9 +36,23 @@ the four corners, so the benches, cells and rows are those of the project. Each 
 target prints every figure and row at the end. The runs are made again every time, because the
 leaves they depend on are not tracked. A failing row does not stop the target.
 
-The two rows of the crossings, ``trim_crossed`` (within 0.5 %) and ``settling_crossed``, are held by
-``signoff/wadq_crossed.toml``, which simulates the extracted array. To run the trim row at every
-crossing, you type::
+The three rows of the crossings, ``trim_crossed`` (within 0.5 %), ``settling_crossed`` (at most
+0.1 LSB) and ``handover_crossed`` (at most 0.5 LSB), are held by ``signoff/wadq_crossed.toml``, which
+simulates the extracted array and which CI runs. In the CI run of commit c483e74 they read:
+
+=============  ============  =================  =================
+corner         trim_crossed  settling_crossed   handover_crossed
+=============  ============  =================  =================
+ss_high_cold   0.199 %       0.0103 LSB         0.641 LSB
+ff_low_hot     0.018 %       0.0686 LSB         0.519 LSB
+sf_low_hot     0.102 %       0.0987 LSB         0.458 LSB
+ss_bcs_cold    0.210 %       0.0049 LSB         0.796 LSB
+=============  ============  =================  =================
+
+The handover row is unmet there as at the locked corners (``signoff/pending``), and settling at
+``sf_low_hot`` keeps little margin, because the cells' wider switches load every output more.
+
+To run the trim row at every crossing, you type::
 
    signoff sim signoff/wadq_crossed.toml trim --corner ss_high_cold,ff_low_hot,sf_low_hot,ss_bcs_cold --samples 0
 

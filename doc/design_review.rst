@@ -44,7 +44,7 @@ part stands in ``signoff/pending``.
      - Two settle cycles per decision are 2 to 3 tau of the ring node: a ring 3.8 % high trimmed to
        -0.69 %, 1.04 % worst with the other terms.
      - blocks fs_error at ss_hot
-     - Four settle cycles per decision, 12 cycles after enable: 136 cycles against 160.
+     - Four settle cycles per decision, 12 cycles after enable: 136 cycles against 160, and 156 since COMP is taken a cycle later (R3).
      - ``whole`` bench at every corner (rows fs_error, startup). The controller gives five cycles of
        settling before each comparison (``tests/cases/controller_vectors.txt``).
    * - O3
@@ -81,7 +81,7 @@ part stands in ``signoff/pending``.
      - FAULT when a search ends at 0 or 31 or the two codes of a ring differ by more than 12.
      - Vectors for rails, spread and a missing reference in ``tests/cases/controller_vectors.txt``;
        ``noref`` bench, the whole circuit started without the reference, row fault_without_reference
-       (every search rails at code 0, READY rises after 136.45 cycles, FAULT high).
+       (every search rails at code 0, READY rises after 156.44 cycles, FAULT high).
    * - L5
      - Cell 0 against its own ring mean reads sqrt(7/8) sigma, so a true 1.07 % passes 1.0 %.
      - minor

@@ -428,6 +428,8 @@ flipped in about one mismatch sample in 20 to 60: trim sample 2 at ff_cold, and 
 of the offset bench at ff_cold and ss_hot, each reported at a different node (g2_sel2, inp). Any small
 change of the deck moved the failure to another sample. 2 fF on each SR latch node and a 1 fF shunt
 capacitor on every node each left 3 of 60 offset samples failing, and were not kept. The offset bench
-now runs with reltol 1e-4 beside its 1 TOhm shunt. The trim bench keeps its settings, with which all
-24 mismatch samples of the final design completed (``signoff sim signoff/wadq.toml trim --corner
-tt,ss_cold,ss_hot,ff_cold --samples 6`` on commit 012b67b).
+now runs with reltol 1e-4 beside its 1 TOhm shunt, with which all 60 samples of ``make
+offset-record`` completed on commit c483e74. The trim bench keeps its settings, with which all 24
+mismatch samples of the final design completed (``signoff sim signoff/wadq.toml trim --corner
+tt,ss_cold,ss_hot,ff_cold --samples 6`` on commit 012b67b, and the CI run of c483e74). The cause in
+the circuit was not found.

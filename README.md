@@ -36,12 +36,34 @@ switches, sized to rise faster than it falls so that one switch of a cell conduc
 The drivers' clock is a NAND of CLK and DRVEN inside each driver, which is free of glitches because
 the controller changes DRVEN on the falling edge, while CLK is low.
 
+## Comparator
+
+The trim comparator (`wadq_comparator`) works only while its EN input, the controller's REFEN, is
+high. Each decision has four phases. While CMPCLK is low the input switches are closed and the input
+pair's gates track OUTIP and TREF, held on 216 fF of cap_cmim each, and the latch is reset. When
+CMPCLK rises the switches open first, and the tail fires two inverter delays later, so the kick of
+the decision reaches neither input. The latch's SET and RST inverters take their supply from the
+opposite latch node, so that neither rises while both nodes fall. While EN is low the switches are
+open, the gates are held at VSS, the tail is off and the comparator draws under 0.01 uA, so it never
+loads OUTIP in normal operation. The input switches' copies on OUTIN, OUTQP and OUTQN
+(`wadq_comparator_input` in `spice/wadq_core.spice`) keep the comparator's switch sizes.
+
+| figure (comparator bench, no mismatch) | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| decision time at a quarter step (0.4 mV) | 2.93 ns | 5.19 ns | 1.90 ns |
+| differential kick on the inputs | 0.008 to 0.013 mV | | |
+| noise, an estimate from .noise (pair and sampled gates) | 0.22 mV rms | 0.23 mV rms | 0.20 mV rms |
+
+These come from `signoff sim signoff/wadq.toml comparator --corner tt,ss_hot,ff_cold --samples 0` on
+commit 22483e6 (schematic), and the comparator's circuit has not changed since. `doc/comparator_bench.txt`
+has the full record.
+
 ## Array layout
 
 ![wadq_array layout](doc/wadq_array_layout.png)
 
 `make layout` draws the array with Magic in batch (`layout/wadq_array.tcl`) into `build/layout/`. It
-measures 190.0 by 109.8 um. Two rows of thirteen unit sites face one bus channel between them. The
+measures 190.0 by 115.5 um. Two rows of thirteen unit sites face one bus channel between them. The
 upper row is mirrored, so that every switch sits beside the channel and every source device keeps
 the same orientation. Columns 2 to 5 and 7 to 10 hold the sixteen active units, ring 1 at A2 B3 A4 B5
 B7 A8 B9 A10 and ring 2 at the other eight of those sites, so each ring's centroid lies in the centre
@@ -58,98 +80,143 @@ the xschem netlist, the unit_mismatch row on its extraction with ideal ring refe
 (`benches/array_alone.sp`), and the project's row outip_tref_balance. Every bench of
 `signoff/wadq.toml` simulates the extracted array. `make extracted` runs `signoff extract` and then
 `layout/merge_fingers.py`, which turns Magic's separate fingers into copies with `m` and drops the
-shorted dummies (920 devices become 158) and keeps every capacitor, so that the benches run as fast
+shorted dummies (1024 devices become 192) and keeps every capacitor, so that the benches run as fast
 as on the schematic. In a one-off AC deck, not kept, the merged and unmerged netlists gave OUTIP and
 TREF the same capacitance to eight digits.
 
-The wiring capacitance of the extracted array (`net_caps` bench, coupling counted on both nets):
+The wiring capacitance of the extracted array (`net_caps` bench in the CI run below, coupling
+counted on both nets):
 
 | net | wiring |
 |---|---|
-| OUTIP | 54.23 fF |
-| TREF | 58.95 fF |
-| OUTIN, OUTQP, OUTQN | 50.32, 50.45, 50.17 fF |
-| VG1, VG2 | 132.96, 131.02 fF |
-| VCAS | 390.60 fF |
-| switch gate lines | 7.65 to 10.10 fF |
+| OUTIP | 81.91 fF |
+| TREF | 84.35 fF |
+| OUTIN, OUTQP, OUTQN | 72.43, 72.50, 72.28 fF |
+| VG1, VG2 | 193.73, 190.73 fF |
+| VCAS | 391.56 fF |
+| switch gate lines | 8.28 to 10.75 fF |
 
-OUTIP and TREF differ by 4.72 fF, inside the 5 fF that the kickback balance allows. Their whole
-capacitance in the trim state at tt, devices included, was 118 and 127 fF at 0.9 V, 100 and 99 fF at
-1.09 V, and 424 and 438 fF at 0.65 V, where the cascodes leave saturation (the same one-off AC deck).
-Each idle unit keeps one switch on so that TREF follows OUTIP over that range.
+OUTIP and TREF differ by -2.44 fF, inside the 5 fF that the kickback balance allows. Each idle unit
+has its IP switch on from VDD with its drains on TREF and its QN drain on VSS, so that in the trim
+state TREF carries the drains that OUTIP carries (160.8 against 166.7 fF at 1.09 V with the devices,
+in a one-off AC deck of the extracted array, not kept). With the QN drains on TREF as well, TREF was
+34 fF heavier and the trim at ff_cold ended at 1.01 %. The unit's source is 20 um by 2.5 um (WL 50
+um2, so that its vdss is about 0.22 V at ss_hot) and its switches 5.5 um by 0.13 um. The higher
+threshold at that length sets the switch's source node lower, which gives the switch its vds at
+code 16, and the wider source with VCAS re-centred (0.608 V at ss_hot) keeps room for the stack
+below it.
 
 ## Results
 
 The datasheet, [doc/datasheet.md](doc/datasheet.md), gives every row's figure at every corner, its
 limit and its view (model, schematic or extracted array), the figures that are only reported, and
-the main curves. This table gives the worst figure of each locked row from the same CI run.
+the main curves. This table gives the worst figure of each row from the same CI run. "Extracted
+array" means the drawn array from Magic's extraction with every other block from its schematic,
+although signoff's own table calls every simulated row "on the schematic".
 
 | row | worst figure | limit | view | run |
 |---|---|---|---|---|
-| unit_mismatch | 0.74 % (ff_cold) | at most 1.0 % | extracted array | CI |
-| unit_mismatch of the array alone (wadq_array) | 0.74 % (ff_cold) | at most 1.0 % | extracted array, ideal references | CI |
-| settling | 0.0471 LSB (ss_hot) | at most 0.1 LSB | extracted array | CI |
-| fs_error | -0.41 % (ss_hot) | within 1 % | extracted array | CI |
-| fs_error_mismatch | 0.60 % (ff_cold, sample 3) | within 1 % | extracted array | CI |
-| startup | 136.45 cycles | at most 160 | extracted array | CI |
-| function_tt, function | 0.0041 LSB (tt), 0.0171 LSB (ss_cold) | at most 0.5 LSB | extracted array | CI |
-| power | 1.72 mW (controller 0.59 mW) | at most 2.0 mW | extracted array, routed controller | CI |
-| inband_error | 37.0 dB (ss_hot) | at least 20 dB | model | CI |
-| model_agreement | 0.075 % (ss_hot) | at most 1 % | model against extracted array | CI |
-| image (stretch) | -56.6 dBc (ss_cold) | at most -50 dBc | model | CI |
+| unit_mismatch | 0.66 % (ff_cold) | at most 1.0 % | extracted array | CI |
+| unit_mismatch of the array alone (wadq_array) | 0.67 % (ff_cold) | at most 1.0 % | extracted array, ideal references | CI |
+| settling | 0.0743 LSB (ss_hot) | at most 0.1 LSB | extracted array | CI |
+| fs_error | -0.29 % (ss_cold) | within 1 % | extracted array | CI |
+| fs_error_mismatch | 0.28 % (ff_cold, sample 6) | within 1 % | extracted array | CI |
+| startup | 156.45 cycles | at most 160 | extracted array | CI |
+| function_tt, function | 0.0101 LSB (tt), 0.0120 LSB (ss_cold) | at most 0.5 LSB | extracted array | CI |
+| power | 1.66 mW (controller 0.521 mW with the routed netlist's delays) | at most 2.0 mW | extracted array, routed controller | CI |
+| inband_error | 37.3 dB (ss_cold) | at least 20 dB | model | CI |
+| model_agreement | 0.074 % (ss_hot) | at most 1 % | model against extracted array | CI |
+| image (stretch) | -63.7 dBc | at most -50 dBc | model | CI |
 | logic_bench, logic_reset | 0, 0 | 0 | RTL in Icarus | CI |
 | route | 0 violations | 0 | routed controller | CI |
-| setup and hold slack, slow and fast | 0.131 ns (hold, fast) | at least 0 ns | routed controller, 5 % derate | CI |
+| setup and hold slack, slow and fast | 0.078 ns (hold, fast) | at least 0 ns | routed controller, 5 % derate | CI |
 | fault_without_reference (the project's own row) | FAULT high | FAULT high | extracted array | CI |
-| outip_tref_balance (the project's own row, wadq_array) | -4.72 fF | within 5 fF | extracted array | CI |
+| source_headroom, cascode_headroom, switch_headroom (the project's own rows) | 36.9 mV (source, code 31, ss_hot), 39.1 mV (cascode, code 31, ss_hot), 13.7 mV (switch, code 16, ss_hot) | at least 30, 30 and 0 mV | extracted array with replicas | CI |
+| handover (the project's own row) | 1.00 LSB (ff_cold), unmet | at most 0.5 LSB | extracted array | CI |
+| trim_crossed, settling_crossed, handover_crossed (wadq_crossed) | 0.210 %, 0.0987 LSB, 0.796 LSB (unmet) | within 0.5 %, at most 0.1 and 0.5 LSB | extracted array | CI |
+| outip_tref_balance (the project's own row, wadq_array) | -2.44 fF | within 5 fF | extracted array | CI |
 | DRC, LVS (wadq_array) | no violation, matched | | drawn array | CI |
 
-CI is `bash .ci/run` on a clean clone of commit 5b3b738 with `../shared` beside it and an empty HOME.
-It passed in 36 minutes on 8 cores. `signoff run signoff/wadq.toml` ended in SIGNOFF OPEN with all
-18 rows met, and the only open item is the planted driver fault below. `signoff run
-signoff/wadq_array.toml` ended in SIGNOFF PASS. Four faults are planted. The layout fault (two
-neighbouring gate pins exchanged) fails LVS. The logic fault (the ring that takes I keeps its
-direction) gives 264 failures in the logic bench. The circuit fault that must move a figure of the
-model (trim DAC bits 3 and 4 exchanged) lets the search converge on the transistors at code 23 and
-leaves the model 4.03 to 4.09 % above them at the four corners, failing model_agreement. The driver fault (a crossing that
-breaks before it makes) is no longer caught by the settling row on the extracted array (0.0973 LSB at
-tt against the 0.1 LSB row) and stands in `signoff/pending` as a listed miss.
+CI is `bash .ci/run` on a clean clone of commit c483e74 with `../shared` beside it and an empty HOME.
+It passed in 34 minutes on 8 cores. `signoff run signoff/wadq.toml` ended in SIGNOFF OPEN: every
+locked row is met, and the open items are the project's handover row and the two entries of the
+planted driver fault. `signoff run signoff/wadq_array.toml` ended in SIGNOFF PASS and `signoff run
+signoff/wadq_crossed.toml` in SIGNOFF OPEN, with its handover row open. Five faults are planted. The
+layout fault (two neighbouring gate pins exchanged) fails LVS. The logic fault (the ring that takes I
+keeps its direction) gives 274 failures in the logic bench. The trim DAC with bits 3 and 4 exchanged
+leaves the model 4.02 to 4.09 % above the transistors at the four corners, failing model_agreement. The break-before-make
+driver is planted twice: the settling row does not catch it (0.0957 LSB at ff_cold), a listed miss,
+and the handover row can't judge it while it fails without it.
 
-The power row takes the controller's share from a gate-level replay of the run's own controller
-inputs (reset, enable, codes and the comparator's decisions) on the routed netlist, clock tree
-included, with its SPEF and the kit's typical Liberty in OpenSTA (`benches/controller_power.py`). The
-LSB replica and the bench's own kit cells sit on a supply of their own, so the supply figure holds
-the IP alone.
+At the crossed corners (`signoff/wadq_crossed.toml`, same run, without mismatch):
+
+| row | ss_high_cold | ff_low_hot | sf_low_hot | ss_bcs_cold | limit |
+|---|---|---|---|---|---|
+| trim_crossed | 0.199 % | 0.018 % | 0.102 % | 0.210 % | within 0.5 % |
+| settling_crossed | 0.0103 LSB | 0.0686 LSB | 0.0987 LSB | 0.0049 LSB | at most 0.1 LSB |
+| handover_crossed | 0.641 LSB | 0.519 LSB | 0.458 LSB | 0.796 LSB | at most 0.5 LSB, unmet |
+
+Settling at sf, 1.08 V, 85 C keeps 1.3 % of its limit, because the wider switches add drain
+capacitance on every output (OUTIP's whole capacitance in the trim state rose from about 106 to
+167 fF, the one-off AC deck above).
+
+The headroom rows hold the cell stack where the output is lowest, at ss_hot with the trim at code 31
+(full-scale output 0.617 V). The `headroom` bench reads each extracted cell's node voltages and puts
+a replica of its source, cascode and switch at them, because the extracted devices are renumbered
+and their vdss can't be read. The smallest margins of vds over vdss at every corner are:
+
+| corner | source, code 16 / 31 | cascode, code 16 / 31 | switch, code 16 / 31 |
+|---|---|---|---|
+| tt | 44.4 / 36.4 mV | 247.7 / 243.5 mV | 114.2 / 93.8 mV |
+| ss_cold | 32.3 / 25.3 mV | 124.4 / 120.7 mV | 199.7 / 179.1 mV |
+| ss_hot | 46.4 / 36.9 mV | 44.7 / 39.1 mV | 13.7 / -13.8 mV |
+| ff_cold | 42.4 / 35.6 mV | 439.0 / 435.4 mV | 186.6 / 171.8 mV |
+
+At ss_cold the source keeps only 25.3 mV at code 31, under the 30 mV that the budget asks at ss_hot.
+The budget and its row are set at ss_hot, so this is printed and not judged. The switch leaves
+saturation above code 16 at ss_hot, as the budget allows.
+
+The ring handover row is not met. A channel that keeps its code at 0 or 8 while the rings hand it
+over moves by up to 0.70, 0.65, 0.48 and 1.00 LSB at tt, ss_cold, ss_hot and ff_cold for under a
+nanosecond after the edge, and settles within the 0.1 LSB of the settling row 4 ns after it. The
+excursion is a fixed charge a handover, which the wider switches of this release raised (0.37 to
+0.61 LSB before them). The attempts, and what would meet the row, are in the design failures.
+The planted break-before-make driver reads 0.90 to 1.10 LSB by the same measure.
 
 ### Records outside CI
 
 | record | command | result |
 |---|---|---|
-| comparator offset, 30 samples at ff_cold and at ss_hot, both input orders | `make offset-record` | offset sigma 1.23 mV at ff_cold (0.52 % of full scale, upper 95 % bound 0.67 %) and 1.21 mV at ss_hot; the mean of both orders 0.28 and 0.73 mV |
+| comparator offset, 30 samples at ff_cold and at ss_hot, both input orders | `make offset-record` | half-difference offset sigma 0.93 mV at ff_cold (0.39 % of full scale, upper 95 % bound 0.50 %) and 0.78 mV at ss_hot (0.18 %); the mean of both orders 0.18 and 0.06 mV sigma; every one of the 60 samples completed |
 | trim DAC steps near code 16, 30 samples at tt and at ff_cold | `make trim-record` | every step from 14 to 18 between 0.71 and 1.32 steps at 3 sigma; the 15 to 16 step has a sigma of 0.10 step at ff_cold (0.46 in the first cut) |
 | model against OSR, 32 to 256, nominal cells and 20 seeds of 1 % | `make osr-sweep` | in-band reduction 29.5, 37.7, 45.8 and 53.4 dB; SNDR with rotation 75.6, 94.4, 105.9 and 113.0 dB against 54.5 to 55.1 dB with thermometer selection (`doc/osr_sweep.txt`, model) |
-| crossed corners, shortest bench of each block | `make -j4 crossed` | on the schematic, no row failed at ss 1.32 V -20 C, ff and sf 1.08 V 85 C, ss with passives low; the trim ends at 0.79 % at ff 1.08 V 85 C, and again at 0.79 % with the extracted array (`make build/crossed/trim.ff_low_hot.log` on commit b2b6718; listed in `signoff/pending`) |
+| crossed corners, shortest bench of each block | `make -j4 crossed` | on the schematic, first cut of the comparator (commit cdf9c2f): no row failed; the trim then ended at 0.79 % at ff 1.08 V 85 C. The trim, settling and handover rows at the crossings now run in CI (`signoff/wadq_crossed.toml`, above) |
 
-The records were made with the comparator and trim DAC of this release (commit 32cc899, merged
-unchanged). The offset record sets the FAULT spread limit. With the upper 95 % bound of the offset sigma at
-ff_cold (0.668 % of full scale) and the ring error before trim there (mean 0.8 %, sigma 1.5 %), a good
-chip raises FAULT with a probability of 1.09e-4 at a limit of 12 codes and 9.7e-5 at 13, rail trips
-(9.5e-5) included, so the limit is 13. The figures are in `doc/offset_record.txt`,
-`doc/trim_steps.txt`, `doc/comparator_bench.txt` and `doc/crossed_corners.rst`.
+The offset record was made with this release's four-phase comparator on commit c483e74 with the
+offset bench's reltol of 1e-4 (schematic, `doc/offset_record.txt`); the trim DAC record is from commit
+32cc899, whose trim DAC is unchanged. The offset record sets the FAULT spread limit. With the upper
+95 % bound of the offset sigma at ff_cold (0.503 % of full scale) and the ring error before trim there
+(mean 0.8 %, sigma 1.5 %), a good chip raises FAULT with a probability of 6.0e-5 at a limit of 9
+codes, rail trips (4.4e-5) included, so every limit from 9 up keeps the rate under 1e-4. The
+controller keeps its limit of 13, which the earlier comparator needed. The figures are in
+`doc/offset_record.txt`, `doc/trim_steps.txt`, `doc/comparator_bench.txt` and
+`doc/crossed_corners.rst`.
 
 The trim bench runs the controller's search on the analog part of the core, with the gates held
 through kit cells, and without mismatch it must end on the whole-circuit run's search codes:
 
 | corner | whole-circuit run (CI) | trim bench without mismatch | trim bench fs_error_pct |
 |---|---|---|---|
-| tt | 15, 15, 15, 15 | 15, 15, 15, 15 | 0.037 % |
-| ss_cold | 16, 15, 15, 15 | 16, 15, 15, 15 | 0.329 % |
-| ss_hot | 15, 15, 15, 15 | 15, 15, 15, 15 | 0.328 % |
-| ff_cold | 14, 14, 14, 14 | 14, 14, 14, 14 | 0.179 % |
+| tt | 15, 15, 15, 15 | 15, 15, 15, 15 | 0.210 % |
+| ss_cold | 15, 15, 15, 15 | 15, 15, 15, 15 | 0.218 % |
+| ss_hot | 15, 15, 15, 15 | 15, 15, 15, 15 | 0.119 % |
+| ff_cold | 14, 14, 14, 14 | 14, 14, 14, 14 | 0.003 % |
 
 The codes are ring 1 with SWAP low and high, then ring 2. The trim bench's runs are `signoff sim
-signoff/wadq.toml trim --corner tt,ss_cold,ss_hot,ff_cold --samples 0` on commit 3b6531d, whose
-circuits and benches are those of 2068bac. The trim bench prints the size of the error.
+signoff/wadq.toml trim --corner tt,ss_cold,ss_hot,ff_cold --samples 0` on commit c483e74. The trim
+bench reads the comparator's output 9 ns after CMPCLK rises, where the controller takes it at the
+second falling edge after the rise; the ring settles the same four cycles before CMPCLK rises in
+both.
 
 ## Set-up and use
 
@@ -195,32 +262,39 @@ after EN.
 ## Run times
 
 The figures come from the run logs of the CI run above (the time from each run's deck or command
-to its last log, post script included), on 8 cores. DRC, LVS and extraction are the times that
-`signoff run` printed for those checks.
+to its last log, post script included, the planted faults' own wrappers left out), on 8 cores. DRC,
+LVS and extraction are the times that `signoff run` printed for those checks. A record of the
+comparator's offset (`make offset-record`, three simulations at a time) ran beside the last ten
+minutes of that CI run, during the wadq_array and wadq_crossed runs.
 
-| configuration | bench | runs | sum | longest | budget |
-|---|---|---|---|---|---|
-| wadq | whole | 4 | 54.9 min | 14.2 min (ss_cold) | 4 of at most 18 min |
-| wadq | trim | 24 | 55.4 min | 3.3 min | 24 of at most 1.5 min |
-| wadq | model | 4 | 10.7 min | 3.1 min | 4 of at most 3 min |
-| wadq | array | 64 | 5.4 min | 0.20 min | 64 of at most 0.1 min |
-| wadq | flow (one core) | 1 | 8.4 min | 8.4 min | logic, flow, DRC, LVS and extraction 15 min |
-| wadq | settle | 4 | 4.4 min | 1.1 min | 4 of at most 2 min |
-| wadq | noref | 1 | 6.0 min | 6.0 min | |
-| wadq | logic | 1 | 0.01 min | 0.01 min | |
-| wadq | planted faults (settle, model, logic) | 9 | 13.9 min | 2.8 min | faults 20 min |
-| wadq_array | array | 64 | 12.3 min | 0.33 min | |
-| wadq_array | DRC, LVS, extraction, net_caps, planted fault (LVS) | 5 | 0.9 min | 0.43 min | |
-| all | all sign-off runs | 181 | 172.3 CPU min | 14.2 min | 180 CPU min, no run over 20 min |
+| configuration | bench | runs | sum | longest |
+|---|---|---|---|---|
+| wadq | whole | 4 | 59.1 min | 15.1 min (ff_cold) |
+| wadq | trim | 24 | 30.9 min | 1.45 min |
+| wadq | array | 64 | 7.0 min | 0.20 min |
+| wadq | model | 4 | 6.4 min | 1.7 min |
+| wadq | flow (one core) | 1 | 7.6 min | 7.6 min |
+| wadq | settle | 4 | 6.1 min | 1.6 min |
+| wadq | noref | 1 | 5.7 min | 5.7 min |
+| wadq | headroom | 4 | 0.9 min | 0.3 min |
+| wadq | logic | 1 | 0.02 min | 0.02 min |
+| wadq | planted faults (settle twice, model, logic) | 25 | 20.7 min | 1.8 min |
+| wadq_array | array | 64 | 21.9 min | 0.58 min |
+| wadq_array | DRC, LVS, extraction, net_caps, planted fault (LVS) | 9 | 2.1 min | 0.43 min |
+| wadq_crossed | settle, trim | 8 | 16.4 min | 2.4 min |
+| all | extractions of the array for each configuration | 11 | 1.1 min | 0.2 min |
+| all | all sign-off runs | 228 | 186.3 CPU min | 15.1 min |
 
-On a machine with two cores the runs would take about 86 minutes, and the build (with the flow, about
-five minutes there) about ten, within the 120 minutes that CI is given. Every run takes one core.
-The same benches summed to 143.7 minutes in the CI run of 98cd49d, whose benches and circuits are
-those of 5b3b738, so the host's speed alone moves the sum by about 20 %. The flow bench first ran the
-flow on four threads beside eight simulations, and the sum of that CI run came to 183 minutes (Design
-failures, "Sign-off over its time budget"). The trim and array runs are over their planned times, but
-the sum is within its budget. The array bench of the array alone simulates Magic's extraction
-unmerged (920 devices), which is why it takes longer than the same bench in `signoff/wadq.toml`.
+The sum is over the 180 CPU minutes of the budget by 6.3 minutes, and no run is over 20 minutes. On a
+machine with two cores the runs would take about 93 minutes, and the build (with the flow, about
+five minutes there) about ten, within the 120 minutes that CI is given. Against the CI run of
+5b3b738 (172.3 minutes), this release adds the crossed configuration (16.4 minutes), the second
+planted driver fault (7 minutes), a longer settle sequence with the ring handovers and longer
+whole-circuit and no-reference runs for the 156-cycle trim, and it takes 24 minutes off the trim
+bench (now 1.3 minutes a run, from 2.3) and 9 minutes off the array bench of `signoff/wadq.toml`
+against this release's first CI run, by moving the headroom replicas into a bench of their own. The array bench of
+the array alone simulates Magic's extraction unmerged (1024 devices), which is why it takes longer
+than the same bench in `signoff/wadq.toml`.
 
 ## Controller
 
@@ -287,10 +361,20 @@ beside it.
 
 ## Open items
 
-Every row of the specification is built and met. `signoff/pending` holds two items, each with its
-reason and best figure: the planted driver fault that the settling row no longer catches on the
-extracted array (a listed miss), and the crossed corner ff, 1.08 V, 85 C, outside the locked corners,
-where the trim ends at 0.79 % without mismatch and so has no margin for it. The bias diode's cascode
-at that crossing (C10 in the design review) is not re-biased yet. The controller draws 0.59 mW on its
-routed netlist against the 0.5 mW that the power budget gave it. Design failures met on the way are
-in `doc/failures.rst`, and the design review in `doc/design_review.rst`.
+Every locked row of the specification is built and met at the four locked corners, and the trim
+holds within 0.5 % at the four crossings. `signoff/pending` holds four items, each with its reason
+and best figure:
+
+- The ring handover row is unmet (1.00 LSB at ff_cold against 0.5), in `signoff/wadq.toml` and at the
+  crossed corners. Meeting it needs a driver with a register and a matched output stage for every
+  switch gate, so that arriving and departing gates cross at mid-swing within about 10 ps.
+- The planted break-before-make driver: the settling row does not catch it (a listed miss), and the
+  handover row can't judge it until the row is met.
+
+Beside those, the controller draws 0.521 mW with the routed netlist's delays against the 0.5 mW that
+the power budget gave it (0.452 mW with zero delay), and the sign-off runs sum to 186.3 CPU minutes
+against a budget of 180. At the crossing ff, 1.08 V, 85 C the bias diode's cascode (C10 in the design
+review) is still in triode and is absorbed by the trim. At ss_cold the cell's source keeps 25.3 mV
+over its vdss at code 31. `make offset-record` met 'timestep too small' at a comparator decision in
+3 of 60 samples before the offset bench took reltol 1e-4 (Design failures). Design failures met on
+the way are in `doc/failures.rst`, and the design review in `doc/design_review.rst`.

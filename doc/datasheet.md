@@ -71,7 +71,7 @@ high starts from its first search there.
 
 ## Results
 
-Every figure below comes from one CI run, `bash .ci/run` on a clean clone of commit 5b3b738, unless
+Every figure below comes from one CI run, `bash .ci/run` on a clean clone of commit c483e74, unless
 its line says otherwise. The view says what was simulated. "Extracted array" means the drawn array
 from Magic's extraction, with its capacitance, and every other block from its xschem netlist and
 the kit's standard cells. "Model" means the numpy model, fed by block simulations of that view at the
@@ -80,51 +80,67 @@ same corner. The corners are tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -20 C, passi
 
 | row | figure at tt, ss_cold, ss_hot, ff_cold | limit | view |
 |---|---|---|---|
-| unit_mismatch | 0.64, 0.71, 0.54, 0.74 % (sigma of 16 samples) | at most 1.0 % | extracted array |
-| settling | 0.0070, 0.0089, 0.0471, 0.0061 LSB | at most 0.1 LSB | extracted array |
-| fs_error | -0.016, -0.40, -0.41, -0.23 % | within 1 % | extracted array |
-| fs_error_mismatch | 0.60 % worst (ff_cold, sample 3) of 24 samples | within 1 % | extracted array |
-| startup | 136.45, 136.45, 136.45, 136.44 cycles | at most 160 | extracted array |
-| function_tt | 0.0041 LSB at tt | at most 0.5 LSB | extracted array |
-| function | 0.0041, 0.0171, 0.0160, 0.0099 LSB | at most 0.5 LSB | extracted array |
-| power | 1.72 mW at tt (supply 1.13 mW, controller 0.59 mW) | at most 2.0 mW | extracted array, routed controller |
-| inband_error | 37.8, 37.8, 37.0, 37.9 dB | at least 20 dB | model |
-| model_agreement | 0.031, 0.070, 0.075, 0.017 % (worse ring) | at most 1 % | model against extracted array |
-| image (stretch) | -63.6, -56.6, -63.7, -63.6 dBc | at most -50 dBc | model |
-| logic_bench | 0 failures in 1,676 vectors, RTL and RTL with the kit's clock gate | 0 | RTL in Icarus |
-| logic_reset | 0 unknown outputs in 162 checks | 0 | RTL in Icarus |
+| unit_mismatch | 0.56, 0.65, 0.47, 0.66 % (sigma of 16 samples) | at most 1.0 % | extracted array |
+| settling | 0.0085, 0.0139, 0.0743, 0.0035 LSB | at most 0.1 LSB | extracted array |
+| fs_error | 0.18, -0.29, -0.15, -0.05 % | within 1 % | extracted array |
+| fs_error_mismatch | 0.28 % worst (ff_cold, sample 6) of 24 samples | within 1 % | extracted array |
+| startup | 156.45, 156.45, 156.45, 156.44 cycles | at most 160 | extracted array |
+| function_tt | 0.0101 LSB at tt | at most 0.5 LSB | extracted array |
+| function | 0.0101, 0.0120, 0.0053, 0.0018 LSB | at most 0.5 LSB | extracted array |
+| power | 1.66 mW at tt (supply 1.14 mW, controller 0.521 mW) | at most 2.0 mW | extracted array, routed controller |
+| inband_error | 37.7, 37.3, 37.3, 37.6 dB | at least 20 dB | model |
+| model_agreement | 0.020, 0.047, 0.074, 0.014 % (worse ring) | at most 1 % | model against extracted array |
+| image (stretch) | -63.7, -63.7, -63.7, -63.7 dBc | at most -50 dBc | model |
+| logic_bench | 0 failures, RTL and RTL with the kit's clock gates | 0 | RTL in Icarus |
+| logic_reset | 0 unknown outputs | 0 | RTL in Icarus |
 | route | 0 violations | 0 | routed controller |
-| setup_slow, hold_slow | 0.488, 0.383 ns | at least 0 ns | routed controller, 5 % derate |
-| setup_fast, hold_fast | 1.962, 0.131 ns | at least 0 ns | routed controller, 5 % derate |
+| setup_slow, hold_slow | 0.760, 0.257 ns | at least 0 ns | routed controller, 5 % derate |
+| setup_fast, hold_fast | 2.036, 0.078 ns | at least 0 ns | routed controller, 5 % derate |
+| source_headroom (the project's) | 36.9 mV at ss_hot, code 31 | at least 30 mV | extracted array, replicas |
+| cascode_headroom (the project's) | 243.5, 120.7, 39.1, 435.4 mV at code 31 | at least 30 mV | extracted array, replicas |
+| switch_headroom (the project's) | 114.2, 199.7, 13.7, 186.6 mV at code 16 | at least 0 mV | extracted array, replicas |
+| handover (the project's) | 0.70, 0.65, 0.48, 1.00 LSB | at most 0.5 LSB, unmet | extracted array |
+| fault_without_reference (the project's) | FAULT high, all four searches at code 0 | FAULT high | extracted array |
+
+The recovery and removal slack of the synchronised resets is 7.66 and 0.53 ns at the slow corner and
+9.00 and 0.18 ns at the fast one (the flow bench, same run).
 
 These figures are reported and judge nothing:
 
 | figure | at tt, ss_cold, ss_hot, ff_cold | view |
 |---|---|---|
-| full-scale error before trim | 0.30, -0.08, -0.08, 0.58 % | extracted array |
-| search codes, ring 1 then ring 2, each in both input orders | 15 15 15 15, 16 15 15 15, 15 15 15 15, 14 14 14 14 | extracted array |
-| ring difference after trim | 0.022, 0.266, 0.000, 0.020 % | extracted array |
-| SNDR at OSR 64 with rotation, median of 20 seeds of 1 % cells | 94.1, 58.8, 94.0, 94.2 dB | model |
-| SNDR at OSR 64 with thermometer selection | 54.9, 55.1, 54.8, 54.8 dB | model |
+| full-scale error before trim | 0.47, 0.04, 0.14, 0.76 % | extracted array |
+| search codes, ring 1 then ring 2, each in both input orders | 15 15 15 15, 15 15 15 15, 15 15 15 15, 14 14 14 14 | extracted array |
+| ring difference after trim | 0.007, 0.003, 0.013, 0.004 % | model bench, extracted array |
+| SNDR at OSR 64 with rotation, median of 20 seeds of 1 % cells | 93.6, 94.2, 93.5, 93.7 dB | model |
+| SNDR at OSR 64 with thermometer selection | 54.7, 54.9, 54.9, 54.8 dB | model |
 | SNDR at OSR 64 of the loop with an ideal DAC | 97.8 dB | model |
-| in-band reduction of the printed pointer rule | 3.4, 3.6, 4.0, 3.6 dB | model |
-| FAULT with the reference absent (the project's own row) | high, all four searches at code 0 | extracted array |
+| in-band reduction of the printed pointer rule | 3.5, 3.7, 3.4, 3.8 dB | model |
+| controller power with zero delay | 0.452 mW | routed controller |
 
-At ss_cold the two searches of ring 1 end one code apart, so the rings differ by 0.27 % after the
-trim. The image of that difference limits the SNDR with rotation to 58.8 dB there, while the cells'
-error still lies 37.8 dB below thermometer selection. Every other corner ends with the rings within
-0.03 % of each other.
+The model's SNDR leaves out the trim's quantisation (each seed is scaled back to the corner's trimmed
+full scale), the cells' noise and the charge of the ring handover, so it overstates what the circuit
+reaches; the model is made whole in the next stage of the design.
 
 The power row holds the IP's own supply after READY and the controller's share. The controller's
 share comes from a replay of the run's own controller inputs on its routed netlist, clock tree
-included, with its SPEF and the kit's typical Liberty in OpenSTA. It is 0.59 mW, above the 0.5 mW
-that the power budget gave the controller, and the row holds with 0.28 mW to spare.
+included, with its SPEF, the routed netlist's typical delays from an SDF and the kit's typical
+Liberty in OpenSTA. It is 0.521 mW, above the 0.5 mW that the power budget gave the controller
+(0.452 mW with zero delay, so glitches add 0.069 mW), and the row holds with 0.34 mW to spare. The
+replay is an estimate: Icarus takes one plain delay for each pin pair of a cell and swallows pulses
+shorter than a cell's delay.
+
+The ring handover row is not met: a channel that keeps its code at 0 or 8 moves by up to 1.00 LSB at
+ff_cold for under a nanosecond after the clock edge while the rings hand it over, and is back within
+the settling row's 0.1 LSB 4 ns after the edge.
 
 ## Curves
 
 Each picture names, under its title, the command and the commit that made it. The scripts are
 committed beside them (`make plots`, `make osr-sweep`, `make spectrum`, `make layout-png`) and need
-matplotlib, which CI does not install.
+matplotlib, which CI does not install. The settling, trim search and unit mismatch plots were made
+on the release before this one and were not made again for this release's comparator and cells, so
+their figures differ from the results above; the layout picture is this release's.
 
 ### Output spectrum with and without rotation (model)
 
@@ -175,7 +191,7 @@ at each corner. The limit applies to the sigma. `make plots` (`plots/unit_mismat
 
 ![array layout](wadq_array_layout.png)
 
-190.0 by 109.8 um. Two mirrored rows of thirteen unit sites face one bus channel, with the ring
+190.0 by 115.5 um. Two mirrored rows of thirteen unit sites face one bus channel, with the ring
 references in the centre column, idle TREF units in the end columns and a row of dummies above and
 below. `make layout-png` (`layout/plot_layout.py`).
 
@@ -205,12 +221,11 @@ corner run draws it.
 
 These are unmet or open, and each stands in `signoff/pending` with its reason:
 
-- The planted break-before-make driver is no longer caught by the settling row on the extracted
-  array (0.0973 LSB at tt against the 0.1 LSB row). It stays in as a listed miss.
-- At the crossed corner ff, 1.08 V, 85 C, outside the locked corners, the trim ends at 0.79 % without
-  mismatch, inside the 1 % row but without margin for mismatch. Comparator kickback reaches OUTIP and
-  TREF unequally there.
-- The bias diode's cascode has 0.047 V across it at that crossed corner, against 0.142 V of saturation
-  voltage, and moves the ring by 0.6 %, which the trim absorbs. It is not re-biased yet.
-- The controller draws 0.59 mW on its routed netlist against a budget of 0.5 mW. The power row
-  (2.0 mW) is met.
+- The ring handover row is unmet at every corner but ss_hot (0.70, 0.65, 0.48 and 1.00 LSB against
+  0.5 LSB), and at three of the four crossed corners.
+- The planted break-before-make driver is not caught by the settling row (a listed miss) and can't be
+  judged by the handover row until that row is met.
+
+The controller draws 0.521 mW with the routed netlist's delays against a budget of 0.5 mW. The power
+row (2.0 mW) is met. The bias diode's cascode is still in triode at ff, 1.08 V, 85 C, which the trim
+absorbs.

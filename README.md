@@ -264,7 +264,7 @@ after EN.
 The figures come from the run logs of the CI run above (the time from each run's deck or command
 to its last log, post script included, the planted faults' own wrappers left out), on 8 cores. DRC,
 LVS and extraction are the times that `signoff run` printed for those checks. A record of the
-comparator's offset (`make offset-record`, three simulations at a time) ran beside the last ten
+comparator's offset (the commands of `make offset-record`, three simulations at a time) ran beside the last ten
 minutes of that CI run, during the wadq_array and wadq_crossed runs.
 
 | configuration | bench | runs | sum | longest |

@@ -1,4 +1,4 @@
-WADQ array: each of the sixteen cells in turn to OUTIP, trim at code 16, then full scale at codes 16 and 31
+WADQ array: each of the sixteen cells in turn to OUTIP, trim at code 16
 .param vdd=1.2
 .param vout={vdd-0.3}
 

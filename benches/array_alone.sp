@@ -1,4 +1,4 @@
-WADQ array alone: each of the sixteen cells in turn to OUTIP, then full scale at codes 16 and 31
+WADQ array alone: each of the sixteen cells in turn to OUTIP
 .param vdd=1.2
 .param vout={vdd-0.3}
 

@@ -156,9 +156,9 @@ Nothing here eases a row. Findings still open are marked so.
      - The settle figure compared the output 4 ns after an edge with the output 9.8 ns after it, so
        frozen outputs read 0.0000 LSB.
      - blocks settling as a gate
-     - Each step is judged against the settled level of its code, taken from holds of four cycles at
-       the start and the end; a step that doesn't start at the previous code or end at its own within
-       0.5 LSB is refused.
+     - Each step is judged against the settled level of its code, taken at the ends of the holds at
+       the start (from the operating point to the second clock edge) and at the end (two cycles); a
+       step that doesn't start at the previous code or end at its own within 0.5 LSB is refused.
      - ``settle`` bench; ``tests/test_figures.py``: an exponential step of known tau, a frozen output,
        a half-size step, a wrong start, swapped outputs, a missing edge.
    * - C3

@@ -342,9 +342,21 @@ slower NORs, a raised low level through a diode, a delayed register rise) all re
 at tt and ff_cold. Ideal gate sources in place of the drivers showed that every make-before-break
 shape stays above 0.67 LSB at tt, and that only fast (50 ps), simultaneous and symmetric edges reach
 0.29 at tt and 0.42 at ff_cold. The excursion times the load resistance is about the same at every
-corner, which marks a fixed charge, so ff_cold with the smallest load reads highest. Meeting the row
-needs a different driver (a register and matched output stage for every switch gate, a crossing at
-mid-swing) and was not attempted here. The row and its planted fault stand in ``signoff/pending``.
+corner, which marks a fixed charge, so ff_cold with the smallest load reads highest.
+
+A driver with a register for every switch gate was then tried on copies of the settle deck (driver
+from its SPICE netlist, extracted array, run by hand with ngspice). Each cell's four gate values are
+decoded from the CH and POL master latches while CLK is low, and each gate has its own slave (a
+transmission gate with a weak keeper) and two inverters, so every gate edge is launched by the clock
+alone, whichever of CH and POL changed. That is 12 devices a gate, 444 a ring against 242. Nine
+sizings were run. The best at tt read 0.40 LSB with the arrivals 70 ps ahead of the departures, and
+0.61, 0.36 and 0.77 LSB at ss_cold, ss_hot and ff_cold. At ff_cold no sizing read under 0.67 LSB:
+with the edges crossing at mid-swing the held output shows the source node's dip, with the arrivals
+ahead it shows the gate charge, both about 35 to 50 mV for 100 ps, and stronger output stages made
+it worse (0.70 to 0.96 LSB). The two extra stages put the settling at ss_hot at 0.105 LSB, over the
+0.1 LSB row, and each settle run took 19 % longer. The slaves also start empty in the operating
+point, so the bench's clock had to start high. The driver was not kept. The row and its planted
+fault stand in ``signoff/pending``.
 
 Comparator gates pulled down once isolated
 ------------------------------------------

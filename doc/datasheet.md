@@ -139,8 +139,7 @@ the settling row's 0.1 LSB 4 ns after the edge.
 Each picture names, under its title, the command and the commit that made it. The scripts are
 committed beside them (`make plots`, `make osr-sweep`, `make spectrum`, `make layout-png`) and need
 matplotlib, which CI does not install. The settling, trim search and unit mismatch plots were made
-on the release before this one and were not made again for this release's comparator and cells, so
-their figures differ from the results above; the layout picture is this release's.
+on commit c86c5c7, whose circuit is this release's.
 
 ### Output spectrum with and without rotation (model)
 
@@ -169,7 +168,8 @@ Medians of 20 seeds of 1 % cells, each ring scaled back to 320 uA as the trim do
 ![settling at ss_hot](settling_ss_hot.png)
 
 The settle bench's full-scale steps at ss_hot, where the load is highest (1.35 kOhm) and the devices
-slowest. The worst step is 0.047 LSB from its final value 4 ns after the clock edge.
+slowest. The worst step is 0.0736 LSB from its final value 4 ns after the clock edge (I, from code 8
+to 0). The grey curves are the channel that keeps its code while the rings hand it over.
 `make plots` (`plots/settling_ss_hot.py`).
 
 ### Trim search at tt (extracted array)
@@ -177,7 +177,7 @@ slowest. The worst step is 0.047 LSB from its final value 4 ns after the clock e
 ![trim search](trim_search.png)
 
 The trim bench's search of both rings in both input orders. Every search ends at code 15, and both
-rings apply 15.5 (T 15, H 1), which takes them from +0.29 % to +0.04 % of the reference.
+rings apply 15.5 (T 15, H 1), which takes them from +0.46 % at code 16 to +0.21 % of the reference.
 `make plots` (`plots/trim_search.py`).
 
 ### Unit mismatch over samples (extracted array)

@@ -355,8 +355,16 @@ with the edges crossing at mid-swing the held output shows the source node's dip
 ahead it shows the gate charge, both about 35 to 50 mV for 100 ps, and stronger output stages made
 it worse (0.70 to 0.96 LSB). The two extra stages put the settling at ss_hot at 0.105 LSB, over the
 0.1 LSB row, and each settle run took 19 % longer. The slaves also start empty in the operating
-point, so the bench's clock had to start high. The driver was not kept. The row and its planted
-fault stand in ``signoff/pending``.
+point, so the bench's clock had to start high. The driver was not kept.
+
+A smaller gate swing was tried last, with an ideal source as the switch gates' low level, on copies
+of the landed driver whose NOR pull-downs end on that source. Thirteen pairs of level and pull-down
+width were run at tt and ff_cold. The best, 0.3 V with pull-downs of 1.0 to 1.2 um, read 0.43 to
+0.45 LSB at tt and 0.51 to 0.52 at ff_cold. A higher level slows the pull-downs (0.4 V read 0.58
+at both), and a lower one brings back the gate charge (0.2 V read 0.55 and 0.62). Under the register
+driver's output stages, 0.2 V read 0.47 and 0.53 LSB. So a smaller swing alone does not leave the
+row's margin either. A real low rail would also have to sink the falling gates' charge at every edge
+without a ripple of its own. The row and its planted fault stand in ``signoff/pending``.
 
 Comparator gates pulled down once isolated
 ------------------------------------------

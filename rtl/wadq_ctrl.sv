@@ -47,12 +47,11 @@ module wadq_ctrl #(
   logic [4:0] trial;
   logic [4:0] first_code;
 
-  // Rotation state by role: the ring that served I in the last sample, and the other
-  logic [2:0] i_pointer;
-  logic [2:0] q_pointer;
-  logic       i_forward;
-  logic       q_forward;
-  logic       i_ring;
+  // Rotation state by ring: the direction each ring takes at its next sample, and its pointer
+  logic       ring1_forward;
+  logic       ring2_forward;
+  logic [2:0] ring1_pointer;
+  logic [2:0] ring2_pointer;
   logic       sample;
 
   // Codes above full scale
@@ -60,22 +59,20 @@ module wadq_ctrl #(
     return code > 4'd8 ? 4'd8 : code;
   endfunction
 
-  function automatic logic [7:0] thermometer(input logic [3:0] cells);
-    return 8'((16'd1 << cells) - 16'd1);
-  endfunction
-
-  // Rotation to the left in three stages
-  function automatic logic [7:0] rotate(input logic [7:0] mask, input logic [2:0] by);
-    logic [7:0] rotated;
-    rotated = by[0] ? {mask[6:0], mask[7]} : mask;
-    rotated = by[1] ? {rotated[5:0], rotated[7:6]} : rotated;
-    rotated = by[2] ? {rotated[3:0], rotated[7:4]} : rotated;
-    return rotated;
-  endfunction
-
   // Cells taken from boundary p in direction d
-  function automatic logic [7:0] taken(input logic [2:0] p, input logic d, input logic [3:0] cells);
-    return rotate(thermometer(cells), d ? p : p - cells[2:0]);
+  // A cell is taken when its distance from p along d is below the code. The pointer alone sets the
+  // distances, so a new code passes through one comparison to each cell rather than through a
+  // rotation, which keeps the selection from glitching.
+  function automatic logic [7:0] taken(input logic [2:0] p, input logic d, input logic [3:0] code);
+    logic [7:0] cells;
+    logic [2:0] distance;
+    for (int slot = 0; slot < 8; slot++) begin
+      distance = 3'(slot) - p;
+      if (!d)
+        distance = ~distance;
+      cells[slot] = code > {1'b0, distance};
+    end
+    return cells;
   endfunction
 
   function automatic logic [2:0] moved(input logic [2:0] p, input logic d, input logic [3:0] cells);
@@ -83,25 +80,18 @@ module wadq_ctrl #(
   endfunction
 
   // One sample of complex element rotation
-  logic       run_i_ring;
-  logic       run_i_forward;
-  logic [7:0] run_i_cells;
-  logic [7:0] run_q_cells;
-  logic [2:0] run_i_pointer;
-  logic [2:0] run_q_pointer;
-  logic [15:0] run_ch;
-  logic [15:0] run_pol;
+  // The ring that served Q serves I next. The directions run through a cycle of four samples, in
+  // which the ring that serves I reverses and the other carries on, so the two directions also tell
+  // which ring serves I.
+  logic       run_ring2_serves_i;
+  logic [3:0] run_ring1_code;
+  logic [3:0] run_ring2_code;
 
   always_comb begin
-    sample        = phase == RUN || phase == APPLY && count == 4'(APPLY_CYCLES - 1);
-    run_i_ring    = ~i_ring;
-    run_i_forward = ~q_forward;
-    run_i_cells   = taken(q_pointer, run_i_forward, clamp(di));
-    run_q_cells   = taken(i_pointer, i_forward, clamp(dq));
-    run_i_pointer = moved(q_pointer, run_i_forward, clamp(di));
-    run_q_pointer = moved(i_pointer, i_forward, clamp(dq));
-    run_ch        = run_i_ring ? 16'hff00 : 16'h00ff;
-    run_pol       = run_i_ring ? {run_i_cells, run_q_cells} : {run_q_cells, run_i_cells};
+    sample             = phase == RUN || phase == APPLY && count == 4'(APPLY_CYCLES - 1);
+    run_ring2_serves_i = ring1_forward == ring2_forward;
+    run_ring1_code     = run_ring2_serves_i ? dq : di;
+    run_ring2_code     = run_ring2_serves_i ? di : dq;
   end
 
   // Decision of the running search
@@ -318,29 +308,27 @@ module wadq_ctrl #(
   // raises READY.
   always_ff @(posedge selection_clock or negedge selection_reset_n) begin
     if (!selection_reset_n) begin
-      i_pointer <= '0;
-      q_pointer <= '0;
-      i_forward <= 1'b1;
-      q_forward <= 1'b1;
-      i_ring    <= 1'b1;
-      ch        <= CH_IDLE;
-      pol       <= POL_IDLE;
+      ring1_forward <= 1'b0;
+      ring2_forward <= 1'b1;
+      ring1_pointer <= '0;
+      ring2_pointer <= '0;
+      ch            <= CH_IDLE;
+      pol           <= POL_IDLE;
     end else if (!en) begin
-      i_pointer <= '0;
-      q_pointer <= '0;
-      i_forward <= 1'b1;
-      q_forward <= 1'b1;
-      i_ring    <= 1'b1;
-      ch        <= CH_IDLE;
-      pol       <= POL_IDLE;
+      ring1_forward <= 1'b0;
+      ring2_forward <= 1'b1;
+      ring1_pointer <= '0;
+      ring2_pointer <= '0;
+      ch            <= CH_IDLE;
+      pol           <= POL_IDLE;
     end else if (sample) begin
-      i_ring    <= run_i_ring;
-      i_pointer <= run_i_pointer;
-      q_pointer <= run_q_pointer;
-      i_forward <= run_i_forward;
-      q_forward <= i_forward;
-      ch        <= run_ch;
-      pol       <= run_pol;
+      ring1_forward <= !ring2_forward;
+      ring2_forward <= ring1_forward;
+      ring1_pointer <= moved(ring1_pointer, ring1_forward, clamp(run_ring1_code));
+      ring2_pointer <= moved(ring2_pointer, ring2_forward, clamp(run_ring2_code));
+      ch            <= run_ring2_serves_i ? 16'hff00 : 16'h00ff;
+      pol           <= {taken(ring2_pointer, ring2_forward, run_ring2_code),
+                        taken(ring1_pointer, ring1_forward, run_ring1_code)};
     end else if (phase == IDLE) begin
       ch  <= CH_IDLE;
       pol <= POL_IDLE;

@@ -138,8 +138,7 @@ def controller_inputs(bench):
 SETTLE_STEPS = [(8, 8), (0, 8), (8, 0), (0, 8), (8, 0), (8, 8), (0, 0),
                 (0, 0), (0, 8), (8, 8), (8, 0), (0, 0),
                 (8, 8), (0, 0)]
-# The first selection already holds in the operating point, so one edge ahead of the steps is enough
-SETTLE_FIRST_EDGE = 1
+SETTLE_FIRST_EDGE = 3
 SETTLE_HOLD = 2
 
 

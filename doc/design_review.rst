@@ -157,7 +157,7 @@ Nothing here eases a row. Findings still open are marked so.
        frozen outputs read 0.0000 LSB.
      - blocks settling as a gate
      - Each step is judged against the settled level of its code, taken at the ends of the holds at
-       the start (from the operating point to the second clock edge) and at the end (two cycles); a
+       the start (from the operating point to the fifth clock edge) and at the end (two cycles); a
        step that doesn't start at the previous code or end at its own within 0.5 LSB is refused.
      - ``settle`` bench; ``tests/test_figures.py``: an exponential step of known tau, a frozen output,
        a half-size step, a wrong start, swapped outputs, a missing edge.

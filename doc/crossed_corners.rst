@@ -38,19 +38,22 @@ leaves they depend on are not tracked. A failing row does not stop the target.
 
 The three rows of the crossings, ``trim_crossed`` (within 0.5 %), ``settling_crossed`` (at most
 0.1 LSB) and ``handover_crossed`` (at most 0.5 LSB), are held by ``signoff/wadq_crossed.toml``, which
-simulates the extracted array and which CI runs. In the CI run of commit c483e74 they read:
+simulates the extracted array and which CI runs. In the CI run of commit 8b2f151 they read:
 
 =============  ============  =================  =================
 corner         trim_crossed  settling_crossed   handover_crossed
 =============  ============  =================  =================
-ss_high_cold   0.199 %       0.0103 LSB         0.641 LSB
-ff_low_hot     0.018 %       0.0686 LSB         0.519 LSB
-sf_low_hot     0.102 %       0.0987 LSB         0.458 LSB
-ss_bcs_cold    0.210 %       0.0049 LSB         0.796 LSB
+ss_high_cold   0.199 %       0.0100 LSB         0.641 LSB
+ff_low_hot     0.018 %       0.0680 LSB         0.518 LSB
+sf_low_hot     0.102 %       0.0971 LSB         0.456 LSB
+ss_bcs_cold    0.210 %       0.0045 LSB         0.796 LSB
 =============  ============  =================  =================
 
 The handover row is unmet there as at the locked corners (``signoff/pending``), and settling at
-``sf_low_hot`` keeps little margin, because the cells' wider switches load every output more.
+``sf_low_hot`` keeps little margin, because the cells' wider switches load every output more. At
+that crossing the outputs also drift for tens of nanoseconds after the operating point, so the level
+of code 8 that the bench takes before its first step is 2.6 mV from the mirror of code 0's, which
+adds to the figure.
 
 To run the trim row at every crossing, you type::
 

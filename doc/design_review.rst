@@ -324,15 +324,17 @@ built yet.
      - The settle bench prints handover_lsb, the largest excursion of a channel that keeps its code
        through a ring handover, held at 0.5 LSB by the project's row handover.
      - ``settle`` bench, row handover, and the planted driver judged by it. The landed driver and
-       cell miss the row (Design failures, "Ring handover above the code boundary"), so both stand
-       in ``signoff/pending``.
+       cell miss the row (0.70, 0.65, 0.48 and 1.00 LSB at the four corners), and neither a register
+       for every switch gate nor an ideal lower gate swing met it on copies (Design failures, "Ring
+       handover above the code boundary"), so both stand in ``signoff/pending``.
    * - R8
      - The controller drew 0.59 mW against its 0.5 mW budget.
      - degrades the power margin
      - One clock inversion through an always-open kit clock gate, 70 % utilisation, no port buffers,
-       buf_2 clock buffers, the rotation state kept by role.
+       buf_2 clock buffers, the rotation state kept by ring, each cell taken by one comparison of its
+       distance from the pointer with the code instead of a rotated mask.
      - ``whole`` bench, row power, which counts the replay with the routed netlist's typical delays
-       (0.521 mW, still over the budget; 0.452 mW with zero delay).
+       (0.455 mW in the CI run of 8b2f151; 0.403 mW with zero delay).
    * - E2
      - A comparator held in reset at rest would load OUTIP with its 400 fF input pair and take
        settling at ss_hot from 0.047 to about 0.45 LSB.

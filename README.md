@@ -118,12 +118,12 @@ although signoff's own table calls every simulated row "on the schematic".
 |---|---|---|---|---|
 | unit_mismatch | 0.66 % (ff_cold) | at most 1.0 % | extracted array | CI |
 | unit_mismatch of the array alone (wadq_array) | 0.67 % (ff_cold) | at most 1.0 % | extracted array, ideal references | CI |
-| settling | 0.0743 LSB (ss_hot) | at most 0.1 LSB | extracted array | CI |
+| settling | 0.0737 LSB (ss_hot) | at most 0.1 LSB | extracted array | CI |
 | fs_error | -0.29 % (ss_cold) | within 1 % | extracted array | CI |
 | fs_error_mismatch | 0.28 % (ff_cold, sample 6) | within 1 % | extracted array | CI |
 | startup | 156.45 cycles | at most 160 | extracted array | CI |
 | function_tt, function | 0.0101 LSB (tt), 0.0120 LSB (ss_cold) | at most 0.5 LSB | extracted array | CI |
-| power | 1.66 mW (controller 0.521 mW with the routed netlist's delays) | at most 2.0 mW | extracted array, routed controller | CI |
+| power | 1.60 mW (controller 0.455 mW with the routed netlist's delays) | at most 2.0 mW | extracted array, routed controller | CI |
 | inband_error | 37.3 dB (ss_cold) | at least 20 dB | model | CI |
 | model_agreement | 0.074 % (ss_hot) | at most 1 % | model against extracted array | CI |
 | image (stretch) | -63.7 dBc | at most -50 dBc | model | CI |
@@ -133,17 +133,17 @@ although signoff's own table calls every simulated row "on the schematic".
 | fault_without_reference (the project's own row) | FAULT high | FAULT high | extracted array | CI |
 | source_headroom, cascode_headroom, switch_headroom (the project's own rows) | 36.9 mV (source, code 31, ss_hot), 39.1 mV (cascode, code 31, ss_hot), 13.7 mV (switch, code 16, ss_hot) | at least 30, 30 and 0 mV | extracted array with replicas | CI |
 | handover (the project's own row) | 1.00 LSB (ff_cold), unmet | at most 0.5 LSB | extracted array | CI |
-| trim_crossed, settling_crossed, handover_crossed (wadq_crossed) | 0.210 %, 0.0987 LSB, 0.796 LSB (unmet) | within 0.5 %, at most 0.1 and 0.5 LSB | extracted array | CI |
+| trim_crossed, settling_crossed, handover_crossed (wadq_crossed) | 0.210 %, 0.0971 LSB, 0.796 LSB (unmet) | within 0.5 %, at most 0.1 and 0.5 LSB | extracted array | CI |
 | outip_tref_balance (the project's own row, wadq_array) | -2.44 fF | within 5 fF | extracted array | CI |
 | DRC, LVS (wadq_array) | no violation, matched | | drawn array | CI |
 
-CI is `bash .ci/run` on a clean clone of commit c483e74 with `../shared` beside it and an empty HOME.
-It passed in 34 minutes on 8 cores. `signoff run signoff/wadq.toml` ended in SIGNOFF OPEN: every
+CI is `bash .ci/run` on a clean clone of commit 8b2f151 with `../shared` beside it and an empty HOME.
+It passed in 31 minutes on 8 cores. `signoff run signoff/wadq.toml` ended in SIGNOFF OPEN: every
 locked row is met, and the open items are the project's handover row and the two entries of the
 planted driver fault. `signoff run signoff/wadq_array.toml` ended in SIGNOFF PASS and `signoff run
 signoff/wadq_crossed.toml` in SIGNOFF OPEN, with its handover row open. Five faults are planted. The
 layout fault (two neighbouring gate pins exchanged) fails LVS. The logic fault (the ring that takes I
-keeps its direction) gives 274 failures in the logic bench. The trim DAC with bits 3 and 4 exchanged
+keeps its direction) gives 137 failures in the logic bench. The trim DAC with bits 3 and 4 exchanged
 leaves the model 4.02 to 4.09 % above the transistors at the four corners, failing model_agreement. The break-before-make
 driver is planted twice: the settling row does not catch it (0.0957 LSB at ff_cold), a listed miss,
 and the handover row can't judge it while it fails without it.
@@ -153,12 +153,16 @@ At the crossed corners (`signoff/wadq_crossed.toml`, same run, without mismatch)
 | row | ss_high_cold | ff_low_hot | sf_low_hot | ss_bcs_cold | limit |
 |---|---|---|---|---|---|
 | trim_crossed | 0.199 % | 0.018 % | 0.102 % | 0.210 % | within 0.5 % |
-| settling_crossed | 0.0103 LSB | 0.0686 LSB | 0.0987 LSB | 0.0049 LSB | at most 0.1 LSB |
-| handover_crossed | 0.641 LSB | 0.519 LSB | 0.458 LSB | 0.796 LSB | at most 0.5 LSB, unmet |
+| settling_crossed | 0.0100 LSB | 0.0680 LSB | 0.0971 LSB | 0.0045 LSB | at most 0.1 LSB |
+| handover_crossed | 0.641 LSB | 0.518 LSB | 0.456 LSB | 0.796 LSB | at most 0.5 LSB, unmet |
 
-Settling at sf, 1.08 V, 85 C keeps 1.3 % of its limit, because the wider switches add drain
+Settling at sf, 1.08 V, 85 C keeps 2.9 % of its limit, because the wider switches add drain
 capacitance on every output (OUTIP's whole capacitance in the trim state rose from about 106 to
-167 fF, the one-off AC deck above).
+167 fF, the one-off AC deck above). Part of that figure is the bench's own: at that crossing the
+outputs still drift after the operating point, so the level of code 8 taken before the first step
+is 2.6 mV (0.02 LSB) from the mirror of code 0's, and with one edge ahead of the steps instead of
+three it was 11 mV and the figure read 0.194 LSB (`signoff sim signoff/wadq_crossed.toml settle`
+on commit c86c5c7).
 
 The headroom rows hold the cell stack where the output is lowest, at ss_hot with the trim at code 31
 (full-scale output 0.617 V). The `headroom` bench reads each extracted cell's node voltages and puts
@@ -262,39 +266,37 @@ after EN.
 ## Run times
 
 The figures come from the run logs of the CI run above (the time from each run's deck or command
-to its last log, post script included, the planted faults' own wrappers left out), on 8 cores. DRC,
-LVS and extraction are the times that `signoff run` printed for those checks. A record of the
-comparator's offset (the commands of `make offset-record`, three simulations at a time) ran beside the last ten
-minutes of that CI run, during the wadq_array and wadq_crossed runs.
+to its last log, post script included, the planted faults' own wrappers left out), on 8 cores with
+nothing else running. DRC, LVS and extraction are the times that `signoff run` printed for those
+checks.
 
 | configuration | bench | runs | sum | longest |
 |---|---|---|---|---|
-| wadq | whole | 4 | 59.1 min | 15.1 min (ff_cold) |
-| wadq | trim | 24 | 30.9 min | 1.45 min |
-| wadq | array | 64 | 7.0 min | 0.20 min |
-| wadq | model | 4 | 6.4 min | 1.7 min |
-| wadq | flow (one core) | 1 | 7.6 min | 7.6 min |
-| wadq | settle | 4 | 6.1 min | 1.6 min |
-| wadq | noref | 1 | 5.7 min | 5.7 min |
-| wadq | headroom | 4 | 0.9 min | 0.3 min |
-| wadq | logic | 1 | 0.02 min | 0.02 min |
-| wadq | planted faults (settle twice, model, logic) | 25 | 20.7 min | 1.8 min |
-| wadq_array | array | 64 | 21.9 min | 0.58 min |
-| wadq_array | DRC, LVS, extraction, net_caps, planted fault (LVS) | 9 | 2.1 min | 0.43 min |
-| wadq_crossed | settle, trim | 8 | 16.4 min | 2.4 min |
-| all | extractions of the array for each configuration | 11 | 1.1 min | 0.2 min |
-| all | all sign-off runs | 228 | 186.3 CPU min | 15.1 min |
+| wadq | whole | 4 | 57.7 min | 14.8 min (ss_cold) |
+| wadq | trim | 24 | 31.6 min | 1.49 min |
+| wadq | array | 64 | 7.5 min | 0.21 min |
+| wadq | model | 4 | 6.3 min | 1.8 min |
+| wadq | flow (one core) | 1 | 6.5 min | 6.5 min |
+| wadq | settle | 4 | 5.8 min | 1.5 min |
+| wadq | noref | 1 | 5.3 min | 5.3 min |
+| wadq | headroom | 4 | 0.8 min | 0.3 min |
+| wadq | logic | 1 | 0.01 min | 0.01 min |
+| wadq | planted faults (settle twice, model, logic) | 25 | 17.3 min | 1.5 min |
+| wadq_array | array | 64 | 18.0 min | 0.56 min |
+| wadq_array | DRC, LVS, extraction, net_caps, planted fault (LVS) | 9 | 1.7 min | 0.35 min |
+| wadq_crossed | settle, trim | 8 | 10.1 min | 1.6 min |
+| all | extractions of the array for each configuration | 11 | 1.3 min | 0.2 min |
+| all | all sign-off runs | 228 | 169.8 CPU min | 14.8 min |
 
-The sum is over the 180 CPU minutes of the budget by 6.3 minutes, and no run is over 20 minutes. On a
-machine with two cores the runs would take about 93 minutes, and the build (with the flow, about
-five minutes there) about ten, within the 120 minutes that CI is given. Against the CI run of
-5b3b738 (172.3 minutes), this release adds the crossed configuration (16.4 minutes), the second
-planted driver fault (7 minutes), a longer settle sequence with the ring handovers and longer
-whole-circuit and no-reference runs for the 156-cycle trim, and it takes 24 minutes off the trim
-bench (now 1.3 minutes a run, from 2.3) and 9 minutes off the array bench of `signoff/wadq.toml`
-against this release's first CI run, by moving the headroom replicas into a bench of their own. The array bench of
-the array alone simulates Magic's extraction unmerged (1024 devices), which is why it takes longer
-than the same bench in `signoff/wadq.toml`.
+The sum is within the 180 CPU minutes of the budget, and no run is over 20 minutes. On a machine with
+two cores the runs would take about 85 minutes, and the build (with the flow, about five minutes
+there) about ten, within the 120 minutes that CI is given. The CI run of c483e74 summed 186.3
+minutes, with a record of the comparator's offset running beside its last ten minutes. Since then
+the settle bench holds two cycles after its last step instead of four, and the controller's smaller
+logic routes in 6.5 minutes instead of 7.6. Most of the rest of the difference is the contention of
+that run, whose crossed configuration took 16.4 minutes against 10.1 here. The array bench of the
+array alone simulates Magic's extraction unmerged (1024 devices), which is why it takes longer than
+the same bench in `signoff/wadq.toml`.
 
 ## Controller
 
@@ -336,6 +338,13 @@ equations (23) to (28) of San, Kobayashi, Kawakami and Kuroiwa, *A Noise-Shaping
 DAC Nonlinearities in Complex Bandpass Delta-Sigma AD Modulators*, section 3. The pointer rules printed
 there do not shape the error at +fs/4 and are not used.
 
+The logic holds a direction and a pointer for each ring, and the two directions tell which ring
+serves I. Each cell is taken by comparing its distance from its ring's pointer with the code, so a
+new code reaches the POL registers through one comparison for each cell. An earlier form rotated a
+thermometer mask by the pointer in three stages and drew 0.521 mW with the routed netlist's delays
+(0.452 mW with zero delay). The present form draws 0.455 mW (0.403 mW), within the 0.5 mW of the
+power budget, on the whole-circuit run at tt of the CI run above.
+
 The controller goes through the kit's stock OpenROAD flow with `benches/flow.py`, which the `flow`
 bench and `make flow` both run. The flow reads `flow/config.mk` and `flow/constraint.sdc`: a 100 MHz
 clock, DI, DQ and EN launched after the rising edge and sampled on the falling edge, outputs launched
@@ -366,14 +375,14 @@ holds within 0.5 % at the four crossings. `signoff/pending` holds four items, ea
 and best figure:
 
 - The ring handover row is unmet (1.00 LSB at ff_cold against 0.5), in `signoff/wadq.toml` and at the
-  crossed corners. Meeting it needs a driver with a register and a matched output stage for every
-  switch gate, so that arriving and departing gates cross at mid-swing within about 10 ps.
+  crossed corners. A driver with a register for every switch gate and an ideal lower gate swing were
+  tried and read at best 0.67 and 0.51 LSB at ff_cold (Design failures). The excursion is the charge
+  of the switches' gates and of the cells' source nodes against the load's RC, which the settling
+  row fixes, so meeting the row with margin needs a cell with less charge a handover.
 - The planted break-before-make driver: the settling row does not catch it (a listed miss), and the
   handover row can't judge it until the row is met.
 
-Beside those, the controller draws 0.521 mW with the routed netlist's delays against the 0.5 mW that
-the power budget gave it (0.452 mW with zero delay), and the sign-off runs sum to 186.3 CPU minutes
-against a budget of 180. At the crossing ff, 1.08 V, 85 C the bias diode's cascode (C10 in the design
+At the crossing ff, 1.08 V, 85 C the bias diode's cascode (C10 in the design
 review) is still in triode and is absorbed by the trim. At ss_cold the cell's source keeps 25.3 mV
 over its vdss at code 31. `make offset-record` met 'timestep too small' at a comparator decision in
 3 of 60 samples before the offset bench took reltol 1e-4 (Design failures). Design failures met on

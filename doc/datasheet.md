@@ -71,7 +71,7 @@ high starts from its first search there.
 
 ## Results
 
-Every figure below comes from one CI run, `bash .ci/run` on a clean clone of commit c483e74, unless
+Every figure below comes from one CI run, `bash .ci/run` on a clean clone of commit 8b2f151, unless
 its line says otherwise. The view says what was simulated. "Extracted array" means the drawn array
 from Magic's extraction, with its capacitance, and every other block from its xschem netlist and
 the kit's standard cells. "Model" means the numpy model, fed by block simulations of that view at the
@@ -81,29 +81,29 @@ same corner. The corners are tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -20 C, passi
 | row | figure at tt, ss_cold, ss_hot, ff_cold | limit | view |
 |---|---|---|---|
 | unit_mismatch | 0.56, 0.65, 0.47, 0.66 % (sigma of 16 samples) | at most 1.0 % | extracted array |
-| settling | 0.0085, 0.0139, 0.0743, 0.0035 LSB | at most 0.1 LSB | extracted array |
+| settling | 0.0081, 0.0135, 0.0737, 0.0032 LSB | at most 0.1 LSB | extracted array |
 | fs_error | 0.18, -0.29, -0.15, -0.05 % | within 1 % | extracted array |
 | fs_error_mismatch | 0.28 % worst (ff_cold, sample 6) of 24 samples | within 1 % | extracted array |
 | startup | 156.45, 156.45, 156.45, 156.44 cycles | at most 160 | extracted array |
 | function_tt | 0.0101 LSB at tt | at most 0.5 LSB | extracted array |
 | function | 0.0101, 0.0120, 0.0053, 0.0018 LSB | at most 0.5 LSB | extracted array |
-| power | 1.66 mW at tt (supply 1.14 mW, controller 0.521 mW) | at most 2.0 mW | extracted array, routed controller |
+| power | 1.60 mW at tt (supply 1.14 mW, controller 0.455 mW) | at most 2.0 mW | extracted array, routed controller |
 | inband_error | 37.7, 37.3, 37.3, 37.6 dB | at least 20 dB | model |
 | model_agreement | 0.020, 0.047, 0.074, 0.014 % (worse ring) | at most 1 % | model against extracted array |
 | image (stretch) | -63.7, -63.7, -63.7, -63.7 dBc | at most -50 dBc | model |
 | logic_bench | 0 failures, RTL and RTL with the kit's clock gates | 0 | RTL in Icarus |
 | logic_reset | 0 unknown outputs | 0 | RTL in Icarus |
 | route | 0 violations | 0 | routed controller |
-| setup_slow, hold_slow | 0.760, 0.257 ns | at least 0 ns | routed controller, 5 % derate |
-| setup_fast, hold_fast | 2.036, 0.078 ns | at least 0 ns | routed controller, 5 % derate |
+| setup_slow, hold_slow | 1.532, 0.258 ns | at least 0 ns | routed controller, 5 % derate |
+| setup_fast, hold_fast | 2.363, 0.078 ns | at least 0 ns | routed controller, 5 % derate |
 | source_headroom (the project's) | 36.9 mV at ss_hot, code 31 | at least 30 mV | extracted array, replicas |
 | cascode_headroom (the project's) | 243.5, 120.7, 39.1, 435.4 mV at code 31 | at least 30 mV | extracted array, replicas |
 | switch_headroom (the project's) | 114.2, 199.7, 13.7, 186.6 mV at code 16 | at least 0 mV | extracted array, replicas |
 | handover (the project's) | 0.70, 0.65, 0.48, 1.00 LSB | at most 0.5 LSB, unmet | extracted array |
 | fault_without_reference (the project's) | FAULT high, all four searches at code 0 | FAULT high | extracted array |
 
-The recovery and removal slack of the synchronised resets is 7.66 and 0.53 ns at the slow corner and
-9.00 and 0.18 ns at the fast one (the flow bench, same run).
+The recovery and removal slack of the synchronised resets is 7.98 and 0.51 ns at the slow corner and
+9.15 and 0.17 ns at the fast one (the flow bench, same run).
 
 These figures are reported and judge nothing:
 
@@ -116,7 +116,7 @@ These figures are reported and judge nothing:
 | SNDR at OSR 64 with thermometer selection | 54.7, 54.9, 54.9, 54.8 dB | model |
 | SNDR at OSR 64 of the loop with an ideal DAC | 97.8 dB | model |
 | in-band reduction of the printed pointer rule | 3.5, 3.7, 3.4, 3.8 dB | model |
-| controller power with zero delay | 0.452 mW | routed controller |
+| controller power with zero delay | 0.403 mW | routed controller |
 
 The model's SNDR leaves out the trim's quantisation (each seed is scaled back to the corner's trimmed
 full scale), the cells' noise and the charge of the ring handover, so it overstates what the circuit
@@ -125,8 +125,8 @@ reaches; the model is made whole in the next stage of the design.
 The power row holds the IP's own supply after READY and the controller's share. The controller's
 share comes from a replay of the run's own controller inputs on its routed netlist, clock tree
 included, with its SPEF, the routed netlist's typical delays from an SDF and the kit's typical
-Liberty in OpenSTA. It is 0.521 mW, above the 0.5 mW that the power budget gave the controller
-(0.452 mW with zero delay, so glitches add 0.069 mW), and the row holds with 0.34 mW to spare. The
+Liberty in OpenSTA. It is 0.455 mW, within the 0.5 mW that the power budget gave the controller
+(0.403 mW with zero delay, so glitches add 0.052 mW), and the row holds with 0.40 mW to spare. The
 replay is an estimate: Icarus takes one plain delay for each pin pair of a cell and swallows pulses
 shorter than a cell's delay.
 
@@ -222,10 +222,11 @@ corner run draws it.
 These are unmet or open, and each stands in `signoff/pending` with its reason:
 
 - The ring handover row is unmet at every corner but ss_hot (0.70, 0.65, 0.48 and 1.00 LSB against
-  0.5 LSB), and at three of the four crossed corners.
+  0.5 LSB), and at three of the four crossed corners. The excursion is the charge of the switches'
+  gates and of the cells' source nodes, and the drivers tried so far leave at least 0.51 LSB at
+  ff_cold.
 - The planted break-before-make driver is not caught by the settling row (a listed miss) and can't be
   judged by the handover row until that row is met.
 
-The controller draws 0.521 mW with the routed netlist's delays against a budget of 0.5 mW. The power
-row (2.0 mW) is met. The bias diode's cascode is still in triode at ff, 1.08 V, 85 C, which the trim
+The bias diode's cascode is still in triode at ff, 1.08 V, 85 C, which the trim
 absorbs.

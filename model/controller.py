@@ -1,4 +1,4 @@
-"""Cycle reference of the WADQ controller: complex element rotation and the start-up trim."""
+"""Cycle reference of the WADQ controller: the selection modes and the start-up trim."""
 
 from dataclasses import dataclass, field
 
@@ -58,6 +58,88 @@ class Rotation:
         masks[1 - self.i_ring] = q_ring.take(clamp(code_q))
         ch = 0xFF << (8 * self.i_ring)
         return ch, masks[0] | masks[1] << 8
+
+
+class Thermometer:
+    """Ring 1 serves I and ring 2 serves Q, cells 0 to m - 1 to +; the rings never swap."""
+
+    def sample(self, code_i, code_q):
+        return 0x00FF, (1 << clamp(code_i)) - 1 | ((1 << clamp(code_q)) - 1) << 8
+
+
+def ahead(value):
+    return 1 if value >= 0 else -1
+
+
+@dataclass
+class Shaper:
+    """First-order fs/4 quadrature shaper, S(z) = (1 - j z^-1) L(z), as in Quadrature Mismatch Shaping
+    with a Complex, Tree Structured DAC, section VI.
+
+    The state v is the limiter error L = s - v delayed and turned by -j, so v(n + 1) = j (v(n) - s(n)).
+    The switching sequence s is counted in the block's own unit (a pair of cells above the pairs, a
+    cell at a pair), so that every part of s is 0 or +-1.
+    """
+
+    i: int = 0
+    q: int = 0
+
+    def step(self, s_i, s_q):
+        self.i, self.q = s_q - self.q, self.i - s_i
+        return s_i, s_q
+
+    def split(self, odd_i, odd_q):
+        """Above the pairs: +-1 on each odd part of the input, 0 on each even part, signed as the state."""
+        return self.step(ahead(self.i) * odd_i, ahead(self.q) * odd_q)
+
+    def pair(self, slope):
+        """At a pair: s = +-(1 + j slope), the sign that lies closer to the state."""
+        sign = ahead(self.i + slope * self.q)
+        return self.step(sign, sign * slope)
+
+
+class Merged:
+    """Merged complex DAC: sixteen cells in eight pairs (cell k of ring 1 with cell k of ring 2) under
+    a binary tree of switching blocks, as in Quadrature Mismatch Shaping with a Complex, Tree
+    Structured DAC, sections IV and V, adapted to differential cells.
+
+    A block takes x = (cells to I+) + j (cells to Q+) and gives (x + s) / 2 to its first half and
+    (x - s) / 2 to its second; Eqs. (9) to (11) hold on each part apart, because a pair always holds
+    one I and one Q cell. At a pair the contribution P = (2a - 1) + j (2b - 1) splits into one I and
+    one Q cell, (P + s) / 2 to ring 1 and (P - s) / 2 to ring 2.
+    """
+
+    BLOCKS = 7
+
+    def __init__(self):
+        self.reset()
+
+    def reset(self):
+        self.blocks = [Shaper() for _ in range(self.BLOCKS)]
+        self.pairs = [Shaper() for _ in range(CELLS)]
+
+    def shapers(self):
+        return self.blocks + self.pairs
+
+    def sample(self, code_i, code_q):
+        """CH and POL words, a bit a cell (bits 0-7 ring 1, 8-15 ring 2), for one sample."""
+
+        # Split the codes down the tree, top block first
+        counts = [(clamp(code_i), clamp(code_q))]
+        for block, shaper in enumerate(self.blocks):
+            count_i, count_q = counts[block]
+            s_i, s_q = shaper.split(count_i & 1, count_q & 1)
+            counts += [((count_i + s_i) // 2, (count_q + s_q) // 2), ((count_i - s_i) // 2, (count_q - s_q) // 2)]
+
+        # Split each pair into one I and one Q cell
+        ch = pol = 0
+        for k, (shaper, (plus_i, plus_q)) in enumerate(zip(self.pairs, counts[self.BLOCKS:])):
+            p_i, p_q = 2 * plus_i - 1, 2 * plus_q - 1
+            s_i, s_q = shaper.pair(-1 if p_i == p_q else 1)
+            for cell, (part_i, part_q) in ((k, (p_i + s_i, p_q + s_q)), (k + CELLS, (p_i - s_i, p_q - s_q))):
+                ch |= (part_i != 0) << cell
+                pol |= (part_i + part_q > 0) << cell
+        return ch, pol
 
 
 @dataclass

@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from controller import CELLS, TRIM_MID, Rotation  # noqa: E402
+from controller import CELLS, TRIM_MID, Merged, Rotation, Thermometer  # noqa: E402
 from spectrum import amplitudes, band_bins  # noqa: E402
 
 UNIT = 40e-6
@@ -46,8 +46,12 @@ def mask(cells):
     return sum(1 << (cell % CELLS) for cell in cells)
 
 
-class Thermometer:
-    """Cells 0 to m - 1 of each ring, with the rings swapping I and Q every sample."""
+class SwappedThermometer:
+    """Cells 0 to m - 1 of each ring, with the rings swapping I and Q every sample.
+
+    This is the reference of the in-band reduction row: it leaves the cells unshaped but carries the
+    ring difference into the same image as rotation does.
+    """
 
     def __init__(self):
         self.i_ring = 1
@@ -95,7 +99,8 @@ class PrintedRule:
         return 0xFF << (8 * i_ring), masks[0] | masks[1] << 8
 
 
-SELECTIONS = {"rotation": Rotation, "thermometer": Thermometer, "printed": PrintedRule}
+SELECTIONS = {"rotation": Rotation, "merged": Merged, "thermometer": Thermometer,
+              "swapped_thermometer": SwappedThermometer, "printed": PrintedRule}
 
 
 # Cell currents to output levels
@@ -114,25 +119,39 @@ def ring_levels(ring_cells):
 class Dac:
     """Two rings of cells (A, trimmed), a selection, and the I and Q output paths' gains.
 
-    The I path has gain 1 + iq_mismatch / 2 and the Q path 1 - iq_mismatch / 2.
+    The I path has gain 1 + iq_mismatch / 2 and the Q path 1 - iq_mismatch / 2. Each cell adds its
+    current, signed by its POL bit, to the channel that its CH bit names.
     """
 
     def __init__(self, cells, selection="rotation", iq_mismatch=0.0):
         cells = np.asarray(cells, dtype=float)
         if cells.shape != (2 * CELLS,):
             raise ValueError(f"{cells.size} cell currents, {2 * CELLS} expected")
+        self.cells = cells.tolist()
         self.levels = (ring_levels(cells[:CELLS]), ring_levels(cells[CELLS:]))
         self.selection = SELECTIONS[selection]()
         self.gain_i = 1 + iq_mismatch / 2
         self.gain_q = 1 - iq_mismatch / 2
 
+    def level(self, served, pol):
+        """Output in LSB of the cells in the mask served.
+
+        A whole ring takes its table, so that rotation's outputs stay the ring sums they have
+        always been, to the last bit.
+        """
+        if served == 0x00FF:
+            return self.levels[0][pol & 0xFF]
+        if served == 0xFF00:
+            return self.levels[1][pol >> CELLS]
+        current = 0.0
+        for cell, value in enumerate(self.cells):
+            if served >> cell & 1:
+                current += value if pol >> cell & 1 else -value
+        return current / (2 * UNIT)
+
     def __call__(self, code_i, code_q):
         ch, pol = self.selection.sample(code_i, code_q)
-        ring1, ring2 = self.levels
-        if ch == 0xFF:
-            level_i, level_q = ring1[pol & 0xFF], ring2[pol >> 8]
-        else:
-            level_i, level_q = ring2[pol >> 8], ring1[pol & 0xFF]
+        level_i, level_q = self.level(ch, pol), self.level(~ch & 0xFFFF, pol)
         return complex(self.gain_i * level_i, self.gain_q * level_q)
 
 

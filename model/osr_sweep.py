@@ -19,7 +19,7 @@ from wadq_model import (LOOP, NOMINAL_CELLS, SEEDS, SIGMA, judge_runs, median, m
 from spectrum import sndr  # noqa: E402
 
 OSRS = (32, 64, 128, 256)
-SELECTIONS = ("rotation", "thermometer", "printed")
+SELECTIONS = ("rotation", "swapped_thermometer", "printed")
 COMMAND = "make osr-sweep (python3 model/osr_sweep.py doc/osr_sweep.txt doc/osr_sweep.png)"
 
 
@@ -35,7 +35,7 @@ def sweep():
         row["reduction"] = reduction(judged, "error")
         row["reduction_printed"] = reduction(judged, "error", "printed")
         rows.append(row)
-        print(f"osr {osr}: rotation {row['rotation']:.1f} dB, thermometer {row['thermometer']:.1f} dB, "
+        print(f"osr {osr}: rotation {row['rotation']:.1f} dB, thermometer {row['swapped_thermometer']:.1f} dB, "
               f"reduction {row['reduction']:.1f} dB", flush=True)
     return rows
 
@@ -56,7 +56,7 @@ def write_table(rows, path):
         f"{'':>5} {'SNDR dB':>8} {'SNDR dB':>9} {'SNDR dB':>8} {'SNDR dB':>8} {'dB':>10} {'red. dB':>8}",
     ]
     for row in rows:
-        lines.append(f"{row['osr']:>5} {row['ideal']:8.1f} {row['rotation']:9.1f} {row['thermometer']:8.1f} "
+        lines.append(f"{row['osr']:>5} {row['ideal']:8.1f} {row['rotation']:9.1f} {row['swapped_thermometer']:8.1f} "
                      f"{row['printed']:8.1f} {row['reduction']:10.1f} {row['reduction_printed']:8.1f}")
     Path(path).write_text("\n".join(lines) + "\n")
 
@@ -65,7 +65,7 @@ def plot(rows, path):
     osrs = [row["osr"] for row in rows]
     figure, (left, right) = plt.subplots(1, 2, figsize=(7.5, 3.0), dpi=90)
     for key, label, style in (("ideal", "ideal DAC", "k:"), ("rotation", "rotation", "C0o-"),
-                              ("thermometer", "thermometer", "C3s-"), ("printed", "printed rule", "C2^-")):
+                              ("swapped_thermometer", "thermometer", "C3s-"), ("printed", "printed rule", "C2^-")):
         left.plot(osrs, [row[key] for row in rows], style, label=label)
     left.set(xscale="log", xlabel="OSR", ylabel="SNDR (dB)", title="SNDR, median of seeds")
     left.legend(fontsize=7)

@@ -22,7 +22,7 @@ COMMAND = "make spectrum (python3 model/spectrum_plot.py doc/model_spectrum.png)
 
 def spectra():
     """Output spectra in dBFS per bin for rotation and thermometer, one seed of 1 % cells."""
-    runs = seed_runs(NOMINAL_CELLS, ((16, 0), (16, 0)), 0.0, ("rotation", "thermometer"), 0.01, [SEED])
+    runs = seed_runs(NOMINAL_CELLS, ((16, 0), (16, 0)), 0.0, ("rotation", "swapped_thermometer"), 0.01, [SEED])
     return {selection: 10 * np.log10(np.fft.fftshift(power_spectrum(records[0][0])) / FULL_SCALE_POWER + 1e-30)
             for selection, records in runs.items()}
 
@@ -38,7 +38,8 @@ def main(argv):
     figure, (wide, close) = plt.subplots(1, 2, figsize=(8.0, 3.2), dpi=90)
     for axes, span in ((wide, (-0.5, 0.5)), (close, (0.22, 0.28))):
         shown = (frequency >= span[0]) & (frequency <= span[1])
-        axes.plot(frequency[shown], result["thermometer"][shown], color="C3", linewidth=0.4, label="thermometer")
+        axes.plot(frequency[shown], result["swapped_thermometer"][shown], color="C3", linewidth=0.4,
+                  label="thermometer")
         axes.plot(frequency[shown], result["rotation"][shown], color="C0", linewidth=0.4, label="rotation")
         axes.axvspan(*edges, color="grey", alpha=0.2, label=f"band, OSR {OSR}")
         axes.set(xlim=span, ylim=(-170, 5), xlabel="frequency (fs)", ylabel="dBFS per bin")

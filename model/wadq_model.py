@@ -26,6 +26,15 @@ NOMINAL_CELLS = np.full(2 * CELLS, UNIT)
 LOOP = Loop()
 STIMULUS = tone(TONE_BIN, POINTS, INPUT_DBFS)
 
+# Selections and their figure names
+MODES = ("rotation", "merged", "thermometer")
+BASELINE = "swapped_thermometer"
+# The swapping reference keeps the figure names that the locked rows have always read
+# (sndr_thermometer_db, inband_error_thermometer_dbfs), so the thermometer mode, whose rings never
+# swap, reports as fixed_thermometer.
+LABELS = {"rotation": "rotation", "merged": "merged", "thermometer": "fixed_thermometer",
+          BASELINE: "thermometer", "printed": "printed"}
+
 
 class InputError(Exception):
     """A cells file that the model can't read."""
@@ -71,9 +80,9 @@ def median(judged, key):
 
 
 def reduction(judged, key, selection="rotation"):
-    """Median over the seeds of thermometer over selection, in dB."""
+    """Median over the seeds of the swapping thermometer reference over selection, in dB."""
     return float(np.median([decibels(plain[key] / shaped[key])
-                            for plain, shaped in zip(judged["thermometer"], judged[selection])]))
+                            for plain, shaped in zip(judged[BASELINE], judged[selection])]))
 
 
 # Figures of a corner
@@ -83,16 +92,20 @@ def offset_pct_from_volts(offset_v, load_ohm=1000.0):
     return [100 * value / (REFERENCE * load_ohm) for value in offset_v]
 
 
-def figures(cells, trims, offset_pct, iq_mismatch, osr=OSR, sigma=SIGMA, seeds=SEEDS, trimmed_rings=None):
-    """Model figures of one corner.
+def figures(cells, trims, offset_pct, iq_mismatch, osr=OSR, sigma=SIGMA, seeds=SEEDS, trimmed_rings=None,
+            selection="rotation"):
+    """Model figures of one corner with one selection mode.
 
     cells are the 16 cell currents in A at T = 16, H = 0 (ring 1 cells 0 to 7, then ring 2), trims
     the applied (T, H) of each ring, offset_pct the comparator's net offset in each input order as
     the ring error in % of full scale where the decision flips, and iq_mismatch the relative gain
     difference of the I and Q output paths. trimmed_rings, when given, are the two rings' full
     scales after the trim as the transistors gave them, and the image takes its ring difference
-    from them; otherwise from the trim equation.
+    from them; otherwise from the trim equation. Every mode is judged against the swapping
+    thermometer reference; rotation also against the printed rule.
     """
+    label = LABELS[selection]
+    suffix = "" if selection == "rotation" else f"_{label}"
     results = {}
 
     # sum each ring after its trim
@@ -111,13 +124,13 @@ def figures(cells, trims, offset_pct, iq_mismatch, osr=OSR, sigma=SIGMA, seeds=S
 
     # fit the image of the ring and path gains
     gains = np.repeat(np.array(rings) / CELLS, CELLS)
-    a, b, c, _ = image_fit(*modulate(Dac(gains, "rotation", iq_mismatch)))
+    a, b, c, _ = image_fit(*modulate(Dac(gains, selection, iq_mismatch)))
     results["image_dbc"] = decibels((abs(b) ** 2 + abs(c) ** 2) / abs(a) ** 2)
     results["image_iq_dbc"] = decibels(abs(b) ** 2 / abs(a) ** 2)
     results["image_ring_dbc"] = decibels(abs(c) ** 2 / abs(a) ** 2)
 
     # run the corner's own cells
-    codes, outputs = modulate(Dac(trimmed_cells(cells, trims), "rotation", iq_mismatch))
+    codes, outputs = modulate(Dac(trimmed_cells(cells, trims), selection, iq_mismatch))
     a, b, c, _ = image_fit(codes, outputs)
     results["image_cells_dbc"] = decibels((abs(b) ** 2 + abs(c) ** 2) / abs(a) ** 2)
     results["sndr_corner_db"] = sndr(codes, osr)
@@ -126,15 +139,34 @@ def figures(cells, trims, offset_pct, iq_mismatch, osr=OSR, sigma=SIGMA, seeds=S
     results["sndr_ideal_db"] = sndr(modulate(ideal_dac)[0], osr)
 
     # compare the selections over the seeds
-    runs = seed_runs(cells, trims, iq_mismatch, ("rotation", "thermometer", "printed"), sigma, seeds)
-    judged = judge_runs(runs, osr)
-    results["inband_reduction_db"] = reduction(judged, "error")
-    results["inband_reduction_raw_db"] = reduction(judged, "raw")
-    results["inband_reduction_printed_db"] = reduction(judged, "error", "printed")
-    for selection in judged:
-        results[f"sndr_{selection}_db"] = median(judged[selection], "sndr")
-        results[f"inband_error_{selection}_dbfs"] = decibels(median(judged[selection], "error") / FULL_SCALE_POWER)
+    compared = (selection, BASELINE, "printed") if selection == "rotation" else (selection, BASELINE)
+    judged = judge_runs(seed_runs(cells, trims, iq_mismatch, compared, sigma, seeds), osr)
+    results[f"inband_reduction{suffix}_db"] = reduction(judged, "error", selection)
+    results[f"inband_reduction_raw{suffix}_db"] = reduction(judged, "raw", selection)
+    if selection == "rotation":
+        results["inband_reduction_printed_db"] = reduction(judged, "error", "printed")
+    for compared_selection in judged:
+        name = LABELS[compared_selection]
+        results[f"sndr_{name}_db"] = median(judged[compared_selection], "sndr")
+        results[f"inband_error_{name}_dbfs"] = decibels(median(judged[compared_selection], "error") / FULL_SCALE_POWER)
     return results
+
+
+def printed_names(selection="rotation"):
+    """Figures that the command line prints, in order."""
+    label = LABELS[selection]
+    if selection == "rotation":
+        compared = ["sndr_rotation_db", "sndr_thermometer_db", "sndr_printed_db"]
+        reductions = ["inband_reduction_db", "inband_reduction_raw_db", "inband_reduction_printed_db"]
+    else:
+        compared = [f"sndr_{label}_db", "sndr_thermometer_db"]
+        reductions = [f"inband_reduction_{label}_db", f"inband_reduction_raw_{label}_db"]
+    return (compared + ["sndr_ideal_db", "sndr_corner_db"] + reductions
+            + [f"inband_error_{label}_dbfs", "inband_error_thermometer_dbfs",
+               "image_dbc", "image_iq_dbc", "image_ring_dbc", "image_cells_dbc",
+               "ring1_full_scale_ua", "ring2_full_scale_ua", "ring_difference_pct", "ring1_error_pct",
+               "ring2_error_pct", "ring1_error_untrimmed_pct", "ring2_error_untrimmed_pct",
+               "offset_residue_pct", "offset_spread_codes"])
 
 
 # Cells file
@@ -208,11 +240,13 @@ def read_cells_file(path):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="WADQ model: SNDR with and without rotation, in-band DAC error")
+    parser = argparse.ArgumentParser(description="WADQ model: SNDR of a selection mode against thermometer "
+                                                 "selection, in-band DAC error")
     parser.add_argument("cells_file", help="16 cells, trim codes of each ring, comparator offset, I/Q mismatch")
     parser.add_argument("--osr", type=int, default=OSR)
     parser.add_argument("--sigma", type=float, default=SIGMA, help="relative cell mismatch of each seed")
     parser.add_argument("--seeds", type=int, default=len(SEEDS), help="mismatch seeds 0..N-1")
+    parser.add_argument("--selection", choices=MODES, default="rotation", help="selection mode of the cells")
     arguments = parser.parse_args(argv)
     if arguments.osr < 2 or arguments.seeds < 1:
         parser.error("--osr must be 2 or more and --seeds 1 or more")
@@ -223,18 +257,16 @@ def main(argv=None):
         print(f"wadq_model: {error}", file=sys.stderr)
         return 2
 
+    mode = "" if arguments.selection == "rotation" else f", {arguments.selection} selection"
     print(f"model: {arguments.cells_file}, OSR {arguments.osr}, {arguments.seeds} seeds of "
-          f"{100 * arguments.sigma:g} % cells, input {INPUT_DBFS:g} dBFS", flush=True)
+          f"{100 * arguments.sigma:g} % cells, input {INPUT_DBFS:g} dBFS{mode}", flush=True)
     start = time.time()
-    results = figures(**corner, osr=arguments.osr, sigma=arguments.sigma, seeds=range(arguments.seeds))
-    for name in ("sndr_rotation_db", "sndr_thermometer_db", "sndr_printed_db", "sndr_ideal_db", "sndr_corner_db",
-                 "inband_reduction_db", "inband_reduction_raw_db", "inband_reduction_printed_db",
-                 "inband_error_rotation_dbfs", "inband_error_thermometer_dbfs",
-                 "image_dbc", "image_iq_dbc", "image_ring_dbc", "image_cells_dbc",
-                 "ring1_full_scale_ua", "ring2_full_scale_ua", "ring_difference_pct", "ring1_error_pct",
-                 "ring2_error_pct", "ring1_error_untrimmed_pct", "ring2_error_untrimmed_pct",
-                 "offset_residue_pct", "offset_spread_codes"):
-        print(f"{name:32s} {results[name]:10.3f}")
+    results = figures(**corner, osr=arguments.osr, sigma=arguments.sigma, seeds=range(arguments.seeds),
+                      selection=arguments.selection)
+    names = printed_names(arguments.selection)
+    width = max(32, max(len(name) + 1 for name in names))
+    for name in names:
+        print(f"{name:{width}s} {results[name]:10.3f}")
     print(f"model run took {time.time() - start:.1f} s")
     return 0
 

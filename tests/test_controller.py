@@ -9,7 +9,8 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "model"))
-from controller import Rotation, trim_word  # noqa: E402
+import numpy as np  # noqa: E402
+from controller import Merged, Rotation, Shaper, Thermometer, trim_word  # noqa: E402
 
 VECTORS = ROOT / "tests/cases/controller_vectors.txt"
 
@@ -100,3 +101,76 @@ def test_trim_word_applies_half_steps():
     assert trim_word(18 + 15 + 1) == 17
     assert trim_word(16 + 12 + 1) == 14 | 1 << 5
     assert trim_word(63) == 31 | 1 << 5
+
+
+def test_thermometer_keeps_the_rings():
+    print("thermometer: ring 1 on I with cells 0-2 to +, ring 2 on Q with cells 0-4 to +, twice")
+    thermometer = Thermometer()
+    for _ in range(2):
+        ch, pol = thermometer.sample(3, 5)
+        assert (ch, pol) == (0x00FF, 0x1F07)
+    assert thermometer.sample(12, 0) == (0x00FF, 0x00FF)
+
+
+def contributions(ch, pol):
+    return [(1 if ch >> cell & 1 else 1j) * (1 if pol >> cell & 1 else -1) for cell in range(16)]
+
+
+def test_merged_by_hand():
+    print("merged from reset: code (8, 0) and code (4, 4)")
+    merged = Merged()
+    ch, pol = merged.sample(8, 0)
+    assert bin(ch).count("1") == 8
+    assert all(value in (1, -1j) for value in contributions(ch, pol))
+    ch, pol = merged.sample(4, 4)
+    assert sum(contributions(ch, pol)) == 0
+    merged.reset()
+    assert all((shaper.i, shaper.q) == (0, 0) for shaper in merged.shapers())
+    assert merged.sample(8, 0) == Merged().sample(8, 0)
+
+
+def reachable(moves):
+    seen, todo = {(0, 0)}, [(0, 0)]
+    while todo:
+        state = todo.pop()
+        for move in moves:
+            shaper = Shaper(*state)
+            move(shaper)
+            if (shaper.i, shaper.q) not in seen:
+                assert len(seen) < 100, "shaper state unbounded"
+                seen.add((shaper.i, shaper.q))
+                todo.append((shaper.i, shaper.q))
+    return seen
+
+
+def test_merged_shaper_states_are_bounded_for_any_codes():
+    print("every state that a shaper reaches from reset, over every input a block can see")
+    blocks = reachable([lambda shaper, odd=odd: shaper.split(*odd) for odd in ((0, 0), (0, 1), (1, 0), (1, 1))])
+    pairs = reachable([lambda shaper, slope=slope: shaper.pair(slope) for slope in (-1, 1)])
+    print(f"  blocks: {len(blocks)} states, pairs: {len(pairs)} states")
+    assert max(max(abs(i), abs(q)) for i, q in blocks) == 1
+    assert max(max(abs(i), abs(q)) for i, q in pairs) == 2
+
+
+def test_merged_over_a_long_random_record():
+    samples = 100_000
+    print(f"merged, {samples} random codes 0..8: sums, channels, pairs and shaper states")
+    draw = np.random.default_rng(11)
+    merged = Merged()
+    peak_block = peak_pair = 0
+    for code_i, code_q in draw.integers(0, 9, (samples, 2)).tolist():
+        ch, pol = merged.sample(code_i, code_q)
+        assert sum(contributions(ch, pol)) == complex(2 * code_i - 8, 2 * code_q - 8)
+        assert bin(ch).count("1") == 8
+        assert (ch ^ ch >> 8) & 0xFF == 0xFF
+        peak_block = max(peak_block, *(max(abs(shaper.i), abs(shaper.q)) for shaper in merged.blocks))
+        peak_pair = max(peak_pair, *(max(abs(shaper.i), abs(shaper.q)) for shaper in merged.pairs))
+    print(f"  largest state part: blocks {peak_block}, pairs {peak_pair}")
+    assert peak_block == 1
+    assert peak_pair == 2
+
+
+def test_merged_clamps_codes_above_eight():
+    merged, clamped = Merged(), Merged()
+    for code_i, code_q in ((15, 0), (9, 12), (3, 10)):
+        assert merged.sample(code_i, code_q) == clamped.sample(min(code_i, 8), min(code_q, 8))

@@ -31,7 +31,7 @@ def test_ring_difference_lands_in_c():
     cells = np.concatenate([np.full(8, 40e-6 * 1.0015), np.full(8, 40e-6 * 0.9985)])
     codes_i, codes_q = random_codes()
     codes = dac.centred(codes_i, codes_q)
-    for selection in ("thermometer", "rotation"):
+    for selection in ("swapped_thermometer", "rotation"):
         outputs = dac.drive(dac.Dac(cells, selection), codes_i, codes_q)
         a, b, c, residue = dac.image_fit(codes, outputs)
         print(f"  {selection}: a {a:.6f}, |b| {abs(b):.2e}, |c| {abs(c):.6f}, residue {np.max(np.abs(residue)):.1e}")
@@ -85,23 +85,83 @@ def test_rotation_notch_is_at_plus_fs4():
     codes = dac.centred(codes_i, codes_q)
     cells = dac.seeded_cells(NOMINAL, 3)
     power = {}
-    for selection in ("rotation", "thermometer"):
+    for selection in ("rotation", "swapped_thermometer"):
         outputs = dac.drive(dac.Dac(cells, selection), codes_i, codes_q)
         *_, residue = dac.image_fit(codes, outputs)
         power[selection] = [spectrum.band_power(residue, 64, centre) for centre in (4096, -4096)]
         print(f"  {selection}: +fs/4 {spectrum.decibels(power[selection][0]):.1f} dB, "
               f"-fs/4 {spectrum.decibels(power[selection][1]):.1f} dB")
     assert spectrum.decibels(power["rotation"][1] / power["rotation"][0]) > 20
-    assert spectrum.decibels(power["thermometer"][0] / power["rotation"][0]) > 20
+    assert spectrum.decibels(power["swapped_thermometer"][0] / power["rotation"][0]) > 20
 
 
 def test_rotation_beats_thermometer_in_the_loop():
     print("loop, 20 seeds of 1 % cells, rings equal, OSR 64")
-    runs = wadq_model.seed_runs(NOMINAL, MIDDLE_TRIMS, 0.0, ("rotation", "thermometer"))
+    runs = wadq_model.seed_runs(NOMINAL, MIDDLE_TRIMS, 0.0, ("rotation", wadq_model.BASELINE))
     judged = wadq_model.judge_runs(runs, 64)
     reduction = wadq_model.reduction(judged, "error")
     print(f"  median in-band reduction {reduction:.1f} dB")
     assert reduction > 30
+
+
+def test_dac_keeps_the_ring_sums_for_rotation():
+    print("rotation through the DAC against each ring's own table, bit for bit")
+    cells = dac.seeded_cells(NOMINAL, 4)
+    codes_i, codes_q = random_codes(4096)
+    outputs = dac.drive(dac.Dac(cells, "rotation"), codes_i, codes_q)
+    ring1, ring2 = dac.ring_levels(cells[:8]), dac.ring_levels(cells[8:])
+    rotation = dac.Rotation()
+    expected = []
+    for code_i, code_q in zip(codes_i, codes_q):
+        ch, pol = rotation.sample(int(code_i), int(code_q))
+        levels = (ring1[pol & 0xFF], ring2[pol >> 8]) if ch == 0x00FF else (ring2[pol >> 8], ring1[pol & 0xFF])
+        expected.append(complex(*levels))
+    assert np.array_equal(outputs, np.array(expected))
+
+
+def test_dac_adds_each_cell_to_its_channel():
+    print("CH and POL words that split both rings across both channels, against each cell's signed current")
+    cells = dac.seeded_cells(NOMINAL, 6)
+
+    class Fixed:
+        def sample(self, code_i, code_q):
+            return 0x00F1 | 0x0F00, 0x0005 | 0x0300
+
+    converter = dac.Dac(cells, "rotation")
+    converter.selection = Fixed()
+    ch, pol = Fixed().sample(0, 0)
+    signed = [cell * (1 if pol >> index & 1 else -1) for index, cell in enumerate(cells)]
+    expected_i = sum(value for index, value in enumerate(signed) if ch >> index & 1) / 80e-6
+    expected_q = sum(value for index, value in enumerate(signed) if not ch >> index & 1) / 80e-6
+    output = converter(0, 0)
+    print(f"  I {output.real:.6f}, Q {output.imag:.6f} LSB")
+    assert output.real == pytest.approx(expected_i, abs=1e-12)
+    assert output.imag == pytest.approx(expected_q, abs=1e-12)
+
+
+# Merged and thermometer modes
+
+def test_merged_shapes_the_error():
+    print("random codes, 1 % cells: in-band error at OSR 64, merged against the thermometer mode")
+    codes_i, codes_q = random_codes()
+    codes = dac.centred(codes_i, codes_q)
+    cells = dac.seeded_cells(NOMINAL, 3)
+    error = {}
+    for selection in ("merged", "thermometer"):
+        outputs = dac.drive(dac.Dac(cells, selection), codes_i, codes_q)
+        error[selection] = dac.inband_error(codes, outputs, 64)
+        print(f"  {selection}: {spectrum.decibels(error[selection] / 16):.1f} dBFS")
+    assert spectrum.decibels(error["thermometer"] / error["merged"]) > 20
+
+
+def test_merged_ideal_dac_has_no_error():
+    print("random codes, ideal cells: merged outputs against the centred codes")
+    codes_i, codes_q = random_codes()
+    codes = dac.centred(codes_i, codes_q)
+    outputs = dac.drive(dac.Dac(NOMINAL, "merged"), codes_i, codes_q)
+    print(f"  largest difference {np.max(np.abs(outputs - codes)):.1e} LSB")
+    assert np.max(np.abs(outputs - codes)) < 1e-12
+    assert dac.inband_error(codes, outputs, 64) < 1e-24
 
 
 # Loop and spectrum
@@ -174,6 +234,23 @@ def test_command_line_prints_the_figures():
     assert done.returncode == 0, done.stderr
     for name in ("sndr_rotation_db", "sndr_thermometer_db", "inband_reduction_db", "image_dbc"):
         assert any(line.split()[:1] == [name] for line in done.stdout.splitlines())
+
+
+def test_command_line_runs_the_merged_mode():
+    print(f"model on {CASE.name}, merged selection, 2 seeds")
+    done = run_model(str(CASE), "--seeds", "2", "--selection", "merged")
+    print(done.stdout)
+    assert done.returncode == 0, done.stderr
+    for name in ("sndr_merged_db", "inband_reduction_merged_db", "inband_error_merged_dbfs", "image_dbc"):
+        assert any(line.split()[:1] == [name] for line in done.stdout.splitlines())
+
+
+def test_command_line_refuses_a_garbled_selection():
+    done = run_model(str(CASE), "--selection", "rotaton")
+    print(f"--selection rotaton: exit {done.returncode}, {done.stderr.strip().splitlines()[-1]}")
+    assert done.returncode == 2
+    assert "invalid choice" in done.stderr
+    assert not done.stdout
 
 
 @pytest.mark.parametrize("change", ["missing file", "short cells", "garbled number", "missing trim", "trim code 32"])

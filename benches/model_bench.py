@@ -173,6 +173,16 @@ def main():
     for name, value in results.items():
         print(f"{name} = {value:.4f}")
 
+    # Report the other selection modes under names of their own, which no row judges
+    for selection in ("merged", "thermometer"):
+        print(f"model bench: the loop with the {selection} selection over 20 seeds", flush=True)
+        label = wadq_model.LABELS[selection]
+        mode = wadq_model.figures(cells_mid, trims, offsets, IQ_MISMATCH, trimmed_rings=transistor_scales, selection=selection)
+        for name in (f"sndr_{label}_db", f"inband_reduction_{label}_db", f"inband_reduction_raw_{label}_db",
+                     f"inband_error_{label}_dbfs"):
+            print(f"{name} = {mode[name]:.4f}")
+        print(f"image_{label}_dbc = {mode['image_dbc']:.4f}")
+
 
 if __name__ == "__main__":
     figures.run_post(main, "model_bench")

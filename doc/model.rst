@@ -23,18 +23,34 @@ bins only, and the tests check that. In-band means fs/4 +- fs/(2 OSR).
 DAC
 ---
 
-Each ring steers m cells to + and 8 - m to -, and the rings swap I and Q every sample. The ring
-current follows the trim equation (36.8 uA + 0.2 uA T + 0.1 uA H) / 40 uA, relative to T = 16, H = 0.
-The I path has gain 1 + iq_mismatch/2 and the Q path 1 - iq_mismatch/2. Three selections are
-modelled:
+In rotation each ring steers m cells to + and 8 - m to -, and the rings swap I and Q every sample.
+The ring current follows the trim equation (36.8 uA + 0.2 uA T + 0.1 uA H) / 40 uA, relative to
+T = 16, H = 0. The I path has gain 1 + iq_mismatch/2 and the Q path 1 - iq_mismatch/2. Each cell adds
+its current, with its sign, to the channel that its CH bit names, so any CH and POL words can be
+modelled. These selections are modelled:
 
-================  ===========================================================================
-selection         rule
-================  ===========================================================================
-rotation          ``Rotation`` of ``model/controller.py``, the controller's cycle reference
-thermometer       cells 0 to m - 1 of the ring, same ring swap
-printed           the printed pointer rules of *A Noise-Shaping Algorithm of Multi-bit DAC Nonlinearities in Complex Bandpass Delta-Sigma AD Modulators*, section 3.3 (reported only)
-================  ===========================================================================
+====================  =======================================================================
+selection             rule
+====================  =======================================================================
+rotation              ``Rotation`` of ``model/controller.py``, the controller's cycle reference
+merged                ``Merged`` of ``model/controller.py``, the merged complex DAC (below)
+thermometer           ``Thermometer`` of ``model/controller.py``: ring 1 serves I and ring 2 Q,
+                      cells 0 to m - 1 to +, no swap
+swapped_thermometer   cells 0 to m - 1 of the ring, with rotation's ring swap; the reference of
+                      ``inband_reduction_db``
+printed               the printed pointer rules of *A Noise-Shaping Algorithm of Multi-bit DAC Nonlinearities in Complex Bandpass Delta-Sigma AD Modulators*, section 3.3 (reported only)
+====================  =======================================================================
+
+The merged complex DAC pairs cell k of ring 1 with cell k of ring 2 and splits the codes down a
+binary tree of seven blocks above the eight pairs, as *Quadrature Mismatch Shaping with a Complex,
+Tree Structured DAC*, sections IV and V, describe. Each block and each pair has its own first-order
+fs/4 quadrature shaper, S(z) = (1 - j z^-1) L(z). A block gives (x + s)/2 and (x - s)/2 to its halves,
+with each part of s at +-1 where that part of x is odd and 0 where it is even. A pair always holds
+one I and one Q cell, so eight cells serve each channel at every sample. The shapers' states stay
+within +-1 on each part above the pairs and +-2 at the pairs. A search over every state reachable
+from reset shows this, and a random record of 100,000 samples reaches both bounds. An even part
+always gets s = 0 here, although the paper allows +-2 there, so this first form shapes less than the
+tree could.
 
 The DAC error is what remains after a least-squares fit of a x + b x* + c (-1)^n x* is removed (*Quadrature Mismatch Shaping with a Complex, Tree
 Structured DAC*, section III, Eq. (4)). The residue is fitted on the band's bins, because rotation's
@@ -52,6 +68,10 @@ Running it
 Run the model on a cells file::
 
     python3 model/wadq_model.py tests/cases/model_cells.txt --osr 64
+
+``--selection merged`` or ``--selection thermometer`` prints the same figures for that mode, each
+against the swapped thermometer reference, under the mode's own names (``sndr_merged_db``,
+``inband_reduction_merged_db`` and so on; the no-swap thermometer prints as ``fixed_thermometer``).
 
 The file holds ``key = numbers`` lines, and an indented line continues the key above it. Anything
 after ``#`` is a comment.

@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from controller import CELLS, TRIM_MID, Merged, Rotation, Thermometer  # noqa: E402
+from controller import CELLS, TRIM_MID, Controller, Merged, Rotation, Thermometer  # noqa: E402
 from spectrum import amplitudes, band_bins  # noqa: E402
 
 UNIT = 40e-6
@@ -14,6 +14,8 @@ RING_BASE = 36.8e-6
 TRIM_STEP = 0.2e-6
 HALF_STEP = 0.1e-6
 REFERENCE = 320e-6
+MIDDLE_TRIMS = ((TRIM_MID, 0), (TRIM_MID, 0))
+SEARCH_EDGES = 400
 
 
 def trim_scale(code, half):
@@ -32,6 +34,36 @@ def ring_full_scales(cells, trims):
     """Full scale of ring 1 and ring 2 in A after the trim, the sum of each ring's eight cells."""
     trimmed = trimmed_cells(cells, trims)
     return float(np.sum(trimmed[:CELLS])), float(np.sum(trimmed[CELLS:]))
+
+
+def trim_fields(word):
+    """T and H of a trim word: T in bits 0 to 4, H in bit 5."""
+    return word & 0x1F, word >> 5
+
+
+def searched_trims(full_scales, offset_pct):
+    """Applied (T, H) of each ring after the controller's start-up search, and the controller's FAULT.
+
+    full_scales are the two rings' full scales in A at T = 16, H = 0. offset_pct is the comparator's
+    net offset in each input order (SWAP 0, then 1): the ring error in % of full scale where its
+    decision flips. The search itself is the cycle reference's, edge by edge.
+    """
+    controller = Controller()
+    controller.edge(0, 0, 0, 0, 0)
+    comp = 0
+    for _ in range(SEARCH_EDGES):
+        out = controller.out
+
+        # latch COMP while CMPCLK is high, from the word the ring under trim holds
+        if out.cmpclk:
+            ring = controller.ring_under_trim()
+            scale = full_scales[ring - 1] * trim_scale(*trim_fields(getattr(out, f"trim{ring}")))
+            short_of_reference = 100 * (scale / REFERENCE - 1) < offset_pct[out.swap]
+            comp = int(short_of_reference) ^ out.swap
+        out = controller.edge(1, 1, 0, 0, comp)
+        if out.ready:
+            return (trim_fields(out.trim1), trim_fields(out.trim2)), bool(out.fault)
+    raise RuntimeError(f"the trim search gave no READY within {SEARCH_EDGES} edges")
 
 
 def seeded_cells(cells, seed, sigma=0.01):

@@ -11,8 +11,8 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from controller import CELLS  # noqa: E402
-from dac import (REFERENCE, TRIM_STEP, UNIT, Dac, centred, image_fit, inband_error,  # noqa: E402
-                 ring_full_scales, seeded_cells, trimmed_cells)
+from dac import (MIDDLE_TRIMS, REFERENCE, TRIM_STEP, UNIT, Dac, centred, image_fit, inband_error,  # noqa: E402
+                 ring_full_scales, searched_trims, seeded_cells, trimmed_cells)
 from loop import INPUT_DBFS, MIDDLE, SETTLE_SAMPLES, Loop, ideal_dac, tone  # noqa: E402
 from spectrum import POINTS, TONE_BIN, decibels, sndr  # noqa: E402
 
@@ -54,18 +54,31 @@ def judge(codes, outputs, osr):
                 raw=inband_error(codes, outputs, osr, image=False))
 
 
-def seed_runs(cells, trims, iq_mismatch, selections, sigma=SIGMA, seeds=SEEDS):
-    """Codes and DAC outputs of every selection at every mismatch seed around the cells.
+def trimmed_seeds(cells, trims, sigma=SIGMA, seeds=SEEDS, offset_pct=None):
+    """Cells of every mismatch seed after its trim, and whether the trim raised FAULT.
 
-    Each seed's rings are scaled back to the corner's trimmed full scales, as the trim would do, so
-    that the seeds move the cells within a ring and leave the ring difference the corner's own.
+    With offset_pct, each seed's rings are drawn around the cells at T = 16, H = 0 and go through the
+    controller's search with those comparator offsets, so each seed keeps its own quantisation, offset
+    residue and ring difference. Without it, each seed's rings are scaled back exactly to the corner's
+    trimmed full scales, which leaves the shaping alone and the ring difference the corner's own.
     """
-    trimmed = trimmed_cells(cells, trims)
-    runs = {selection: [] for selection in selections}
     for seed in seeds:
-        drawn = seeded_cells(trimmed, seed, sigma)
-        for ring in (slice(0, CELLS), slice(CELLS, 2 * CELLS)):
-            drawn[ring] *= np.sum(trimmed[ring]) / np.sum(drawn[ring])
+        if offset_pct is None:
+            trimmed = trimmed_cells(cells, trims)
+            drawn = seeded_cells(trimmed, seed, sigma)
+            for ring in (slice(0, CELLS), slice(CELLS, 2 * CELLS)):
+                drawn[ring] *= np.sum(trimmed[ring]) / np.sum(drawn[ring])
+            yield drawn, False
+        else:
+            drawn = seeded_cells(cells, seed, sigma)
+            applied, fault = searched_trims(ring_full_scales(drawn, MIDDLE_TRIMS), offset_pct)
+            yield trimmed_cells(drawn, applied), fault
+
+
+def seed_runs(cells, trims, iq_mismatch, selections, sigma=SIGMA, seeds=SEEDS, offset_pct=None):
+    """Codes and DAC outputs of every selection at every mismatch seed around the cells."""
+    runs = {selection: [] for selection in selections}
+    for drawn, _ in trimmed_seeds(cells, trims, sigma, seeds, offset_pct):
         for selection in selections:
             runs[selection].append(modulate(Dac(drawn, selection, iq_mismatch)))
     return runs
@@ -87,6 +100,26 @@ def reduction(judged, key, selection="rotation"):
 
 # Figures of a corner
 
+def image(rings, selection, iq_mismatch):
+    """Image of a DAC that holds only the two ring full scales and the path gains, in dBc: the total,
+    the path mismatch's part (b) and the ring difference's part (c), fitted over the loop's record."""
+    gains = np.repeat(np.array(rings) / CELLS, CELLS)
+    a, b, c, _ = image_fit(*modulate(Dac(gains, selection, iq_mismatch)))
+    return (decibels((abs(b) ** 2 + abs(c) ** 2) / abs(a) ** 2), decibels(abs(b) ** 2 / abs(a) ** 2),
+            decibels(abs(c) ** 2 / abs(a) ** 2))
+
+
+def checked_offsets(offset_pct):
+    """The two input orders' offsets as floats, or ValueError for anything else."""
+    try:
+        offsets = [float(value) for value in offset_pct]
+    except (TypeError, ValueError):
+        offsets = []
+    if len(offsets) != 2 or not all(math.isfinite(value) for value in offsets):
+        raise ValueError(f"offset_pct needs two finite numbers, % of full scale, got {offset_pct!r}")
+    return offsets
+
+
 def offset_pct_from_volts(offset_v, load_ohm=1000.0):
     """Comparator offset in % of the ring's full scale across the OUTIP load (320 uA x Rload)."""
     return [100 * value / (REFERENCE * load_ohm) for value in offset_v]
@@ -97,13 +130,15 @@ def figures(cells, trims, offset_pct, iq_mismatch, osr=OSR, sigma=SIGMA, seeds=S
     """Model figures of one corner with one selection mode.
 
     cells are the 16 cell currents in A at T = 16, H = 0 (ring 1 cells 0 to 7, then ring 2), trims
-    the applied (T, H) of each ring, offset_pct the comparator's net offset in each input order as
-    the ring error in % of full scale where the decision flips, and iq_mismatch the relative gain
-    difference of the I and Q output paths. trimmed_rings, when given, are the two rings' full
-    scales after the trim as the transistors gave them, and the image takes its ring difference
-    from them; otherwise from the trim equation. Every mode is judged against the swapping
-    thermometer reference; rotation also against the printed rule.
+    the corner's applied (T, H) of each ring, offset_pct the comparator's net offset in each input
+    order as the ring error in % of full scale where the decision flips, and iq_mismatch the relative
+    gain difference of the I and Q output paths. trimmed_rings, when given, are the two rings' full
+    scales after the trim as the transistors gave them, and the corner's ring difference and image
+    take them; otherwise the trim equation's. Each mismatch seed is trimmed by the controller's
+    search with offset_pct, and image_dbc is the worst seed's image. Every mode is judged against
+    the swapping thermometer reference; rotation also against the printed rule.
     """
+    offset_pct = checked_offsets(offset_pct)
     label = LABELS[selection]
     suffix = "" if selection == "rotation" else f"_{label}"
     results = {}
@@ -122,12 +157,8 @@ def figures(cells, trims, offset_pct, iq_mismatch, osr=OSR, sigma=SIGMA, seeds=S
     results["offset_residue_pct"] = (offset_pct[0] + offset_pct[1]) / 2
     results["offset_spread_codes"] = abs(offset_pct[0] - offset_pct[1]) / TRIM_STEP_PCT
 
-    # fit the image of the ring and path gains
-    gains = np.repeat(np.array(rings) / CELLS, CELLS)
-    a, b, c, _ = image_fit(*modulate(Dac(gains, selection, iq_mismatch)))
-    results["image_dbc"] = decibels((abs(b) ** 2 + abs(c) ** 2) / abs(a) ** 2)
-    results["image_iq_dbc"] = decibels(abs(b) ** 2 / abs(a) ** 2)
-    results["image_ring_dbc"] = decibels(abs(c) ** 2 / abs(a) ** 2)
+    # fit the image of the corner's ring and path gains
+    results["image_corner_dbc"] = image(rings, selection, iq_mismatch)[0]
 
     # run the corner's own cells
     codes, outputs = modulate(Dac(trimmed_cells(cells, trims), selection, iq_mismatch))
@@ -138,9 +169,21 @@ def figures(cells, trims, offset_pct, iq_mismatch, osr=OSR, sigma=SIGMA, seeds=S
     # run the ideal loop
     results["sndr_ideal_db"] = sndr(modulate(ideal_dac)[0], osr)
 
-    # compare the selections over the seeds
+    # trim each seed by the search and fit the image of its ring and path gains
+    trimmed = list(trimmed_seeds(cells, trims, sigma, seeds, offset_pct))
+    seed_rings = [ring_full_scales(drawn, MIDDLE_TRIMS) for drawn, _ in trimmed]
+    images = [image(scales, selection, iq_mismatch) for scales in seed_rings]
+    worst = max(range(len(images)), key=lambda index: images[index][0])
+    results["image_dbc"], results["image_iq_dbc"], results["image_ring_dbc"] = images[worst]
+    results["image_median_dbc"] = float(np.median([total for total, *_ in images]))
+    differences = [100 * (first - second) / (0.5 * (first + second)) for first, second in seed_rings]
+    results["ring_difference_worst_pct"] = max(differences, key=abs)
+    results["trim_faults"] = sum(fault for _, fault in trimmed)
+
+    # compare the selections over the trimmed seeds
     compared = (selection, BASELINE, "printed") if selection == "rotation" else (selection, BASELINE)
-    judged = judge_runs(seed_runs(cells, trims, iq_mismatch, compared, sigma, seeds), osr)
+    runs = {name: [modulate(Dac(drawn, name, iq_mismatch)) for drawn, _ in trimmed] for name in compared}
+    judged = judge_runs(runs, osr)
     results[f"inband_reduction{suffix}_db"] = reduction(judged, "error", selection)
     results[f"inband_reduction_raw{suffix}_db"] = reduction(judged, "raw", selection)
     if selection == "rotation":
@@ -163,8 +206,9 @@ def printed_names(selection="rotation"):
         reductions = [f"inband_reduction_{label}_db", f"inband_reduction_raw_{label}_db"]
     return (compared + ["sndr_ideal_db", "sndr_corner_db"] + reductions
             + [f"inband_error_{label}_dbfs", "inband_error_thermometer_dbfs",
-               "image_dbc", "image_iq_dbc", "image_ring_dbc", "image_cells_dbc",
-               "ring1_full_scale_ua", "ring2_full_scale_ua", "ring_difference_pct", "ring1_error_pct",
+               "image_dbc", "image_iq_dbc", "image_ring_dbc", "image_median_dbc", "image_corner_dbc",
+               "image_cells_dbc", "ring1_full_scale_ua", "ring2_full_scale_ua", "ring_difference_pct",
+               "ring_difference_worst_pct", "trim_faults", "ring1_error_pct",
                "ring2_error_pct", "ring1_error_untrimmed_pct", "ring2_error_untrimmed_pct",
                "offset_residue_pct", "offset_spread_codes"])
 

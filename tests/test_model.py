@@ -60,9 +60,23 @@ def test_image_of_a_known_ring_difference_and_path_mismatch():
     cells = np.concatenate([np.full(8, 40e-6 * 1.0015), np.full(8, 40e-6 * 0.9985)])
     results = wadq_model.figures(cells, MIDDLE_TRIMS, (0.0, 0.0), 0.0013, seeds=range(1))
     expected = 10 * np.log10(0.0015**2 + 0.00065**2)
-    print(f"  image {results['image_dbc']:.2f} dBc, expected {expected:.2f} dBc")
-    assert results["image_dbc"] == pytest.approx(expected, abs=0.05)
+    print(f"  corner's image {results['image_corner_dbc']:.2f} dBc, expected {expected:.2f} dBc")
+    assert results["image_corner_dbc"] == pytest.approx(expected, abs=0.05)
     assert results["ring_difference_pct"] == pytest.approx(0.3, abs=1e-9)
+
+
+def test_seed_keeps_the_ring_difference_of_its_own_trim():
+    print("rings 0.3 % apart, one seed without mismatch: its image against the rings that the search leaves")
+    cells = np.concatenate([np.full(8, 40e-6 * 1.0015), np.full(8, 40e-6 * 0.9985)])
+    results = wadq_model.figures(cells, MIDDLE_TRIMS, (0.0, 0.0), 0.0, sigma=0.0, seeds=range(1))
+    trims, fault = dac.searched_trims(dac.ring_full_scales(cells, MIDDLE_TRIMS), (0.0, 0.0))
+    first, second = dac.ring_full_scales(cells, trims)
+    expected = 20 * np.log10(abs(first - second) / (first + second))
+    print(f"  trims {trims}, ring image {results['image_ring_dbc']:.2f} dBc, expected {expected:.2f} dBc")
+    assert not fault
+    assert results["image_ring_dbc"] == pytest.approx(expected, abs=0.05)
+    assert results["image_dbc"] == pytest.approx(results["image_ring_dbc"], abs=1e-9)
+    assert results["ring_difference_worst_pct"] == pytest.approx(200 * (first - second) / (first + second), abs=1e-9)
 
 
 # Trim
@@ -75,6 +89,65 @@ def test_trim_equation_and_full_scales():
     full_scales = dac.ring_full_scales(NOMINAL, ((14, 0), (17, 1)))
     assert full_scales[0] == pytest.approx(320e-6 * 39.6 / 40)
     assert full_scales[1] == pytest.approx(320e-6 * 40.3 / 40)
+
+
+def ring_matching_at(half_steps):
+    """Full scale at T = 16, H = 0 of a ring that meets 320 uA at the given half steps of the trim."""
+    return dac.REFERENCE * (dac.RING_BASE + dac.TRIM_STEP * 16) / (dac.RING_BASE + dac.HALF_STEP * half_steps)
+
+
+def applied_half_steps(full_scales, offset_pct):
+    trims, fault = dac.searched_trims(full_scales, offset_pct)
+    assert not fault
+    return [2 * code + half for code, half in trims]
+
+
+def test_search_trims_a_ring_at_a_half_step_to_that_code():
+    print("rings meeting 320 uA at T 15 H 1 and T 17 H 1, no offset")
+    trims, fault = dac.searched_trims((ring_matching_at(31), ring_matching_at(35)), (0.0, 0.0))
+    print(f"  applied {trims}, fault {fault}")
+    assert trims == ((15, 1), (17, 1))
+    assert not fault
+
+
+def test_offset_in_one_order_moves_the_code_one_half_step():
+    print("ring meeting 320 uA a quarter step above T 15 H 1, an offset of one half step in one order")
+    half_step_pct = 100 * dac.HALF_STEP / dac.UNIT
+    rings = (ring_matching_at(31.5), ring_matching_at(31.5))
+    assert applied_half_steps(rings, (0.0, 0.0)) == [31, 31]
+    for offsets in ((half_step_pct, 0.0), (0.0, half_step_pct)):
+        steps = applied_half_steps(rings, offsets)
+        print(f"  offsets {offsets[0]:.2f} % and {offsets[1]:.2f} %: half steps {steps}")
+        assert steps == [32, 32]
+
+
+def test_opposite_offsets_in_the_two_orders_cancel():
+    print("rings and offsets drawn at random: offsets of both signs swapped give the same code")
+    draw = np.random.default_rng(11)
+    for _ in range(40):
+        rings = tuple(ring_matching_at(draw.uniform(26, 38)) for _ in range(2))
+        offset = draw.uniform(-2.0, 2.0)
+        plain = applied_half_steps(rings, (0.0, 0.0))
+        forward = applied_half_steps(rings, (offset, -offset))
+        backward = applied_half_steps(rings, (-offset, offset))
+        assert forward == backward
+        assert all(abs(moved - steps) <= 1 for moved, steps in zip(forward, plain))
+    print(f"  last: offset {offset:.2f} %, half steps {forward} against {plain} without offset")
+
+
+def test_search_raises_fault_for_a_ring_out_of_range():
+    print("ring 1 at +10 %: its searches rail at code 0")
+    trims, fault = dac.searched_trims((dac.REFERENCE * 1.10, dac.REFERENCE), (0.0, 0.0))
+    print(f"  applied {trims}, fault {fault}")
+    assert trims[0] == (0, 1)
+    assert fault
+
+
+@pytest.mark.parametrize("offsets", [(0.4,), (0.4, float("nan")), ("0.4", "-0.3O"), None])
+def test_figures_refuse_a_garbled_offset(offsets):
+    print(f"offset_pct {offsets!r}")
+    with pytest.raises(ValueError):
+        wadq_model.figures(NOMINAL, MIDDLE_TRIMS, offsets, 0.0, seeds=range(1))
 
 
 # Rotation
@@ -253,7 +326,8 @@ def test_command_line_refuses_a_garbled_selection():
     assert not done.stdout
 
 
-@pytest.mark.parametrize("change", ["missing file", "short cells", "garbled number", "missing trim", "trim code 32"])
+@pytest.mark.parametrize("change", ["missing file", "short cells", "garbled number", "missing trim", "trim code 32",
+                                    "garbled offset"])
 def test_command_line_refuses_bad_input(tmp_path, change):
     text = CASE.read_text()
     edits = {
@@ -261,6 +335,7 @@ def test_command_line_refuses_bad_input(tmp_path, change):
         "garbled number": ("40.010e-6", "40.0l0e-6"),
         "missing trim": ("trim2 = 15 1", ""),
         "trim code 32": ("trim1 = 14 0", "trim1 = 32 0"),
+        "garbled offset": ("offset_pct = 0.40 -0.30", "offset_pct = 0.40 -0.3O"),
     }
     path = tmp_path / "cells.txt"
     if change != "missing file":

@@ -2,7 +2,7 @@ Model of errors and noise
 =========================
 
 The model closes the DAC's cells around a fourth-order complex delta-sigma loop and measures what
-the selection leaves in the band around +fs/4. It is numpy only and runs in about 12 s on one core.
+the selection leaves in the band around +fs/4. It is numpy only, and a run of one selection takes 5 to 25 s on one core.
 Every figure it prints comes from the model, not from a circuit simulation.
 
 Loop
@@ -58,9 +58,14 @@ error outside the band partly follows the codes, and a fit over the whole record
 that is wrong in the band and leave a false tone at the signal. The image is fitted over the whole
 record on a DAC that holds only the two trimmed ring full scales and the path gains.
 
-Each mismatch seed multiplies every cell by (1 + 0.01 N(0,1)), seeds 0 to 19. Each seed's rings are
-then scaled back to the corner's trimmed full scales, as the trim would do, so the seeds move cells
-within a ring and the ring difference stays the corner's own.
+Each mismatch seed multiplies every cell by (1 + 0.01 N(0,1)), seeds 0 to 19, and is then trimmed
+as the chip trims it. ``dac.searched_trims`` clocks the controller's cycle reference (``Controller``
+of ``model/controller.py``) from reset to READY, with a comparator that sees the ring under trim and
+the corner's net offset in the present input order. Each ring gets cA + cB + 1 half steps, so every
+seed keeps its own ring difference, from the trim's 0.25 % steps and the offset residue. With
+rotation that difference becomes an image inside the band, which the SNDR counts. The OSR sweep and
+the spectrum plot still scale each seed back exactly to the corner's trimmed full scales, so their
+SNDR with rotation leaves the trim residue out.
 
 Running it
 ----------
@@ -99,12 +104,17 @@ with the transistors' full scales. The main figures are:
 figure                         meaning
 =============================  ====================================================================
 inband_reduction_db            in-band DAC error, thermometer over rotation, median of the seeds
-inband_reduction_raw_db        the same with only a x fitted, image included
+inband_reduction_raw_db        the same with only a x fitted, so the image counts
 inband_reduction_printed_db    thermometer over the printed rule
 sndr_rotation_db               SNDR with rotation, median of the seeds (also thermometer, printed)
 sndr_ideal_db                  SNDR of the loop with an ideal DAC
 sndr_corner_db                 SNDR with rotation and the corner's own cells
-image_dbc                      10 log10((abs(b)^2 + abs(c)^2) / abs(a)^2), also split into iq and ring
+image_dbc                      10 log10((abs(b)^2 + abs(c)^2) / abs(a)^2) of the worst seed, fitted on
+                               a DAC that holds only that seed's trimmed ring full scales and the path
+                               gains; also split into iq and ring, and the median of the seeds
+image_corner_dbc               the same for the corner's own trimmed rings
+ring_difference_worst_pct      the largest ring difference after trim among the seeds
+trim_faults                    seeds whose search raised FAULT
 ring1_full_scale_ua            full scale of each ring after the trim, and its error against 320 uA
 offset_residue_pct             mean of the two offsets, which the trim can't cancel
 offset_spread_codes            difference of the two offsets in trim codes of 0.5 %

@@ -67,10 +67,6 @@ class Thermometer:
         return 0x00FF, (1 << clamp(code_i)) - 1 | ((1 << clamp(code_q)) - 1) << 8
 
 
-def ahead(value):
-    return 1 if value >= 0 else -1
-
-
 @dataclass
 class Shaper:
     """First-order fs/4 quadrature shaper, S(z) = (1 - j z^-1) L(z), as in Quadrature Mismatch Shaping
@@ -78,23 +74,47 @@ class Shaper:
 
     The state v is the limiter error L = s - v delayed and turned by -j, so v(n + 1) = j (v(n) - s(n)).
     The switching sequence s is counted in the block's own unit (a pair of cells above the pairs, a
-    cell at a pair), so that every part of s is 0 or +-1.
+    cell at a pair). The limiter is the paper's quantiser: each part of s is the value nearest to that
+    part of v among those that Eqs. (9) to (11) allow.
+
+    A tie takes the side of the toggle, which then flips. With a fixed side the limiter error follows
+    the codes' parity into the band beside the notch; the toggle costs a flop a shaper.
     """
 
     i: int = 0
     q: int = 0
+    toggle: int = 1
 
     def step(self, s_i, s_q):
         self.i, self.q = s_q - self.q, self.i - s_i
         return s_i, s_q
 
-    def split(self, odd_i, odd_q):
-        """Above the pairs: +-1 on each odd part of the input, 0 on each even part, signed as the state."""
-        return self.step(ahead(self.i) * odd_i, ahead(self.q) * odd_q)
+    def side(self):
+        side, self.toggle = self.toggle, -self.toggle
+        return side
+
+    def limit(self, state, odd, reach):
+        """The value of parity odd within +-reach nearest to state."""
+        if abs(state) >= reach:
+            return reach if state > 0 else -reach
+        if (state - odd) % 2 == 0:
+            return state
+        return state + self.side()
+
+    def split(self, count_i, count_q, size):
+        """Above the pairs: s for a block of size pairs whose input is count_i + j count_q.
+
+        Each half must get between 0 and size / 2 cells to + on each channel, hence the reach
+        min(x, size - x) on each part. The I part takes the toggle first.
+        """
+        s_i = self.limit(self.i, count_i & 1, min(count_i, size - count_i))
+        s_q = self.limit(self.q, count_q & 1, min(count_q, size - count_q))
+        return self.step(s_i, s_q)
 
     def pair(self, slope):
         """At a pair: s = +-(1 + j slope), the sign that lies closer to the state."""
-        sign = ahead(self.i + slope * self.q)
+        lean = self.i + slope * self.q
+        sign = self.side() if lean == 0 else 1 if lean > 0 else -1
         return self.step(sign, sign * slope)
 
 
@@ -128,7 +148,8 @@ class Merged:
         counts = [(clamp(code_i), clamp(code_q))]
         for block, shaper in enumerate(self.blocks):
             count_i, count_q = counts[block]
-            s_i, s_q = shaper.split(count_i & 1, count_q & 1)
+            size = CELLS >> (block + 1).bit_length() - 1
+            s_i, s_q = shaper.split(count_i, count_q, size)
             counts += [((count_i + s_i) // 2, (count_q + s_q) // 2), ((count_i - s_i) // 2, (count_q - s_q) // 2)]
 
         # Split each pair into one I and one Q cell

@@ -1,5 +1,6 @@
 """The controller's RTL against the cycle reference, and the reference's rotation rule."""
 
+import math
 import shutil
 import subprocess
 import sys
@@ -10,7 +11,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "model"))
 import numpy as np  # noqa: E402
-from controller import Merged, Rotation, Shaper, Thermometer, trim_word  # noqa: E402
+from controller import CELLS, Merged, Rotation, Shaper, Thermometer, trim_word  # noqa: E402
 
 VECTORS = ROOT / "tests/cases/controller_vectors.txt"
 
@@ -125,39 +126,78 @@ def test_merged_by_hand():
     ch, pol = merged.sample(4, 4)
     assert sum(contributions(ch, pol)) == 0
     merged.reset()
-    assert all((shaper.i, shaper.q) == (0, 0) for shaper in merged.shapers())
+    assert all((shaper.i, shaper.q, shaper.toggle) == (0, 0, 1) for shaper in merged.shapers())
     assert merged.sample(8, 0) == Merged().sample(8, 0)
 
 
+def test_shaper_limiter_by_hand():
+    print("limiter: nearest value of the part's parity within reach, ties to the toggle")
+
+    # Take an even part to +-2 when the state sits between 0 and 2
+    shaper = Shaper(1, 0)
+    assert shaper.split(2, 0, 4) == (2, 0)
+    assert shaper.toggle == -1
+
+    # Flip the side at the next tie
+    shaper = Shaper(1, 0, -1)
+    assert shaper.split(2, 0, 4) == (0, 0)
+    assert shaper.toggle == 1
+
+    # Hold each part within min(x, size - x), where no tie arises
+    shaper = Shaper(1, -1)
+    assert shaper.split(0, 4, 4) == (0, 0)
+    assert shaper.toggle == 1
+
+    # Follow the state when it has the part's parity
+    shaper = Shaper(1, -1)
+    assert shaper.split(3, 5, 8) == (1, -1)
+
+    # Break a pair's tie with the toggle as well
+    shaper = Shaper(1, 1)
+    assert shaper.pair(-1) == (1, -1)
+    assert shaper.toggle == -1
+    assert Shaper(1, 1, -1).pair(-1) == (-1, 1)
+
+
 def reachable(moves):
-    seen, todo = {(0, 0)}, [(0, 0)]
+    seen, todo = {(0, 0, 1)}, [(0, 0, 1)]
     while todo:
         state = todo.pop()
         for move in moves:
             shaper = Shaper(*state)
             move(shaper)
-            if (shaper.i, shaper.q) not in seen:
+            after = (shaper.i, shaper.q, shaper.toggle)
+            if after not in seen:
                 assert len(seen) < 100, "shaper state unbounded"
-                seen.add((shaper.i, shaper.q))
-                todo.append((shaper.i, shaper.q))
+                seen.add(after)
+                todo.append(after)
     return seen
 
 
 def test_merged_shaper_states_are_bounded_for_any_codes():
-    print("every state that a shaper reaches from reset, over every input a block can see")
-    blocks = reachable([lambda shaper, odd=odd: shaper.split(*odd) for odd in ((0, 0), (0, 1), (1, 0), (1, 1))])
+    print("every state and toggle that a shaper reaches from reset, over every input a block can see")
     pairs = reachable([lambda shaper, slope=slope: shaper.pair(slope) for slope in (-1, 1)])
-    print(f"  blocks: {len(blocks)} states, pairs: {len(pairs)} states")
-    assert max(max(abs(i), abs(q)) for i, q in blocks) == 1
-    assert max(max(abs(i), abs(q)) for i, q in pairs) == 2
+    flops = CELLS * math.ceil(math.log2(len(pairs)))
+    assert max(max(abs(i), abs(q)) for i, q, _ in pairs) == 2
+    print(f"  pairs: {len(pairs)} states")
+    for size in (2, 4, 8):
+        blocks = reachable([lambda shaper, count_i=count_i, count_q=count_q, size=size:
+                            shaper.split(count_i, count_q, size)
+                            for count_i in range(size + 1) for count_q in range(size + 1)])
+        print(f"  blocks of {size} pairs: {len(blocks)} states")
+        assert max(max(abs(i), abs(q)) for i, q, _ in blocks) == 1
+        flops += (CELLS // size) * math.ceil(math.log2(len(blocks)))
+    print(f"  shaper flops, a joint code a shaper: {flops}")
+    assert flops == 67
 
 
 def test_merged_over_a_long_random_record():
     samples = 100_000
-    print(f"merged, {samples} random codes 0..8: sums, channels, pairs and shaper states")
+    print(f"merged, {samples} random codes 0..8: sums, channels, pairs, shaper states and channel changes")
     draw = np.random.default_rng(11)
     merged = Merged()
     peak_block = peak_pair = 0
+    changes, last = [], None
     for code_i, code_q in draw.integers(0, 9, (samples, 2)).tolist():
         ch, pol = merged.sample(code_i, code_q)
         assert sum(contributions(ch, pol)) == complex(2 * code_i - 8, 2 * code_q - 8)
@@ -165,7 +205,11 @@ def test_merged_over_a_long_random_record():
         assert (ch ^ ch >> 8) & 0xFF == 0xFF
         peak_block = max(peak_block, *(max(abs(shaper.i), abs(shaper.q)) for shaper in merged.blocks))
         peak_pair = max(peak_pair, *(max(abs(shaper.i), abs(shaper.q)) for shaper in merged.pairs))
+        if last is not None:
+            changes.append(bin(ch ^ last).count("1"))
+        last = ch
     print(f"  largest state part: blocks {peak_block}, pairs {peak_pair}")
+    print(f"  cells changing channel a sample: mean {np.mean(changes):.2f}, {min(changes)} to {max(changes)}")
     assert peak_block == 1
     assert peak_pair == 2
 

@@ -44,13 +44,21 @@ printed               the printed pointer rules of *A Noise-Shaping Algorithm of
 The merged complex DAC pairs cell k of ring 1 with cell k of ring 2 and splits the codes down a
 binary tree of seven blocks above the eight pairs, as *Quadrature Mismatch Shaping with a Complex,
 Tree Structured DAC*, sections IV and V, describe. Each block and each pair has its own first-order
-fs/4 quadrature shaper, S(z) = (1 - j z^-1) L(z). A block gives (x + s)/2 and (x - s)/2 to its halves,
-with each part of s at +-1 where that part of x is odd and 0 where it is even. A pair always holds
-one I and one Q cell, so eight cells serve each channel at every sample. The shapers' states stay
-within +-1 on each part above the pairs and +-2 at the pairs. A search over every state reachable
-from reset shows this, and a random record of 100,000 samples reaches both bounds. An even part
-always gets s = 0 here, although the paper allows +-2 there, so this first form shapes less than the
-tree could.
+fs/4 quadrature shaper, S(z) = (1 - j z^-1) L(z). A block gives (x + s)/2 and (x - s)/2 to its halves.
+Each part of s takes the value nearest the shaper's state that has the parity of that part of x and
+leaves both halves within their cells (Eqs. (9) to (11) of that paper), and a tie goes the way of a
+toggle that each shaper keeps, so that ties leave no tone. A pair always holds one I and one Q cell,
+so eight cells serve each channel at every sample. The shapers' states stay within +-1 on each part
+above the pairs and +-2 at the pairs. A search over every state and toggle reachable from reset shows
+this, and a random record of 100,000 samples reaches both bounds. Held as one joint code a shaper,
+the states and toggles need 67 flops. About 8.5 cells change channel a sample on a random record, 0
+to 16, where rotation moves all sixteen.
+
+The tree shapes each cell's error less deeply than rotation does, mostly through the pairs, which
+can only choose the sign of s: with nominal rings scaled back exactly, the merged mode's in-band
+error is about 11 dB above rotation's. What it removes is the ring difference's image, which
+rotation turns into an in-band tone, so with every seed trimmed as the chip trims it the merged mode
+is the better of the two (the model bench's figures in the README).
 
 The DAC error is what remains after a least-squares fit of a x + b x* + c (-1)^n x* is removed (*Quadrature Mismatch Shaping with a Complex, Tree
 Structured DAC*, section III, Eq. (4)). The residue is fitted on the band's bins, because rotation's

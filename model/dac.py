@@ -1,6 +1,8 @@
 """Cell selection, cell errors and the image fit of the WADQ DAC."""
 
+import math
 import sys
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -14,6 +16,7 @@ RING_BASE = 36.8e-6
 TRIM_STEP = 0.2e-6
 HALF_STEP = 0.1e-6
 REFERENCE = 320e-6
+SAMPLE_RATE = 100e6
 MIDDLE_TRIMS = ((TRIM_MID, 0), (TRIM_MID, 0))
 SEARCH_EDGES = 400
 
@@ -70,6 +73,79 @@ def seeded_cells(cells, seed, sigma=0.01):
     """Every cell times (1 + sigma N(0, 1)), drawn from its own fixed seed."""
     draw = np.random.default_rng(seed).standard_normal(2 * CELLS)
     return np.asarray(cells, dtype=float) * (1 + sigma * draw)
+
+
+# Noise of the cells, the ring nodes and the loads
+
+@dataclass(frozen=True)
+class Noise:
+    """Current noise densities at the corner, each one-sided in A/rtHz.
+
+    cell_white and cell_corner are a cell's own white level and 1/f corner. ring_white is the noise
+    of a ring's bias and trim branches on its VG node, referred to one cell's current and common to
+    the ring's eight cells; ring_corner is its 1/f corner and ring_pole the VG node's pole (0 for
+    none). load_white is the noise of one load resistor, four of which hang on the outputs.
+    """
+
+    cell_white: float = 0.0
+    cell_corner: float = 0.0
+    ring_white: float = 0.0
+    ring_corner: float = 0.0
+    ring_pole: float = 0.0
+    load_white: float = 0.0
+
+    def __post_init__(self):
+        for name, value in vars(self).items():
+            if not math.isfinite(value) or value < 0:
+                raise ValueError(f"noise {name} must be finite and not negative, got {value!r}")
+
+
+def shaped_noise(draw, count, white, corner, pole=0.0, flat=False, fs=SAMPLE_RATE):
+    """Per-sample mean of a current of density white^2 (flat + corner / f) / (1 + (f / pole)^2), in A.
+
+    Shaped in frequency over the record: bin k of the real record gets the variance S(f_k) fs / count,
+    with S weighted by sinc^2(f / fs) for the average over the clock period. What lies below one bin
+    is a constant over the record and is left out, as are the aliases of a shaped density.
+    """
+    frequencies = np.fft.rfftfreq(count, 1 / fs)[1:]
+    density = white**2 * (float(flat) + corner / frequencies) * np.sinc(frequencies / fs) ** 2
+    if pole > 0:
+        density = density / (1 + (frequencies / pole) ** 2)
+    scale = np.sqrt(density * fs * count / 4)
+    spectrum = np.zeros(count // 2 + 1, dtype=complex)
+    spectrum[1:] = scale * (draw.standard_normal(scale.size) + 1j * draw.standard_normal(scale.size))
+    return np.fft.irfft(spectrum, count)
+
+
+def white_noise(draw, count, white, columns, fs=SAMPLE_RATE):
+    """Per-sample mean of white currents of density white, in A: sigma = white sqrt(fs / 2).
+
+    Averaging over the clock period weights the density by sinc^2(f / fs); the sampled aliases of
+    those weights sum to one, so the samples are white with the density white^2.
+    """
+    return white * math.sqrt(fs / 2) * draw.standard_normal((count, columns))
+
+
+def noise_sequences(noise, count, seed, fs=SAMPLE_RATE):
+    """Seeded noise of every cell (count x 16) and of each channel's loads (count, complex), in LSB."""
+    draw = np.random.default_rng(seed)
+
+    # draw each cell's own white and 1/f parts
+    cells = white_noise(draw, count, noise.cell_white, 2 * CELLS, fs)
+    if noise.cell_white > 0 and noise.cell_corner > 0:
+        for cell in range(2 * CELLS):
+            cells[:, cell] += shaped_noise(draw, count, noise.cell_white, noise.cell_corner, fs=fs)
+
+    # add each ring's common part to its eight cells
+    if noise.ring_white > 0:
+        for ring in range(2):
+            common = shaped_noise(draw, count, noise.ring_white, noise.ring_corner, noise.ring_pole, True, fs)
+            cells[:, ring * CELLS:(ring + 1) * CELLS] += common[:, None]
+
+    # take each channel's two loads, OUTIP less OUTIN and OUTQP less OUTQN
+    loads = white_noise(draw, count, noise.load_white, 4, fs)
+    channels = (loads[:, 0] - loads[:, 1]) + 1j * (loads[:, 2] - loads[:, 3])
+    return cells / (2 * UNIT), channels / (2 * UNIT)
 
 
 # Selections, each giving the controller's CH and POL words
@@ -155,7 +231,7 @@ class Dac:
     current, signed by its POL bit, to the channel that its CH bit names.
     """
 
-    def __init__(self, cells, selection="rotation", iq_mismatch=0.0):
+    def __init__(self, cells, selection="rotation", iq_mismatch=0.0, noise=None):
         cells = np.asarray(cells, dtype=float)
         if cells.shape != (2 * CELLS,):
             raise ValueError(f"{cells.size} cell currents, {2 * CELLS} expected")
@@ -164,6 +240,11 @@ class Dac:
         self.selection = SELECTIONS[selection]()
         self.gain_i = 1 + iq_mismatch / 2
         self.gain_q = 1 - iq_mismatch / 2
+        self.noise = None
+        if noise is not None:
+            cell_noise, load_noise = noise
+            self.noise = (np.asarray(cell_noise).tolist(), np.asarray(load_noise).tolist())
+            self.sample_count = 0
 
     def level(self, served, pol):
         """Output in LSB of the cells in the mask served.
@@ -181,9 +262,28 @@ class Dac:
                 current += value if pol >> cell & 1 else -value
         return current / (2 * UNIT)
 
+    def noise_levels(self, ch, pol):
+        """This sample's noise on I and on Q in LSB: each cell's signed by its POL bit on the channel
+        its CH bit names, and the loads'."""
+        cell_noise, load_noise = self.noise
+        row, load = cell_noise[self.sample_count], load_noise[self.sample_count]
+        self.sample_count += 1
+        noise_i, noise_q = load.real, load.imag
+        for cell, value in enumerate(row):
+            if not pol >> cell & 1:
+                value = -value
+            if ch >> cell & 1:
+                noise_i += value
+            else:
+                noise_q += value
+        return noise_i, noise_q
+
     def __call__(self, code_i, code_q):
         ch, pol = self.selection.sample(code_i, code_q)
         level_i, level_q = self.level(ch, pol), self.level(~ch & 0xFFFF, pol)
+        if self.noise is not None:
+            noise_i, noise_q = self.noise_levels(ch, pol)
+            level_i, level_q = level_i + noise_i, level_q + noise_q
         return complex(self.gain_i * level_i, self.gain_q * level_q)
 
 

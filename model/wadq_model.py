@@ -11,10 +11,10 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from controller import CELLS  # noqa: E402
-from dac import (MIDDLE_TRIMS, REFERENCE, TRIM_STEP, UNIT, Dac, centred, image_fit, inband_error,  # noqa: E402
-                 ring_full_scales, searched_trims, seeded_cells, trimmed_cells)
+from dac import (MIDDLE_TRIMS, REFERENCE, TRIM_STEP, UNIT, Dac, Noise, centred, image_fit,  # noqa: E402
+                 inband_error, noise_sequences, ring_full_scales, searched_trims, seeded_cells, trimmed_cells)
 from loop import INPUT_DBFS, MIDDLE, SETTLE_SAMPLES, Loop, ideal_dac, tone  # noqa: E402
-from spectrum import POINTS, TONE_BIN, decibels, sndr  # noqa: E402
+from spectrum import POINTS, TONE_BIN, band_power, decibels, power_spectrum, signal_bins, sndr  # noqa: E402
 
 SEEDS = range(20)
 SIGMA = 0.01
@@ -22,6 +22,7 @@ OSR = 64
 TRIM_STEP_PCT = 100 * TRIM_STEP / UNIT
 FULL_SCALE_POWER = MIDDLE**2
 NOMINAL_CELLS = np.full(2 * CELLS, UNIT)
+NOISE_SEED = 1000
 
 LOOP = Loop()
 STIMULUS = tone(TONE_BIN, POINTS, INPUT_DBFS)
@@ -46,6 +47,16 @@ def modulate(dac):
     """Centred codes and DAC outputs of the loop around dac, the settling samples dropped."""
     codes_i, codes_q, outputs = LOOP.run(STIMULUS, dac)
     return centred(codes_i, codes_q)[SETTLE_SAMPLES:], outputs[SETTLE_SAMPLES:]
+
+
+def noise_alone(noise, selection, osr, seed=NOISE_SEED):
+    """SNR of the tone against the noise alone that ideal cells put into the band, and the SNDR of
+    their codes with the noise and the quantisation."""
+    sequences = noise_sequences(noise, len(STIMULUS), seed)
+    codes, outputs = modulate(Dac(NOMINAL_CELLS, selection, noise=sequences))
+    signal = float(np.sum(power_spectrum(codes)[signal_bins()]))
+    noise_power = band_power(outputs - codes, osr) - float(np.sum(power_spectrum(outputs - codes)[signal_bins()]))
+    return decibels(signal / noise_power), sndr(codes, osr)
 
 
 def judge(codes, outputs, osr):
@@ -126,7 +137,7 @@ def offset_pct_from_volts(offset_v, load_ohm=1000.0):
 
 
 def figures(cells, trims, offset_pct, iq_mismatch, osr=OSR, sigma=SIGMA, seeds=SEEDS, trimmed_rings=None,
-            selection="rotation"):
+            selection="rotation", noise=None):
     """Model figures of one corner with one selection mode.
 
     cells are the 16 cell currents in A at T = 16, H = 0 (ring 1 cells 0 to 7, then ring 2), trims
@@ -137,6 +148,11 @@ def figures(cells, trims, offset_pct, iq_mismatch, osr=OSR, sigma=SIGMA, seeds=S
     take them; otherwise the trim equation's. Each mismatch seed is trimmed by the controller's
     search with offset_pct, and image_dbc is the worst seed's image. Every mode is judged against
     the swapping thermometer reference; rotation also against the printed rule.
+
+    noise, a Noise of the corner's densities, adds figures of their own and changes none of the
+    others: the SNR with the noise alone on ideal cells, and the SNDR of the selection over the
+    trimmed seeds with each seed's noise. The noise is an estimate from .noise at the operating
+    point, as ngspice has no periodic noise analysis.
     """
     offset_pct = checked_offsets(offset_pct)
     label = LABELS[selection]
@@ -192,7 +208,22 @@ def figures(cells, trims, offset_pct, iq_mismatch, osr=OSR, sigma=SIGMA, seeds=S
         name = LABELS[compared_selection]
         results[f"sndr_{name}_db"] = median(judged[compared_selection], "sndr")
         results[f"inband_error_{name}_dbfs"] = decibels(median(judged[compared_selection], "error") / FULL_SCALE_POWER)
+
+    # run the noise on ideal cells, then on each trimmed seed
+    if noise is not None:
+        results[f"snr_noise{suffix}_db"], results[f"sndr_noise_ideal{suffix}_db"] = noise_alone(noise, selection, osr)
+        noisy = [sndr(modulate(Dac(drawn, selection, iq_mismatch,
+                                   noise_sequences(noise, len(STIMULUS), NOISE_SEED + 1 + seed)))[0], osr)
+                 for seed, (drawn, _) in zip(seeds, trimmed)]
+        results[f"sndr_{label}_with_noise_db"] = float(np.median(noisy))
     return results
+
+
+def noise_names(selection="rotation"):
+    """Figures that the command line prints when noise densities are given."""
+    label = LABELS[selection]
+    suffix = "" if selection == "rotation" else f"_{label}"
+    return [f"snr_noise{suffix}_db", f"sndr_noise_ideal{suffix}_db", f"sndr_{label}_with_noise_db"]
 
 
 def printed_names(selection="rotation"):
@@ -215,8 +246,11 @@ def printed_names(selection="rotation"):
 
 # Cells file
 
+NOISE_KEYS = {"noise_cell_white": "cell_white", "noise_cell_corner": "cell_corner",
+              "noise_ring_white": "ring_white", "noise_ring_corner": "ring_corner",
+              "noise_ring_pole": "ring_pole", "noise_load_white": "load_white"}
 KEYS = {"cells": 16, "cell_errors": 16, "trim1": 2, "trim2": 2, "offset_pct": 2, "offset_v": 2,
-        "load_ohm": 1, "iq_mismatch": 1}
+        "load_ohm": 1, "iq_mismatch": 1, **{key: 1 for key in NOISE_KEYS}}
 
 
 def read_cells_file(path):
@@ -280,7 +314,16 @@ def read_cells_file(path):
         offset = values["offset_pct"]
     else:
         offset = offset_pct_from_volts(values["offset_v"], values.get("load_ohm", [1000.0])[0])
-    return dict(cells=cells, trims=trims, offset_pct=offset, iq_mismatch=values["iq_mismatch"][0])
+    corner = dict(cells=cells, trims=trims, offset_pct=offset, iq_mismatch=values["iq_mismatch"][0])
+
+    # take the noise densities, in A/rtHz and Hz, when any is given
+    given = {NOISE_KEYS[key]: values[key][0] for key in NOISE_KEYS if key in values}
+    if given:
+        try:
+            corner["noise"] = Noise(**given)
+        except ValueError as error:
+            raise InputError(f"{path}: {error}") from None
+    return corner
 
 
 def main(argv=None):
@@ -308,6 +351,8 @@ def main(argv=None):
     results = figures(**corner, osr=arguments.osr, sigma=arguments.sigma, seeds=range(arguments.seeds),
                       selection=arguments.selection)
     names = printed_names(arguments.selection)
+    if "noise" in corner:
+        names += noise_names(arguments.selection)
     width = max(32, max(len(name) + 1 for name in names))
     for name in names:
         print(f"{name:{width}s} {results[name]:10.3f}")

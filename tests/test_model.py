@@ -346,3 +346,104 @@ def test_command_line_refuses_bad_input(tmp_path, change):
     print(f"{change}: exit {done.returncode}, {done.stderr.strip()}")
     assert done.returncode != 0
     assert "wadq_model:" in done.stderr
+
+
+
+# Noise
+
+def test_noise_floor_against_a_hand_calculation():
+    print("ideal cells with 20 pA/rtHz each, rotation: SNR against 8 cells a channel, white over fs")
+    white = 20e-12
+    snr, _ = wadq_model.noise_alone(dac.Noise(cell_white=white), "rotation", 64)
+    channel = 8 * white**2 * dac.SAMPLE_RATE / 2 / (2 * dac.UNIT) ** 2
+    bins = len(spectrum.band_bins(64)) - len(spectrum.signal_bins())
+    signal = (loop.MIDDLE * 10 ** (loop.INPUT_DBFS / 20)) ** 2
+    expected = 10 * np.log10(signal / (2 * channel * bins / spectrum.POINTS))
+    print(f"  SNR {snr:.2f} dB, hand {expected:.2f} dB")
+    assert snr == pytest.approx(expected, abs=1.0)
+
+
+def test_loads_add_to_the_cells():
+    print("ideal cells and loads of equal density: two loads a channel against eight cells")
+    white = 20e-12
+    cells_only, _ = wadq_model.noise_alone(dac.Noise(cell_white=white), "rotation", 64)
+    both, _ = wadq_model.noise_alone(dac.Noise(cell_white=white, load_white=2 * white), "rotation", 64)
+    print(f"  cells {cells_only:.2f} dB, with loads {both:.2f} dB, expected 10 log10(16 / 8) lower")
+    assert cells_only - both == pytest.approx(10 * np.log10(2), abs=0.5)
+
+
+def test_flicker_corner_raises_the_band_as_its_density():
+    print("one cell's sequence with its 1/f corner at fs/4: the band at fs/4 against 1 + sinc^2(1/4)")
+    rate = dac.SAMPLE_RATE
+    count = spectrum.POINTS
+    ratios = []
+    for seed in range(8):
+        draw = np.random.default_rng(seed)
+        white = dac.white_noise(draw, count, 1e-12, 1)[:, 0]
+        flicker = dac.shaped_noise(draw, count, 1e-12, rate / 4)
+        ratios.append(spectrum.band_power(white + flicker, 64) / spectrum.band_power(white, 64))
+    expected = 10 * np.log10(1 + np.sinc(0.25) ** 2)
+    measured = 10 * np.log10(np.mean(ratios))
+    print(f"  rise {measured:.2f} dB, expected {expected:.2f} dB")
+    assert measured == pytest.approx(expected, abs=0.5)
+
+
+def test_flicker_in_the_loop_lowers_the_snr():
+    print("ideal cells, 10 pA/rtHz white, then with a 1/f corner of 10 MHz, rotation")
+    white, _ = wadq_model.noise_alone(dac.Noise(cell_white=10e-12), "rotation", 64)
+    flicker, _ = wadq_model.noise_alone(dac.Noise(cell_white=10e-12, cell_corner=10e6), "rotation", 64)
+    print(f"  SNR {white:.2f} dB white, {flicker:.2f} dB with 1/f")
+    assert flicker < white - 0.5
+
+
+def test_noise_sequences_are_seeded():
+    print("the same seed twice, and another seed")
+    noise = dac.Noise(cell_white=2e-12, cell_corner=3e5, ring_white=6e-12, ring_corner=3e5, ring_pole=2e7,
+                      load_white=4e-12)
+    first, second, other = (dac.noise_sequences(noise, 4096, seed) for seed in (7, 7, 8))
+    assert np.array_equal(first[0], second[0]) and np.array_equal(first[1], second[1])
+    assert not np.array_equal(first[0], other[0])
+    assert first[0].shape == (4096, 16) and first[1].shape == (4096,)
+
+
+def test_ring_noise_is_common_to_its_cells():
+    print("ring noise alone: the eight cells of a ring move together, the rings apart")
+    cells, loads = dac.noise_sequences(dac.Noise(ring_white=6e-12, ring_pole=2e7), 4096, 3)
+    assert np.allclose(cells[:, :8], cells[:, :1]) and np.allclose(cells[:, 8:], cells[:, 8:9])
+    assert not np.allclose(cells[:, 0], cells[:, 8])
+    assert not np.any(loads)
+
+
+def test_zero_noise_keeps_the_dac_outputs_exactly():
+    print("a DAC with zero noise sequences against one without")
+    codes_i, codes_q = random_codes(2048)
+    cells = NOMINAL * (1 + 0.01 * np.random.default_rng(2).standard_normal(16))
+    for selection in ("rotation", "merged", "thermometer"):
+        plain = dac.drive(dac.Dac(cells, selection, 0.0013), codes_i, codes_q)
+        silent = dac.noise_sequences(dac.Noise(), len(codes_i), 1)
+        quiet = dac.drive(dac.Dac(cells, selection, 0.0013, silent), codes_i, codes_q)
+        assert np.array_equal(plain, quiet)
+
+
+def test_noise_leaves_the_other_figures_alone():
+    print("one seed with and without noise, twice with noise")
+    noise = dac.Noise(cell_white=2e-12, ring_white=6e-12, ring_pole=2e7, load_white=4e-12)
+    plain = wadq_model.figures(NOMINAL, MIDDLE_TRIMS, (0.1, -0.1), 0.0013, seeds=range(1))
+    noisy = wadq_model.figures(NOMINAL, MIDDLE_TRIMS, (0.1, -0.1), 0.0013, seeds=range(1), noise=noise)
+    again = wadq_model.figures(NOMINAL, MIDDLE_TRIMS, (0.1, -0.1), 0.0013, seeds=range(1), noise=noise)
+    print(f"  SNR with noise alone {noisy['snr_noise_db']:.2f} dB, SNDR with noise {noisy['sndr_rotation_with_noise_db']:.2f} dB")
+    assert {name: noisy[name] for name in plain} == plain
+    assert noisy == again
+    assert set(noisy) - set(plain) == set(wadq_model.noise_names())
+
+
+def test_cells_file_takes_noise_densities(tmp_path):
+    print("cells file with noise keys, and one with a negative density")
+    case = tmp_path / "noisy.txt"
+    case.write_text(CASE.read_text() + "noise_cell_white = 2.2e-12\nnoise_ring_pole = 1.8e7\n")
+    corner = wadq_model.read_cells_file(case)
+    assert corner["noise"] == dac.Noise(cell_white=2.2e-12, ring_pole=1.8e7)
+    assert "noise" not in wadq_model.read_cells_file(CASE)
+    case.write_text(CASE.read_text() + "noise_load_white = -4e-12\n")
+    with pytest.raises(wadq_model.InputError):
+        wadq_model.read_cells_file(case)

@@ -23,6 +23,7 @@ TRIM_STEP_PCT = 100 * TRIM_STEP / UNIT
 FULL_SCALE_POWER = MIDDLE**2
 NOMINAL_CELLS = np.full(2 * CELLS, UNIT)
 NOISE_SEED = 1000
+NOISE_SEEDS = 5
 
 LOOP = Loop()
 STIMULUS = tone(TONE_BIN, POINTS, INPUT_DBFS)
@@ -137,7 +138,7 @@ def offset_pct_from_volts(offset_v, load_ohm=1000.0):
 
 
 def figures(cells, trims, offset_pct, iq_mismatch, osr=OSR, sigma=SIGMA, seeds=SEEDS, trimmed_rings=None,
-            selection="rotation", noise=None):
+            selection="rotation", noise=None, noise_seeds=NOISE_SEEDS):
     """Model figures of one corner with one selection mode.
 
     cells are the 16 cell currents in A at T = 16, H = 0 (ring 1 cells 0 to 7, then ring 2), trims
@@ -150,9 +151,9 @@ def figures(cells, trims, offset_pct, iq_mismatch, osr=OSR, sigma=SIGMA, seeds=S
     the swapping thermometer reference; rotation also against the printed rule.
 
     noise, a Noise of the corner's densities, adds figures of their own and changes none of the
-    others: the SNR with the noise alone on ideal cells, and the SNDR of the selection over the
-    trimmed seeds with each seed's noise. The noise is an estimate from .noise at the operating
-    point, as ngspice has no periodic noise analysis.
+    others: the SNR with the noise alone on ideal cells, and the median SNDR of the selection over
+    the first noise_seeds trimmed seeds, each with noise of its own seed. The noise is an estimate
+    from .noise at the operating point, as ngspice has no periodic noise analysis.
     """
     offset_pct = checked_offsets(offset_pct)
     label = LABELS[selection]
@@ -214,7 +215,7 @@ def figures(cells, trims, offset_pct, iq_mismatch, osr=OSR, sigma=SIGMA, seeds=S
         results[f"snr_noise{suffix}_db"], results[f"sndr_noise_ideal{suffix}_db"] = noise_alone(noise, selection, osr)
         noisy = [sndr(modulate(Dac(drawn, selection, iq_mismatch,
                                    noise_sequences(noise, len(STIMULUS), NOISE_SEED + 1 + seed)))[0], osr)
-                 for seed, (drawn, _) in zip(seeds, trimmed)]
+                 for seed, (drawn, _) in list(zip(seeds, trimmed))[:noise_seeds]]
         results[f"sndr_{label}_with_noise_db"] = float(np.median(noisy))
     return results
 

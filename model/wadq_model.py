@@ -152,8 +152,9 @@ def figures(cells, trims, offset_pct, iq_mismatch, osr=OSR, sigma=SIGMA, seeds=S
 
     noise, a Noise of the corner's densities, adds figures of their own and changes none of the
     others: the SNR with the noise alone on ideal cells, and the median SNDR of the selection over
-    the first noise_seeds trimmed seeds, each with noise of its own seed. The noise is an estimate
-    from .noise at the operating point, as ngspice has no periodic noise analysis.
+    the first noise_seeds trimmed seeds, each with noise of its own seed, beside the same seeds'
+    SNDR without noise. The noise is an estimate from .noise at the operating point, as ngspice
+    has no periodic noise analysis.
     """
     offset_pct = checked_offsets(offset_pct)
     label = LABELS[selection]
@@ -217,6 +218,7 @@ def figures(cells, trims, offset_pct, iq_mismatch, osr=OSR, sigma=SIGMA, seeds=S
                                    noise_sequences(noise, len(STIMULUS), NOISE_SEED + 1 + seed)))[0], osr)
                  for seed, (drawn, _) in list(zip(seeds, trimmed))[:noise_seeds]]
         results[f"sndr_{label}_with_noise_db"] = float(np.median(noisy))
+        results[f"sndr_{label}_without_noise_db"] = median(judged[selection][:noise_seeds], "sndr")
     return results
 
 
@@ -224,7 +226,8 @@ def noise_names(selection="rotation"):
     """Figures that the command line prints when noise densities are given."""
     label = LABELS[selection]
     suffix = "" if selection == "rotation" else f"_{label}"
-    return [f"snr_noise{suffix}_db", f"sndr_noise_ideal{suffix}_db", f"sndr_{label}_with_noise_db"]
+    return [f"snr_noise{suffix}_db", f"sndr_noise_ideal{suffix}_db", f"sndr_{label}_with_noise_db",
+            f"sndr_{label}_without_noise_db"]
 
 
 def printed_names(selection="rotation"):

@@ -453,3 +453,16 @@ offset-record`` completed on commit c483e74. The trim bench keeps its settings, 
 mismatch samples of the final design completed (``signoff sim signoff/wadq.toml trim --corner
 tt,ss_cold,ss_hot,ff_cold --samples 6`` on commit 012b67b, and the CI run of c483e74). The cause in
 the circuit was not found.
+
+Ring node noise above the noise budget (open)
+---------------------------------------------
+
+The first model with noise (the model bench's .noise deck at tt and ss_hot) put the SNR with noise
+alone at about 73 dB at OSR 64, where the noise budget expected about 85 dB from the cells' thermal
+noise. The cells' own noise (2.2 pA/rtHz white) and the loads (4.1 pA/rtHz each) alone give about
+84 dB. The rest is the noise of each ring's bias and trim branches on its VG node, about 6.5 pA/rtHz
+referred to a cell below a pole near 18 MHz, which all eight cells of the ring share. It acts as
+noise on the ring's gain and carries the shaped quantisation noise outside the band and the tone
+into it. The merged mode falls from 87 to about 74.5 dB with it. A lower pole on VG (more capacitance
+or a filter between the trim DAC and the cells' gates) and quieter trim branches are the remedies to
+size next.

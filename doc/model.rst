@@ -75,6 +75,26 @@ rotation that difference becomes an image inside the band, which the SNDR counts
 the spectrum plot still scale each seed back exactly to the corner's trimmed full scales, so their
 SNDR with rotation leaves the trim residue out.
 
+Noise
+-----
+
+The model bench runs .noise at the corner on the cells with their outputs held, without KLU, and
+prints three densities: a cell's own output current noise (white level and 1/f corner), the noise
+that the bias and trim branches put on a ring's VG node, referred to a cell's current and common to
+the ring's eight cells (white level, 1/f corner and the node's pole), and one load resistor's
+current noise, which the bench checks against 4kT/R. The model draws seeded sequences from them: a
+sample is the mean current over the 10 ns clock period, so a white density S becomes a per-sample
+sigma of S sqrt(fs/2), and the 1/f parts and the ring's part behind its pole are shaped over the
+record. Each cell's noise takes its POL sign and goes to the channel its CH bit names, so the ring's
+common part acts as noise on the ring's gain. ngspice has no periodic noise analysis, so these
+figures are an estimate from .noise at the operating point.
+
+At tt the ring's common part, about 6.5 pA/rtHz a cell below a pole near 18 MHz and correlated over
+eight cells, limits the SNR with noise alone to about 73 dB. The cells' own noise and the loads alone
+would give about 84 dB. As gain noise it mixes the shaped quantisation noise outside the band and the
+tone into the band, which costs the merged mode most. The SNDR with noise is the median of the first
+five trimmed seeds, and the bench prints the same five seeds' SNDR without noise beside it.
+
 Running it
 ----------
 

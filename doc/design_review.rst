@@ -267,9 +267,9 @@ Review of the signed-off design
 The design that met every locked row was read again as a designer would, with operating points over
 every code at ss_hot, settle decks with the source nodes saved, a split-reset copy of the RTL,
 OpenSTA on the routed netlist and a power replay. A second review read the plan for the merged
-selection mode and these repairs. The merged and thermometer modes, the model's noise, dynamic
-error and trim residue (R1, R4, N1, E1, E3 and E5) are the next stage of the design and are not
-built yet.
+selection mode and these repairs. The model now trims every seed (R1), carries noise (N1) and
+models the merged and thermometer selections; the dynamic error (E3), the I/Q path mismatch from a
+simulation (R4) and the modes in the controller's RTL (E1, E5) are not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -335,6 +335,35 @@ built yet.
        distance from the pointer with the code instead of a rotated mask.
      - ``whole`` bench, row power, which counts the replay with the routed netlist's typical delays
        (0.455 mW in the CI run of 8b2f151; 0.403 mW with zero delay).
+   * - R1
+     - The model's seeds were scaled back exactly to the corner's trimmed full scale, so the SNDR with
+       rotation (about 94 dB) never saw the trim's 0.25 % steps or the offset residue, which the ring
+       swap turns into an image inside the band.
+     - the headline figure overstated the product
+     - Each seed is trimmed by the controller's cycle reference with the corner's offsets in both
+       input orders and keeps its own ring difference; image_dbc is the worst seed's; the raw
+       reduction and the SNDR with the image counted are printed beside the row.
+     - ``model`` bench at every corner (CI run of a14d86e: SNDR with rotation 65.5, 65.5, 62.7 and
+       67.2 dB, worst ring difference 0.41 %, image -53.3 dBc at worst); ``tests/test_model.py``:
+       a ring at a half step, one half step of offset in one order, offsets of both signs, a railed
+       search with FAULT.
+   * - N1
+     - The model had no noise.
+     - the model's SNDR was not the circuit's
+     - A .noise deck in the model bench gives a cell's own noise, the ring's common noise on VG and
+       a load's noise (checked against 4kT/R); the model applies them as seeded sequences.
+     - ``model`` bench; ``tests/test_model.py``: the floor against a hand calculation, the 1/f rise,
+       fixed seeds, noise off leaving every figure alone. The ring's common noise limits the SNR to
+       about 73 dB at tt (Design failures, "Ring node noise above the noise budget"), which is open.
+   * - E5 (model)
+     - The merged mode had no cycle reference to check an RTL against.
+     - blocks the merged mode
+     - ``Merged`` in the controller's cycle reference: eight I/Q pairs under seven blocks, fifteen
+       first-order fs/4 shapers, each part of s nearest the state within Eqs. (9) to (11) of the tree
+       DAC paper, ties on a toggle.
+     - ``tests/test_controller.py``: every state reachable from reset within +-1 (blocks) and +-2
+       (pairs), 100,000 random samples realising the codes with eight cells a channel and one I and
+       one Q cell a pair; ``model`` bench prints the merged and thermometer modes' figures.
    * - E2
      - A comparator held in reset at rest would load OUTIP with its 400 fF input pair and take
        settling at ss_hot from 0.047 to about 0.45 LSB.

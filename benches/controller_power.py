@@ -14,7 +14,7 @@ ROUTED_NETLIST = flow.stage_folders(ROOT / "build/flow")["results"] / "6_final.v
 ROUTED_SPEF = ROUTED_NETLIST.with_suffix(".spef")
 CELL_MODELS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog"
 LIBERTY = "ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib"
-PORTS = {"clk": 1, "rst_n": 1, "en": 1, "di": 4, "dq": 4, "comp": 1}
+PORTS = {"clk": 1, "rst_n": 1, "en": 1, "di": 4, "dq": 4, "mode": 2, "comp": 1}
 OUTPUTS = {"ch": 16, "pol": 16, "trim1": 6, "trim2": 6, "cmpclk": 1, "swap": 1, "drven": 1, "refen": 1, "ready": 1, "fault": 1}
 
 

@@ -19,6 +19,9 @@ IDLE_CH = 0x00FF
 IDLE_POL = 0x0F0F
 TRIM_SELECTION = {1: (0x00FF, 0x0FFF), 2: (0xFF00, 0xFF0F)}
 
+# MODE codes; 3 selects rotation
+ROTATION, MERGED, THERMOMETER = 0, 1, 2
+
 
 @dataclass
 class Ring:
@@ -185,9 +188,13 @@ def trim_word(half_steps):
 class Controller:
     """Registers its outputs on each falling clock edge, as the RTL does.
 
-    The selection registers (CH, POL and the rotation) and the trim registers leave reset on
-    different edges, and the selection follows the trim state as it stood before the edge.
+    The selection registers (CH, POL and the mode's state) and the trim registers leave reset on
+    different edges, and the selection follows the trim state as it stood before the edge. MODE is
+    taken with the codes, and a sample in a mode other than the last sample's starts that mode from
+    its reset state.
     """
+
+    SELECTIONS = {ROTATION: Rotation, MERGED: Merged, THERMOMETER: Thermometer}
 
     def __init__(self):
         self.release = [0] * (RELEASE_EDGES + 1)
@@ -197,7 +204,8 @@ class Controller:
         self.out = Outputs()
         self.phase = "idle"
         self.count = 0
-        self.rotation = Rotation()
+        self.mode = ROTATION
+        self.selection = Rotation()
         self.search = None
 
     def ring_under_trim(self):
@@ -206,7 +214,7 @@ class Controller:
     def trial_code(self):
         return self.search["trial"] if self.search else TRIM_MID
 
-    def edge(self, rst_n, en, di, dq, comp):
+    def edge(self, rst_n, en, di, dq, comp, mode=ROTATION):
         if not rst_n:
             self.release = [0] * (RELEASE_EDGES + 1)
             self.reset()
@@ -227,10 +235,13 @@ class Controller:
         # Selection registers
         if selection_free:
             if not en:
-                self.rotation = Rotation()
+                self.mode, self.selection = ROTATION, Rotation()
                 self.out.ch, self.out.pol = IDLE_CH, IDLE_POL
             elif sample:
-                self.out.ch, self.out.pol = self.rotation.sample(di, dq)
+                mode = mode if mode in self.SELECTIONS else ROTATION
+                if mode != self.mode:
+                    self.mode, self.selection = mode, self.SELECTIONS[mode]()
+                self.out.ch, self.out.pol = self.selection.sample(di, dq)
             elif phase == "idle":
                 self.out.ch, self.out.pol = IDLE_CH, IDLE_POL
             else:

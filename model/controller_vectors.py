@@ -8,9 +8,10 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from controller import APPLY_CYCLES, DECISION_CYCLES, FAULT_SPREAD, SETTLE_CYCLES, Controller  # noqa: E402
+from controller import (APPLY_CYCLES, DECISION_CYCLES, FAULT_SPREAD, MERGED, ROTATION, SETTLE_CYCLES,  # noqa: E402
+                        THERMOMETER, Controller)
 
-FIELDS = "rst_n en di dq comp ch pol trim1 trim2 cmpclk swap drven refen ready fault".split()
+FIELDS = "rst_n en di dq comp mode ch pol trim1 trim2 cmpclk swap drven refen ready fault".split()
 TRIM_CYCLES = SETTLE_CYCLES + 20 * DECISION_CYCLES + APPLY_CYCLES + 4
 
 
@@ -37,12 +38,12 @@ class Writer:
         self.controller = Controller()
         self.lines = []
 
-    def run(self, cases, comparator, rst_n=1, en=1):
+    def run(self, cases, comparator, rst_n=1, en=1, mode=ROTATION):
         """cases: a list of (di, dq) pairs, one each cycle."""
         for di, dq in cases:
             comp = comparator.decide(self.controller)
-            out = self.controller.edge(rst_n, en, di, dq, comp)
-            values = [rst_n, en, di, dq, comp, out.ch, out.pol, out.trim1, out.trim2,
+            out = self.controller.edge(rst_n, en, di, dq, comp, mode)
+            values = [rst_n, en, di, dq, comp, mode, out.ch, out.pol, out.trim1, out.trim2,
                       out.cmpclk, out.swap, out.drven, out.refen, out.ready, out.fault]
             self.lines.append(" ".join(f"{value:x}" for value in values))
 
@@ -54,6 +55,69 @@ def fs4_stream(cycles, amplitude=3.5):
     """Codes of an fs/4 complex tone: I follows cos, Q follows sin, around mid scale."""
     pattern = [(1, 0), (0, 1), (-1, 0), (0, -1)]
     return [(round(4 + amplitude * pattern[n % 4][0]), round(4 + amplitude * pattern[n % 4][1])) for n in range(cycles)]
+
+
+def random_codes(generator, cycles, top=8):
+    return [(generator.randrange(top + 1), generator.randrange(top + 1)) for _ in range(cycles)]
+
+
+def modes(writer, generator):
+    """Every MODE, its changes in operation and across the trim, and EN dropped in each."""
+    idle = Comparator()
+
+    # Trim in merged mode: MODE has no bearing until the first sample
+    writer.comment("modes: trim with MODE merged, then merged from its reset state")
+    writer.run([(4, 4)] * 3, idle, en=0, mode=MERGED)
+    writer.run([(4, 4)] * TRIM_CYCLES, Comparator((16.4, 15.1), 0.6), mode=MERGED)
+    if not writer.controller.out.ready:
+        raise SystemExit("the trim in merged mode does not raise READY")
+    writer.run([(8, 0), (4, 4), (0, 8), (8, 8), (0, 0)], idle, mode=MERGED)
+
+    writer.comment("modes: merged, random codes 0 to 8 and fs/4 streams")
+    writer.run(random_codes(generator, 400), idle, mode=MERGED)
+    writer.run(fs4_stream(32) + fs4_stream(32, 4.0), idle, mode=MERGED)
+    writer.comment("modes: merged, codes above 8 are taken as 8")
+    writer.run([(generator.randrange(16), generator.randrange(16)) for _ in range(60)], idle, mode=MERGED)
+
+    writer.comment("modes: thermometer, random codes 0 to 15 and both full scales")
+    writer.run([(generator.randrange(16), generator.randrange(16)) for _ in range(40)], idle, mode=THERMOMETER)
+    writer.run([(0, 0), (8, 8), (0, 8), (8, 0)], idle, mode=THERMOMETER)
+
+    # Mode changes in operation, each back to a mode that then starts afresh
+    writer.comment("modes: changes in operation, runs of 1 to 24 samples")
+    order = [ROTATION, MERGED, ROTATION, THERMOMETER, MERGED, THERMOMETER, ROTATION, MERGED, 3, MERGED, 3, THERMOMETER, 3]
+    for mode in order:
+        writer.run(random_codes(generator, generator.randrange(1, 25)), idle, mode=mode)
+    writer.comment("modes: one-sample changes")
+    for mode in [MERGED, ROTATION, MERGED, THERMOMETER, MERGED, MERGED, 3, THERMOMETER, ROTATION, MERGED, ROTATION]:
+        writer.run(random_codes(generator, 1), idle, mode=mode)
+    writer.comment("modes: MODE drawn at random every sample")
+    for _ in range(120):
+        writer.run(random_codes(generator, 1), idle, mode=generator.randrange(4))
+
+    # EN dropped in each mode; MODE changes while EN is low and during the trim
+    for mode, trim_mode in ((MERGED, MERGED), (THERMOMETER, ROTATION), (ROTATION, MERGED), (3, THERMOMETER)):
+        writer.comment(f"modes: EN dropped in mode {mode}, trim in mode {trim_mode}, then mode {mode}")
+        writer.run(random_codes(generator, 12), idle, mode=mode)
+        writer.run([(4, 4)] * 2, idle, en=0, mode=mode)
+        writer.run([(4, 4)] * 2, idle, en=0, mode=trim_mode)
+        writer.run([(4, 4)] * TRIM_CYCLES, Comparator((15.8, 16.7), -0.9), mode=trim_mode)
+        writer.run(random_codes(generator, 3), idle, mode=trim_mode)
+        writer.run(random_codes(generator, 20, 15), idle, mode=mode)
+
+    writer.comment("modes: EN dropped during the trim and mid-stream in merged mode")
+    writer.run([(4, 4)] * 40, Comparator((16.2, 15.9), 0.4), mode=MERGED)
+    writer.run([(4, 4)] * 2, idle, en=0, mode=MERGED)
+    writer.run([(4, 4)] * TRIM_CYCLES, Comparator((16.2, 15.9), 0.4), mode=MERGED)
+    writer.run(random_codes(generator, 30), idle, mode=MERGED)
+    writer.run([(4, 4)], idle, en=0, mode=MERGED)
+    writer.run([(4, 4)] * TRIM_CYCLES, Comparator((16.2, 15.9), 0.4), mode=MERGED)
+    writer.run(fs4_stream(24), idle, mode=MERGED)
+
+    writer.comment("modes: reset in merged mode, released with enable high")
+    writer.run([(4, 4)] * 2, idle, rst_n=0, mode=MERGED)
+    writer.run([(4, 4)] * TRIM_CYCLES, Comparator((16.6, 15.4), 0.8), mode=MERGED)
+    writer.run(random_codes(generator, 40), idle, mode=MERGED)
 
 
 def main(path):
@@ -126,6 +190,8 @@ def main(path):
         writer.run([(4, 4)] * length, idle, rst_n=0)
         writer.run([(4, 4)] * length, idle)
     writer.run([(4, 4)] * 6, idle)
+
+    modes(writer, random.Random(20261221))
 
     header = ["# Generated by model/controller_vectors.py from the cycle reference in model/controller.py; do not edit.",
               "# One row a falling clock edge: inputs before the edge, outputs after it, hexadecimal.",

@@ -48,9 +48,9 @@ def test_rtl_matches_reference(tmp_path):
 
 def test_bench_catches_a_changed_output(tmp_path):
     lines = VECTORS.read_text().splitlines()
-    index = next(number for number, line in enumerate(lines) if not line.startswith("#") and line.split()[13] == "1")
+    index = next(number for number, line in enumerate(lines) if not line.startswith("#") and line.split()[14] == "1")
     words = lines[index].split()
-    words[7] = format(int(words[7], 16) ^ 1, "x")
+    words[8] = format(int(words[8], 16) ^ 1, "x")
     lines[index] = " ".join(words)
     changed = tmp_path / "changed.txt"
     changed.write_text("\n".join(lines) + "\n")

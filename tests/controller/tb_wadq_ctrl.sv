@@ -5,6 +5,7 @@ module tb_wadq_ctrl;
 
   logic        clk = 1'b1;
   logic        rst_n, en, comp;
+  logic [1:0]  mode;
   logic [3:0]  di, dq;
   logic [15:0] ch, pol;
   logic [5:0]  trim1, trim2;
@@ -14,7 +15,7 @@ module tb_wadq_ctrl;
 
   integer file, status, row, failures, unknowns;
   string  line, path;
-  logic [15:0] x_rst_n, x_en, x_di, x_dq, x_comp, x_ch, x_pol, x_trim1, x_trim2;
+  logic [15:0] x_rst_n, x_en, x_di, x_dq, x_comp, x_mode, x_ch, x_pol, x_trim1, x_trim2;
   logic [15:0] x_cmpclk, x_swap, x_drven, x_refen, x_ready, x_fault;
   logic [63:0] got, want;
 
@@ -33,16 +34,16 @@ module tb_wadq_ctrl;
     row = 0;
     failures = 0;
     unknowns = 0;
-    {rst_n, en, comp, di, dq} = '0;
+    {rst_n, en, comp, di, dq, mode} = '0;
 
     while (!$feof(file)) begin
       status = $fgets(line, file);
       if (status == 0 || line.len() < 2 || line.substr(0, 0) == "#")
         continue;
-      status = $sscanf(line, "%h %h %h %h %h %h %h %h %h %h %h %h %h %h %h",
-                       x_rst_n, x_en, x_di, x_dq, x_comp, x_ch, x_pol, x_trim1, x_trim2,
+      status = $sscanf(line, "%h %h %h %h %h %h %h %h %h %h %h %h %h %h %h %h",
+                       x_rst_n, x_en, x_di, x_dq, x_comp, x_mode, x_ch, x_pol, x_trim1, x_trim2,
                        x_cmpclk, x_swap, x_drven, x_refen, x_ready, x_fault);
-      if (status != 15) begin
+      if (status != 16) begin
         $display("controller: unreadable vector line: %s", line);
         $fatal(1);
       end
@@ -55,6 +56,7 @@ module tb_wadq_ctrl;
       di    = x_di[3:0];
       dq    = x_dq[3:0];
       comp  = x_comp[0];
+      mode  = x_mode[1:0];
       @(negedge clk);
       #2;
       got  = {ch, pol, trim1, trim2, cmpclk, swap, drven, refen, ready, fault};

@@ -17,6 +17,7 @@ module tb_wadq_ctrl_release;
   logic        clk = 1'b1;
   logic        rst_n = 1'b0;
   logic        en = 1'b1;
+  logic [1:0]  mode = 2'd0;
   logic        comp = 1'b0;
   logic [3:0]  di = 4'd4;
   logic [3:0]  dq = 4'd4;

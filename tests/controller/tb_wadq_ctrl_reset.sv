@@ -5,6 +5,7 @@ module tb_wadq_ctrl_reset;
 
   logic        clk = 1'b1;
   logic        rst_n, en, comp;
+  logic [1:0]  mode;
   logic [3:0]  di, dq;
   logic [15:0] ch, pol;
   logic [5:0]  trim1, trim2;
@@ -18,6 +19,7 @@ module tb_wadq_ctrl_reset;
   integer checks, unknowns;
   logic [63:0] outputs;
   logic [2:0]  release_registers;
+  integer      merged_unknowns;
 
   always #5 clk = ~clk;
 
@@ -34,6 +36,16 @@ module tb_wadq_ctrl_reset;
         unknowns = unknowns + 1;
     if ($isunknown(release_registers))
       $display("reset: unknown release register after %s at %0t ns: %b", step, $time, release_registers);
+
+    // Merged registers: seven block shapers, eight pair shapers, the merged CH and its select
+    merged_unknowns = $countbits({dut.merged_ch, dut.merged_on}, 1'bx, 1'bz);
+    for (int block = 0; block < 7; block++)
+      merged_unknowns += $countbits({dut.block_i[block], dut.block_q[block], dut.block_toggle_low[block]}, 1'bx, 1'bz);
+    for (int pair = 0; pair < 8; pair++)
+      merged_unknowns += $countbits({dut.pair_u[pair], dut.pair_w[pair]}, 1'bx, 1'bz);
+    unknowns = unknowns + merged_unknowns;
+    if (merged_unknowns != 0)
+      $display("reset: %0d unknown merged register bits after %s at %0t ns", merged_unknowns, step, $time);
     if ($isunknown(outputs) && unknowns <= 58)
       $display("reset: unknown output after %s at %0t ns: ch %b pol %b trim %b %b cmpclk %b swap %b drven %b refen %b ready %b fault %b",
                step, $time, ch, pol, trim1, trim2, cmpclk, swap, drven, refen, ready, fault);
@@ -70,7 +82,7 @@ module tb_wadq_ctrl_reset;
 
     // Power-up: reset asserted before the first edge, every other input unknown
     rst_n = 1'b0;
-    {en, comp, di, dq} = 'x;
+    {en, comp, di, dq, mode} = 'x;
     #1;
     check("power-up");
     check_edges("power-up", 4);
@@ -80,7 +92,7 @@ module tb_wadq_ctrl_reset;
     #1;
     rst_n = 1'b1;
     en    = 1'b0;
-    {comp, di, dq} = '0;
+    {comp, di, dq, mode} = '0;
     check_edges("release", 3);
 
     // Enable with known inputs, through the trim and into normal operation
@@ -95,7 +107,7 @@ module tb_wadq_ctrl_reset;
     @(posedge clk);
     #1;
     rst_n = 1'b0;
-    {en, comp, di, dq} = 'x;
+    {en, comp, di, dq, mode} = 'x;
     #1;
     check("reset in operation");
     check_edges("reset in operation", 3);
@@ -105,6 +117,7 @@ module tb_wadq_ctrl_reset;
     #1;
     en = 1'b1;
     {comp, di, dq} = '0;
+    mode = 2'd1;
     check_edges("reset with enable high", 2);
     @(posedge clk);
     #1;

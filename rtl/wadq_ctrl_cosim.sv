@@ -11,12 +11,14 @@ module wadq_ctrl_cosim (
   logic [5:0]  trim1, trim2;
   logic        cmpclk, swap, drven, refen, ready, fault;
 
+  // The drivers take one CH a ring, so the whole circuit runs in rotation
   wadq_ctrl ctrl (
     .clk   (pins_in[0]),
     .rst_n (pins_in[1]),
     .en    (pins_in[2]),
     .di    (pins_in[6:3]),
     .dq    (pins_in[10:7]),
+    .mode  (2'd0),
     .comp  (pins_in[11]),
     .*
   );

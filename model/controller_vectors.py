@@ -8,7 +8,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from controller import (APPLY_CYCLES, DECISION_CYCLES, FAULT_SPREAD, MERGED, ROTATION, SETTLE_CYCLES,  # noqa: E402
+from controller import (APPLY_CYCLES, DECISION_CYCLES, FAULT_SPREAD, ROTATION, SETTLE_CYCLES,  # noqa: E402
                         THERMOMETER, Controller)
 
 FIELDS = "rst_n en di dq comp mode ch pol trim1 trim2 cmpclk swap drven refen ready fault".split()
@@ -62,41 +62,37 @@ def random_codes(generator, cycles, top=8):
 
 
 def modes(writer, generator):
-    """Every MODE, its changes in operation and across the trim, and EN dropped in each."""
+    """Rotation and thermometer selection, their changes in operation and across the trim, and EN dropped in each.
+
+    MODE 1, the merged mode, is left out: the RTL does not build it and selects rotation there.
+    """
     idle = Comparator()
 
-    # Trim in merged mode: MODE has no bearing until the first sample
-    writer.comment("modes: trim with MODE merged, then merged from its reset state")
-    writer.run([(4, 4)] * 3, idle, en=0, mode=MERGED)
-    writer.run([(4, 4)] * TRIM_CYCLES, Comparator((16.4, 15.1), 0.6), mode=MERGED)
+    # Trim in thermometer mode: MODE has no bearing until the first sample
+    writer.comment("modes: trim with MODE thermometer, then thermometer from the first sample")
+    writer.run([(4, 4)] * 3, idle, en=0, mode=THERMOMETER)
+    writer.run([(4, 4)] * TRIM_CYCLES, Comparator((16.4, 15.1), 0.6), mode=THERMOMETER)
     if not writer.controller.out.ready:
-        raise SystemExit("the trim in merged mode does not raise READY")
-    writer.run([(8, 0), (4, 4), (0, 8), (8, 8), (0, 0)], idle, mode=MERGED)
+        raise SystemExit("the trim in thermometer mode does not raise READY")
 
-    writer.comment("modes: merged, random codes 0 to 8 and fs/4 streams")
-    writer.run(random_codes(generator, 400), idle, mode=MERGED)
-    writer.run(fs4_stream(32) + fs4_stream(32, 4.0), idle, mode=MERGED)
-    writer.comment("modes: merged, codes above 8 are taken as 8")
-    writer.run([(generator.randrange(16), generator.randrange(16)) for _ in range(60)], idle, mode=MERGED)
+    writer.comment("modes: thermometer, random codes 0 to 15, both full scales and an fs/4 stream")
+    writer.run([(generator.randrange(16), generator.randrange(16)) for _ in range(60)], idle, mode=THERMOMETER)
+    writer.run([(0, 0), (8, 8), (0, 8), (8, 0)] + fs4_stream(16), idle, mode=THERMOMETER)
 
-    writer.comment("modes: thermometer, random codes 0 to 15 and both full scales")
-    writer.run([(generator.randrange(16), generator.randrange(16)) for _ in range(40)], idle, mode=THERMOMETER)
-    writer.run([(0, 0), (8, 8), (0, 8), (8, 0)], idle, mode=THERMOMETER)
-
-    # Mode changes in operation, each back to a mode that then starts afresh
+    # Mode changes in operation; rotation starts afresh after each thermometer run, and code 3 is rotation
     writer.comment("modes: changes in operation, runs of 1 to 24 samples")
-    order = [ROTATION, MERGED, ROTATION, THERMOMETER, MERGED, THERMOMETER, ROTATION, MERGED, 3, MERGED, 3, THERMOMETER, 3]
+    order = [ROTATION, THERMOMETER, ROTATION, 3, THERMOMETER, 3, ROTATION, THERMOMETER, ROTATION, 3, ROTATION]
     for mode in order:
         writer.run(random_codes(generator, generator.randrange(1, 25)), idle, mode=mode)
     writer.comment("modes: one-sample changes")
-    for mode in [MERGED, ROTATION, MERGED, THERMOMETER, MERGED, MERGED, 3, THERMOMETER, ROTATION, MERGED, ROTATION]:
+    for mode in [THERMOMETER, ROTATION, THERMOMETER, 3, THERMOMETER, THERMOMETER, ROTATION, 3, THERMOMETER, ROTATION]:
         writer.run(random_codes(generator, 1), idle, mode=mode)
-    writer.comment("modes: MODE drawn at random every sample")
+    writer.comment("modes: MODE drawn at random from 0, 2 and 3 every sample")
     for _ in range(120):
-        writer.run(random_codes(generator, 1), idle, mode=generator.randrange(4))
+        writer.run(random_codes(generator, 1, 15), idle, mode=generator.choice([ROTATION, THERMOMETER, 3]))
 
     # EN dropped in each mode; MODE changes while EN is low and during the trim
-    for mode, trim_mode in ((MERGED, MERGED), (THERMOMETER, ROTATION), (ROTATION, MERGED), (3, THERMOMETER)):
+    for mode, trim_mode in ((THERMOMETER, THERMOMETER), (THERMOMETER, ROTATION), (ROTATION, THERMOMETER), (3, THERMOMETER)):
         writer.comment(f"modes: EN dropped in mode {mode}, trim in mode {trim_mode}, then mode {mode}")
         writer.run(random_codes(generator, 12), idle, mode=mode)
         writer.run([(4, 4)] * 2, idle, en=0, mode=mode)
@@ -105,19 +101,19 @@ def modes(writer, generator):
         writer.run(random_codes(generator, 3), idle, mode=trim_mode)
         writer.run(random_codes(generator, 20, 15), idle, mode=mode)
 
-    writer.comment("modes: EN dropped during the trim and mid-stream in merged mode")
-    writer.run([(4, 4)] * 40, Comparator((16.2, 15.9), 0.4), mode=MERGED)
-    writer.run([(4, 4)] * 2, idle, en=0, mode=MERGED)
-    writer.run([(4, 4)] * TRIM_CYCLES, Comparator((16.2, 15.9), 0.4), mode=MERGED)
-    writer.run(random_codes(generator, 30), idle, mode=MERGED)
-    writer.run([(4, 4)], idle, en=0, mode=MERGED)
-    writer.run([(4, 4)] * TRIM_CYCLES, Comparator((16.2, 15.9), 0.4), mode=MERGED)
-    writer.run(fs4_stream(24), idle, mode=MERGED)
+    writer.comment("modes: EN dropped during the trim and mid-stream in thermometer mode")
+    writer.run([(4, 4)] * 40, Comparator((16.2, 15.9), 0.4), mode=THERMOMETER)
+    writer.run([(4, 4)] * 2, idle, en=0, mode=THERMOMETER)
+    writer.run([(4, 4)] * TRIM_CYCLES, Comparator((16.2, 15.9), 0.4), mode=THERMOMETER)
+    writer.run(random_codes(generator, 30), idle, mode=THERMOMETER)
+    writer.run([(4, 4)], idle, en=0, mode=THERMOMETER)
+    writer.run([(4, 4)] * TRIM_CYCLES, Comparator((16.2, 15.9), 0.4), mode=ROTATION)
+    writer.run(fs4_stream(24), idle, mode=ROTATION)
 
-    writer.comment("modes: reset in merged mode, released with enable high")
-    writer.run([(4, 4)] * 2, idle, rst_n=0, mode=MERGED)
-    writer.run([(4, 4)] * TRIM_CYCLES, Comparator((16.6, 15.4), 0.8), mode=MERGED)
-    writer.run(random_codes(generator, 40), idle, mode=MERGED)
+    writer.comment("modes: reset in thermometer mode, released with enable high")
+    writer.run([(4, 4)] * 2, idle, rst_n=0, mode=THERMOMETER)
+    writer.run([(4, 4)] * TRIM_CYCLES, Comparator((16.6, 15.4), 0.8), mode=THERMOMETER)
+    writer.run(random_codes(generator, 40), idle, mode=THERMOMETER)
 
 
 def main(path):

@@ -36,8 +36,7 @@ module wadq_ctrl #(
   localparam logic [15:0] CH_RING2  = 16'hff00;
   localparam logic [15:0] POL_RING2 = 16'hff0f;
 
-  // Selection modes; code 3 selects rotation
-  localparam logic [1:0]  MODE_MERGED      = 2'd1;
+  // Selection modes; the merged mode is not built, so codes 1 and 3 select rotation
   localparam logic [1:0]  MODE_THERMOMETER = 2'd2;
 
   // Decision cycles: CMPCLK rises at cycle 4 and COMP is taken at cycle 6, a full period later
@@ -59,7 +58,6 @@ module wadq_ctrl #(
   logic [2:0] ring2_pointer;
   logic       sample;
   logic       rotation_sample;
-  logic       merged_sample;
   logic       thermometer_sample;
 
   // Codes above full scale
@@ -100,9 +98,8 @@ module wadq_ctrl #(
     run_ring2_serves_i = ring1_forward == ring2_forward;
     run_ring1_code     = run_ring2_serves_i ? dq : di;
     run_ring2_code     = run_ring2_serves_i ? di : dq;
-    merged_sample      = en && sample && mode == MODE_MERGED;
     thermometer_sample = sample && mode == MODE_THERMOMETER;
-    rotation_sample    = sample && !merged_sample && !thermometer_sample;
+    rotation_sample    = sample && !thermometer_sample;
   end
 
   // Thermometer: cells 0 to m - 1 to +
@@ -112,116 +109,6 @@ module wadq_ctrl #(
       cells[slot] = code > 4'(slot);
     return cells;
   endfunction
-
-  // Merged complex DAC
-  // A tree of seven blocks above eight pairs; pair k holds cell k of each ring. Every shaper keeps
-  // its state v and a tie toggle, and steps as v(n + 1) = j (v(n) - s(n)). A block's parts stay
-  // within -1 to 1 and take two bits each, with the toggle in a fifth. A pair's parts stay within
-  // -2 to 2 on i + q even; they are kept as u = (i + q) / 2 and w = (i - q) / 2, each within -1 to
-  // 1, and the toggle is stored only where w is 0, as w's spare code 2'b10. Elsewhere the toggle
-  // follows from u and w (sign of u, or of -w where u is 0) in every state reachable from reset.
-  localparam int BLOCKS = 7;
-  localparam int PAIRS  = 8;
-
-  logic signed [1:0] block_i [BLOCKS];
-  logic signed [1:0] block_q [BLOCKS];
-  logic              block_toggle_low [BLOCKS];
-  logic signed [1:0] pair_u [PAIRS];
-  logic        [1:0] pair_w [PAIRS];
-  logic        [7:0] merged_ch;
-  logic              merged_on;
-
-  logic signed [1:0] block_i_next [BLOCKS];
-  logic signed [1:0] block_q_next [BLOCKS];
-  logic              block_toggle_low_next [BLOCKS];
-  logic signed [1:0] pair_u_next [PAIRS];
-  logic        [1:0] pair_w_next [PAIRS];
-  logic        [7:0] merged_ch_next;
-  logic       [15:0] merged_pol;
-
-  // Limiter ties: a part of the other parity than its count, where the halves leave room
-  function automatic logic tied(input logic signed [1:0] state, input logic [3:0] count, input logic [3:0] size);
-    return count != 4'd0 && count != size && state[0] != count[0];
-  endfunction
-
-  // Limiter of one part: the value of the count's parity within +-min(x, size - x) nearest to the state
-  // With the state within -1 to 1, a tie is the only case where the nearest value differs from the
-  // state, and a part whose count is 0 or size is 0.
-  function automatic logic signed [2:0] limit(input logic signed [1:0] state, input logic [3:0] count,
-                                              input logic [3:0] size, input logic side_low);
-    if (count == 4'd0 || count == size)
-      return 3'sd0;
-    if (tied(state, count, size))
-      return 3'(state) + (side_low ? -3'sd1 : 3'sd1);
-    return 3'(state);
-  endfunction
-
-  always_comb begin
-    logic [3:0]        count_i [2 * BLOCKS + 1];
-    logic [3:0]        count_q [2 * BLOCKS + 1];
-    logic [3:0]        size;
-    logic signed [2:0] s_i, s_q;
-    logic              toggle_low, tie_i, tie_q;
-    logic              slope_up, negative, tie, toggle;
-    logic signed [1:0] u, w, lean;
-    logic signed [2:0] next_w;
-
-    // Split the codes down the tree, top block first
-    count_i[0] = clamp(di);
-    count_q[0] = clamp(dq);
-    for (int block = 0; block < BLOCKS; block++) begin
-      size = block == 0 ? 4'd8 : block < 3 ? 4'd4 : 4'd2;
-      toggle_low = block_toggle_low[block];
-
-      // I part first, then Q, each taking the toggle at a tie
-      tie_i = tied(block_i[block], count_i[block], size);
-      s_i   = limit(block_i[block], count_i[block], size, toggle_low);
-      if (tie_i)
-        toggle_low = !toggle_low;
-      tie_q = tied(block_q[block], count_q[block], size);
-      s_q   = limit(block_q[block], count_q[block], size, toggle_low);
-      if (tie_q)
-        toggle_low = !toggle_low;
-
-      count_i[2 * block + 1] = 4'((5'(count_i[block]) + 5'(s_i)) >> 1);
-      count_q[2 * block + 1] = 4'((5'(count_q[block]) + 5'(s_q)) >> 1);
-      count_i[2 * block + 2] = 4'((5'(count_i[block]) - 5'(s_i)) >> 1);
-      count_q[2 * block + 2] = 4'((5'(count_q[block]) - 5'(s_q)) >> 1);
-
-      block_i_next[block]         = 2'(s_q - 3'(block_q[block]));
-      block_q_next[block]         = 2'(3'(block_i[block]) - s_i);
-      block_toggle_low_next[block] = toggle_low;
-    end
-
-    // Split each pair into one I and one Q cell
-    for (int pair = 0; pair < PAIRS; pair++) begin
-      u        = pair_u[pair];
-      w        = pair_w[pair] == 2'b10 ? 2'sd0 : pair_w[pair];
-      toggle   = pair_w[pair] == 2'b10 ? 1'b0 : pair_w[pair] == 2'b00 ? 1'b1 :
-                 u != 2'sd0 ? !u[1] : w[1];
-      slope_up = count_i[BLOCKS + pair][0] != count_q[BLOCKS + pair][0];
-      lean     = slope_up ? u : w;
-      tie      = lean == 2'sd0;
-      negative = tie ? !toggle : lean[1];
-      if (tie)
-        toggle = !toggle;
-
-      // Step the state: slope +1 gives (w, s - u), slope -1 gives (w - s, -u)
-      if (slope_up) begin
-        pair_u_next[pair] = w;
-        next_w = (negative ? -3'sd1 : 3'sd1) - 3'(u);
-      end else begin
-        pair_u_next[pair] = 2'(3'(w) - (negative ? -3'sd1 : 3'sd1));
-        next_w = -3'(u);
-      end
-      pair_w_next[pair] = next_w == 3'sd0 && !toggle ? 2'b10 : 2'(next_w);
-
-      // Ring 1's cell serves I when the sign agrees with the I part
-      merged_ch_next[pair]  = negative != count_i[BLOCKS + pair][0];
-      merged_pol[pair]      = merged_ch_next[pair] ? count_i[BLOCKS + pair][0] : count_q[BLOCKS + pair][0];
-      merged_pol[pair + 8]  = merged_ch_next[pair] ? count_q[BLOCKS + pair][0] : count_i[BLOCKS + pair][0];
-    end
-  end
 
   // Decision of the running search
   logic       short_of_reference;
@@ -430,72 +317,6 @@ module wadq_ctrl #(
     end
   end
 
-  // Merged clock gate
-  // The shapers and the merged CH register run only while MERGED is taken, and for one edge after
-  // it, which returns them to their reset state for the next entry.
-  logic merged_clock_enable;
-  logic merged_clock;
-`ifndef WADQ_KIT_CLOCK_GATE
-  logic merged_enable_latched;
-`endif
-
-  assign merged_clock_enable = merged_on || mode == MODE_MERGED;
-
-`ifdef WADQ_KIT_CLOCK_GATE
-  sg13g2_lgcp_1 merged_gate (.CLK(selection_clock), .GATE(merged_clock_enable), .GCLK(merged_clock));
-`else
-  always_latch
-    if (!selection_clock)
-      merged_enable_latched = merged_clock_enable;
-
-  assign merged_clock = selection_clock & merged_enable_latched;
-`endif
-
-  // Merged state
-  always_ff @(posedge merged_clock or negedge selection_reset_n) begin
-    if (!selection_reset_n) begin
-      for (int block = 0; block < BLOCKS; block++) begin
-        block_i[block]          <= '0;
-        block_q[block]          <= '0;
-        block_toggle_low[block] <= 1'b0;
-      end
-      for (int pair = 0; pair < PAIRS; pair++) begin
-        pair_u[pair] <= '0;
-        pair_w[pair] <= '0;
-      end
-      merged_ch <= '1;
-    end else if (!merged_sample) begin
-      for (int block = 0; block < BLOCKS; block++) begin
-        block_i[block]          <= '0;
-        block_q[block]          <= '0;
-        block_toggle_low[block] <= 1'b0;
-      end
-      for (int pair = 0; pair < PAIRS; pair++) begin
-        pair_u[pair] <= '0;
-        pair_w[pair] <= '0;
-      end
-      merged_ch <= '1;
-    end else begin
-      for (int block = 0; block < BLOCKS; block++) begin
-        block_i[block]          <= block_i_next[block];
-        block_q[block]          <= block_q_next[block];
-        block_toggle_low[block] <= block_toggle_low_next[block];
-      end
-      for (int pair = 0; pair < PAIRS; pair++) begin
-        pair_u[pair] <= pair_u_next[pair];
-        pair_w[pair] <= pair_w_next[pair];
-      end
-      merged_ch <= merged_ch_next;
-    end
-  end
-
-  // Merged CH
-  // Each pair holds one I and one Q cell, so ring 2's CH is the complement of ring 1's in every
-  // mode. Outside the merged mode both rings follow the shared CH register, which stays one flop.
-  logic [15:0] selection_ch;
-
-  assign ch = merged_on ? {~merged_ch, merged_ch} : selection_ch;
-
   // Cell selection
   // During the trim the selection follows the trim's phase at every edge rather than being written
   // once, so that no single edge can lose it: ring 1 serves I at full scale and ring 2 Q at mid
@@ -507,43 +328,37 @@ module wadq_ctrl #(
       ring2_forward <= 1'b1;
       ring1_pointer <= '0;
       ring2_pointer <= '0;
-      merged_on     <= 1'b0;
-      selection_ch  <= CH_IDLE;
+      ch            <= CH_IDLE;
       pol           <= POL_IDLE;
     end else if (!en) begin
       ring1_forward <= 1'b0;
       ring2_forward <= 1'b1;
       ring1_pointer <= '0;
       ring2_pointer <= '0;
-      merged_on     <= 1'b0;
-      selection_ch  <= CH_IDLE;
+      ch            <= CH_IDLE;
       pol           <= POL_IDLE;
     end else if (rotation_sample) begin
       ring1_forward <= !ring2_forward;
       ring2_forward <= ring1_forward;
       ring1_pointer <= moved(ring1_pointer, ring1_forward, clamp(run_ring1_code));
       ring2_pointer <= moved(ring2_pointer, ring2_forward, clamp(run_ring2_code));
-      merged_on     <= 1'b0;
-      selection_ch  <= run_ring2_serves_i ? 16'hff00 : 16'h00ff;
+      ch            <= run_ring2_serves_i ? 16'hff00 : 16'h00ff;
       pol           <= {taken(ring2_pointer, ring2_forward, run_ring2_code),
                         taken(ring1_pointer, ring1_forward, run_ring1_code)};
-    end else if (sample) begin
-      // Other modes hold the rotation in its reset state for the next entry
+    end else if (thermometer_sample) begin
+      // Hold the rotation in its reset state for the next entry
       ring1_forward <= 1'b0;
       ring2_forward <= 1'b1;
       ring1_pointer <= '0;
       ring2_pointer <= '0;
-      merged_on     <= merged_sample;
-      selection_ch  <= CH_IDLE;
-      pol           <= merged_sample ? merged_pol : {thermometer(dq), thermometer(di)};
+      ch            <= CH_IDLE;
+      pol           <= {thermometer(dq), thermometer(di)};
     end else if (phase == IDLE) begin
-      merged_on    <= 1'b0;
-      selection_ch <= CH_IDLE;
-      pol          <= POL_IDLE;
+      ch  <= CH_IDLE;
+      pol <= POL_IDLE;
     end else begin
-      merged_on    <= 1'b0;
-      selection_ch <= second_ring ? CH_RING2 : CH_RING1;
-      pol          <= second_ring ? POL_RING2 : POL_RING1;
+      ch  <= second_ring ? CH_RING2 : CH_RING1;
+      pol <= second_ring ? POL_RING2 : POL_RING1;
     end
   end
 

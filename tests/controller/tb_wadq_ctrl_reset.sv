@@ -19,7 +19,6 @@ module tb_wadq_ctrl_reset;
   integer checks, unknowns;
   logic [63:0] outputs;
   logic [2:0]  release_registers;
-  integer      merged_unknowns;
 
   always #5 clk = ~clk;
 
@@ -36,16 +35,6 @@ module tb_wadq_ctrl_reset;
         unknowns = unknowns + 1;
     if ($isunknown(release_registers))
       $display("reset: unknown release register after %s at %0t ns: %b", step, $time, release_registers);
-
-    // Merged registers: seven block shapers, eight pair shapers, the merged CH and its select
-    merged_unknowns = $countbits({dut.merged_ch, dut.merged_on}, 1'bx, 1'bz);
-    for (int block = 0; block < 7; block++)
-      merged_unknowns += $countbits({dut.block_i[block], dut.block_q[block], dut.block_toggle_low[block]}, 1'bx, 1'bz);
-    for (int pair = 0; pair < 8; pair++)
-      merged_unknowns += $countbits({dut.pair_u[pair], dut.pair_w[pair]}, 1'bx, 1'bz);
-    unknowns = unknowns + merged_unknowns;
-    if (merged_unknowns != 0)
-      $display("reset: %0d unknown merged register bits after %s at %0t ns", merged_unknowns, step, $time);
     if ($isunknown(outputs) && unknowns <= 58)
       $display("reset: unknown output after %s at %0t ns: ch %b pol %b trim %b %b cmpclk %b swap %b drven %b refen %b ready %b fault %b",
                step, $time, ch, pol, trim1, trim2, cmpclk, swap, drven, refen, ready, fault);
@@ -117,7 +106,7 @@ module tb_wadq_ctrl_reset;
     #1;
     en = 1'b1;
     {comp, di, dq} = '0;
-    mode = 2'd1;
+    mode = 2'd2;
     check_edges("reset with enable high", 2);
     @(posedge clk);
     #1;

@@ -14,9 +14,9 @@ set_timing_derate -late 1.05
 set_driving_cell -lib_cell sg13g2_buf_4 -pin X [all_inputs]
 set_load 0.010 [all_outputs]
 
-# Quantiser codes and enable, launched on the rising edge and sampled on the falling edge
-set_input_delay -clock clk -max 2.0 [get_ports {di[*] dq[*] en}]
-set_input_delay -clock clk -min 0.5 [get_ports {di[*] dq[*] en}]
+# Quantiser codes, MODE and enable, launched on the rising edge and sampled on the falling edge
+set_input_delay -clock clk -max 2.0 [get_ports {di[*] dq[*] mode[*] en}]
+set_input_delay -clock clk -min 0.5 [get_ports {di[*] dq[*] mode[*] en}]
 
 # Outputs launched on the falling edge, taken by the drivers' registers on the next rising edge
 set_output_delay -clock clk -max 1.0 [all_outputs]

@@ -57,8 +57,6 @@ module wadq_ctrl #(
   logic [2:0] ring1_pointer;
   logic [2:0] ring2_pointer;
   logic       sample;
-  logic       rotation_sample;
-  logic       thermometer_sample;
 
   // Codes above full scale
   function automatic logic [3:0] clamp(input logic [3:0] code);
@@ -89,26 +87,29 @@ module wadq_ctrl #(
   // The ring that served Q serves I next. The directions run through a cycle of four samples, in
   // which the ring that serves I reverses and the other carries on, so the two directions also tell
   // which ring serves I.
+  // Thermometer selection is a rotation sample with both pointers at 0, both rings forward and ring 1
+  // on I, so it shares the rotation's selection logic rather than add a multiplexer and comparators
+  // that would switch with the codes in rotation.
+  logic       thermometer;
   logic       run_ring2_serves_i;
   logic [3:0] run_ring1_code;
   logic [3:0] run_ring2_code;
+  logic [2:0] run_ring1_pointer;
+  logic [2:0] run_ring2_pointer;
+  logic       run_ring1_forward;
+  logic       run_ring2_forward;
 
   always_comb begin
     sample             = phase == RUN || phase == APPLY && count == 4'(APPLY_CYCLES - 1);
-    run_ring2_serves_i = ring1_forward == ring2_forward;
+    thermometer        = mode == MODE_THERMOMETER;
+    run_ring2_serves_i = ring1_forward == ring2_forward && !thermometer;
     run_ring1_code     = run_ring2_serves_i ? dq : di;
     run_ring2_code     = run_ring2_serves_i ? di : dq;
-    thermometer_sample = sample && mode == MODE_THERMOMETER;
-    rotation_sample    = sample && !thermometer_sample;
+    run_ring1_pointer  = thermometer ? 3'd0 : ring1_pointer;
+    run_ring2_pointer  = thermometer ? 3'd0 : ring2_pointer;
+    run_ring1_forward  = ring1_forward || thermometer;
+    run_ring2_forward  = ring2_forward || thermometer;
   end
-
-  // Thermometer: cells 0 to m - 1 to +
-  function automatic logic [7:0] thermometer(input logic [3:0] code);
-    logic [7:0] cells;
-    for (int slot = 0; slot < 8; slot++)
-      cells[slot] = code > 4'(slot);
-    return cells;
-  endfunction
 
   // Decision of the running search
   logic       short_of_reference;
@@ -337,22 +338,22 @@ module wadq_ctrl #(
       ring2_pointer <= '0;
       ch            <= CH_IDLE;
       pol           <= POL_IDLE;
-    end else if (rotation_sample) begin
-      ring1_forward <= !ring2_forward;
-      ring2_forward <= ring1_forward;
-      ring1_pointer <= moved(ring1_pointer, ring1_forward, clamp(run_ring1_code));
-      ring2_pointer <= moved(ring2_pointer, ring2_forward, clamp(run_ring2_code));
-      ch            <= run_ring2_serves_i ? 16'hff00 : 16'h00ff;
-      pol           <= {taken(ring2_pointer, ring2_forward, run_ring2_code),
-                        taken(ring1_pointer, ring1_forward, run_ring1_code)};
-    end else if (thermometer_sample) begin
-      // Hold the rotation in its reset state for the next entry
-      ring1_forward <= 1'b0;
-      ring2_forward <= 1'b1;
-      ring1_pointer <= '0;
-      ring2_pointer <= '0;
-      ch            <= CH_IDLE;
-      pol           <= {thermometer(dq), thermometer(di)};
+    end else if (sample) begin
+      if (thermometer) begin
+        // Hold the rotation in its reset state for the next entry
+        ring1_forward <= 1'b0;
+        ring2_forward <= 1'b1;
+        ring1_pointer <= '0;
+        ring2_pointer <= '0;
+      end else begin
+        ring1_forward <= !ring2_forward;
+        ring2_forward <= ring1_forward;
+        ring1_pointer <= moved(ring1_pointer, ring1_forward, clamp(run_ring1_code));
+        ring2_pointer <= moved(ring2_pointer, ring2_forward, clamp(run_ring2_code));
+      end
+      ch  <= run_ring2_serves_i ? 16'hff00 : 16'h00ff;
+      pol <= {taken(run_ring2_pointer, run_ring2_forward, run_ring2_code),
+              taken(run_ring1_pointer, run_ring1_forward, run_ring1_code)};
     end else if (phase == IDLE) begin
       ch  <= CH_IDLE;
       pol <= POL_IDLE;

@@ -8,9 +8,10 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from controller import APPLY_CYCLES, DECISION_CYCLES, FAULT_SPREAD, SETTLE_CYCLES, Controller  # noqa: E402
+from controller import (APPLY_CYCLES, DECISION_CYCLES, FAULT_SPREAD, ROTATION, SETTLE_CYCLES,  # noqa: E402
+                        THERMOMETER, Controller)
 
-FIELDS = "rst_n en di dq comp ch pol trim1 trim2 cmpclk swap drven refen ready fault".split()
+FIELDS = "rst_n en di dq comp mode ch pol trim1 trim2 cmpclk swap drven refen ready fault".split()
 TRIM_CYCLES = SETTLE_CYCLES + 20 * DECISION_CYCLES + APPLY_CYCLES + 4
 
 
@@ -37,12 +38,12 @@ class Writer:
         self.controller = Controller()
         self.lines = []
 
-    def run(self, cases, comparator, rst_n=1, en=1):
+    def run(self, cases, comparator, rst_n=1, en=1, mode=ROTATION):
         """cases: a list of (di, dq) pairs, one each cycle."""
         for di, dq in cases:
             comp = comparator.decide(self.controller)
-            out = self.controller.edge(rst_n, en, di, dq, comp)
-            values = [rst_n, en, di, dq, comp, out.ch, out.pol, out.trim1, out.trim2,
+            out = self.controller.edge(rst_n, en, di, dq, comp, mode)
+            values = [rst_n, en, di, dq, comp, mode, out.ch, out.pol, out.trim1, out.trim2,
                       out.cmpclk, out.swap, out.drven, out.refen, out.ready, out.fault]
             self.lines.append(" ".join(f"{value:x}" for value in values))
 
@@ -54,6 +55,65 @@ def fs4_stream(cycles, amplitude=3.5):
     """Codes of an fs/4 complex tone: I follows cos, Q follows sin, around mid scale."""
     pattern = [(1, 0), (0, 1), (-1, 0), (0, -1)]
     return [(round(4 + amplitude * pattern[n % 4][0]), round(4 + amplitude * pattern[n % 4][1])) for n in range(cycles)]
+
+
+def random_codes(generator, cycles, top=8):
+    return [(generator.randrange(top + 1), generator.randrange(top + 1)) for _ in range(cycles)]
+
+
+def modes(writer, generator):
+    """Rotation and thermometer selection, their changes in operation and across the trim, and EN dropped in each.
+
+    MODE 1, the merged mode, is left out: the RTL does not build it and selects rotation there.
+    """
+    idle = Comparator()
+
+    # Trim in thermometer mode: MODE has no bearing until the first sample
+    writer.comment("modes: trim with MODE thermometer, then thermometer from the first sample")
+    writer.run([(4, 4)] * 3, idle, en=0, mode=THERMOMETER)
+    writer.run([(4, 4)] * TRIM_CYCLES, Comparator((16.4, 15.1), 0.6), mode=THERMOMETER)
+    if not writer.controller.out.ready:
+        raise SystemExit("the trim in thermometer mode does not raise READY")
+
+    writer.comment("modes: thermometer, random codes 0 to 15, both full scales and an fs/4 stream")
+    writer.run([(generator.randrange(16), generator.randrange(16)) for _ in range(60)], idle, mode=THERMOMETER)
+    writer.run([(0, 0), (8, 8), (0, 8), (8, 0)] + fs4_stream(16), idle, mode=THERMOMETER)
+
+    # Mode changes in operation; rotation starts afresh after each thermometer run, and code 3 is rotation
+    writer.comment("modes: changes in operation, runs of 1 to 24 samples")
+    order = [ROTATION, THERMOMETER, ROTATION, 3, THERMOMETER, 3, ROTATION, THERMOMETER, ROTATION, 3, ROTATION]
+    for mode in order:
+        writer.run(random_codes(generator, generator.randrange(1, 25)), idle, mode=mode)
+    writer.comment("modes: one-sample changes")
+    for mode in [THERMOMETER, ROTATION, THERMOMETER, 3, THERMOMETER, THERMOMETER, ROTATION, 3, THERMOMETER, ROTATION]:
+        writer.run(random_codes(generator, 1), idle, mode=mode)
+    writer.comment("modes: MODE drawn at random from 0, 2 and 3 every sample")
+    for _ in range(120):
+        writer.run(random_codes(generator, 1, 15), idle, mode=generator.choice([ROTATION, THERMOMETER, 3]))
+
+    # EN dropped in each mode; MODE changes while EN is low and during the trim
+    for mode, trim_mode in ((THERMOMETER, THERMOMETER), (THERMOMETER, ROTATION), (ROTATION, THERMOMETER), (3, THERMOMETER)):
+        writer.comment(f"modes: EN dropped in mode {mode}, trim in mode {trim_mode}, then mode {mode}")
+        writer.run(random_codes(generator, 12), idle, mode=mode)
+        writer.run([(4, 4)] * 2, idle, en=0, mode=mode)
+        writer.run([(4, 4)] * 2, idle, en=0, mode=trim_mode)
+        writer.run([(4, 4)] * TRIM_CYCLES, Comparator((15.8, 16.7), -0.9), mode=trim_mode)
+        writer.run(random_codes(generator, 3), idle, mode=trim_mode)
+        writer.run(random_codes(generator, 20, 15), idle, mode=mode)
+
+    writer.comment("modes: EN dropped during the trim and mid-stream in thermometer mode")
+    writer.run([(4, 4)] * 40, Comparator((16.2, 15.9), 0.4), mode=THERMOMETER)
+    writer.run([(4, 4)] * 2, idle, en=0, mode=THERMOMETER)
+    writer.run([(4, 4)] * TRIM_CYCLES, Comparator((16.2, 15.9), 0.4), mode=THERMOMETER)
+    writer.run(random_codes(generator, 30), idle, mode=THERMOMETER)
+    writer.run([(4, 4)], idle, en=0, mode=THERMOMETER)
+    writer.run([(4, 4)] * TRIM_CYCLES, Comparator((16.2, 15.9), 0.4), mode=ROTATION)
+    writer.run(fs4_stream(24), idle, mode=ROTATION)
+
+    writer.comment("modes: reset in thermometer mode, released with enable high")
+    writer.run([(4, 4)] * 2, idle, rst_n=0, mode=THERMOMETER)
+    writer.run([(4, 4)] * TRIM_CYCLES, Comparator((16.6, 15.4), 0.8), mode=THERMOMETER)
+    writer.run(random_codes(generator, 40), idle, mode=THERMOMETER)
 
 
 def main(path):
@@ -126,6 +186,8 @@ def main(path):
         writer.run([(4, 4)] * length, idle, rst_n=0)
         writer.run([(4, 4)] * length, idle)
     writer.run([(4, 4)] * 6, idle)
+
+    modes(writer, random.Random(20261221))
 
     header = ["# Generated by model/controller_vectors.py from the cycle reference in model/controller.py; do not edit.",
               "# One row a falling clock edge: inputs before the edge, outputs after it, hexadecimal.",

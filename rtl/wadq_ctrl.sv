@@ -1,4 +1,4 @@
-// WADQ rotation and trim controller
+// WADQ selection and trim controller
 
 module wadq_ctrl #(
   parameter int SETTLE_CYCLES = 12,
@@ -10,6 +10,7 @@ module wadq_ctrl #(
   input  logic        en,
   input  logic [3:0]  di,
   input  logic [3:0]  dq,
+  input  logic [1:0]  mode,
   input  logic        comp,
   output logic [15:0] ch,
   output logic [15:0] pol,
@@ -34,6 +35,9 @@ module wadq_ctrl #(
   localparam logic [15:0] POL_RING1 = 16'h0fff;
   localparam logic [15:0] CH_RING2  = 16'hff00;
   localparam logic [15:0] POL_RING2 = 16'hff0f;
+
+  // Selection modes; the merged mode is not built, so codes 1 and 3 select rotation
+  localparam logic [1:0]  MODE_THERMOMETER = 2'd2;
 
   // Decision cycles: CMPCLK rises at cycle 4 and COMP is taken at cycle 6, a full period later
   localparam logic [2:0]  CMPCLK_CYCLE   = 3'd4;
@@ -83,15 +87,28 @@ module wadq_ctrl #(
   // The ring that served Q serves I next. The directions run through a cycle of four samples, in
   // which the ring that serves I reverses and the other carries on, so the two directions also tell
   // which ring serves I.
+  // Thermometer selection is a rotation sample with both pointers at 0, both rings forward and ring 1
+  // on I, so it shares the rotation's selection logic rather than add a multiplexer and comparators
+  // that would switch with the codes in rotation.
+  logic       thermometer;
   logic       run_ring2_serves_i;
   logic [3:0] run_ring1_code;
   logic [3:0] run_ring2_code;
+  logic [2:0] run_ring1_pointer;
+  logic [2:0] run_ring2_pointer;
+  logic       run_ring1_forward;
+  logic       run_ring2_forward;
 
   always_comb begin
     sample             = phase == RUN || phase == APPLY && count == 4'(APPLY_CYCLES - 1);
-    run_ring2_serves_i = ring1_forward == ring2_forward;
+    thermometer        = mode == MODE_THERMOMETER;
+    run_ring2_serves_i = ring1_forward == ring2_forward && !thermometer;
     run_ring1_code     = run_ring2_serves_i ? dq : di;
     run_ring2_code     = run_ring2_serves_i ? di : dq;
+    run_ring1_pointer  = thermometer ? 3'd0 : ring1_pointer;
+    run_ring2_pointer  = thermometer ? 3'd0 : ring2_pointer;
+    run_ring1_forward  = ring1_forward || thermometer;
+    run_ring2_forward  = ring2_forward || thermometer;
   end
 
   // Decision of the running search
@@ -322,13 +339,21 @@ module wadq_ctrl #(
       ch            <= CH_IDLE;
       pol           <= POL_IDLE;
     end else if (sample) begin
-      ring1_forward <= !ring2_forward;
-      ring2_forward <= ring1_forward;
-      ring1_pointer <= moved(ring1_pointer, ring1_forward, clamp(run_ring1_code));
-      ring2_pointer <= moved(ring2_pointer, ring2_forward, clamp(run_ring2_code));
-      ch            <= run_ring2_serves_i ? 16'hff00 : 16'h00ff;
-      pol           <= {taken(ring2_pointer, ring2_forward, run_ring2_code),
-                        taken(ring1_pointer, ring1_forward, run_ring1_code)};
+      if (thermometer) begin
+        // Hold the rotation in its reset state for the next entry
+        ring1_forward <= 1'b0;
+        ring2_forward <= 1'b1;
+        ring1_pointer <= '0;
+        ring2_pointer <= '0;
+      end else begin
+        ring1_forward <= !ring2_forward;
+        ring2_forward <= ring1_forward;
+        ring1_pointer <= moved(ring1_pointer, ring1_forward, clamp(run_ring1_code));
+        ring2_pointer <= moved(ring2_pointer, ring2_forward, clamp(run_ring2_code));
+      end
+      ch  <= run_ring2_serves_i ? 16'hff00 : 16'h00ff;
+      pol <= {taken(run_ring2_pointer, run_ring2_forward, run_ring2_code),
+              taken(run_ring1_pointer, run_ring1_forward, run_ring1_code)};
     end else if (phase == IDLE) begin
       ch  <= CH_IDLE;
       pol <= POL_IDLE;

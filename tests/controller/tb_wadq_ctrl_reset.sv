@@ -5,6 +5,7 @@ module tb_wadq_ctrl_reset;
 
   logic        clk = 1'b1;
   logic        rst_n, en, comp;
+  logic [1:0]  mode;
   logic [3:0]  di, dq;
   logic [15:0] ch, pol;
   logic [5:0]  trim1, trim2;
@@ -70,7 +71,7 @@ module tb_wadq_ctrl_reset;
 
     // Power-up: reset asserted before the first edge, every other input unknown
     rst_n = 1'b0;
-    {en, comp, di, dq} = 'x;
+    {en, comp, di, dq, mode} = 'x;
     #1;
     check("power-up");
     check_edges("power-up", 4);
@@ -80,7 +81,7 @@ module tb_wadq_ctrl_reset;
     #1;
     rst_n = 1'b1;
     en    = 1'b0;
-    {comp, di, dq} = '0;
+    {comp, di, dq, mode} = '0;
     check_edges("release", 3);
 
     // Enable with known inputs, through the trim and into normal operation
@@ -95,7 +96,7 @@ module tb_wadq_ctrl_reset;
     @(posedge clk);
     #1;
     rst_n = 1'b0;
-    {en, comp, di, dq} = 'x;
+    {en, comp, di, dq, mode} = 'x;
     #1;
     check("reset in operation");
     check_edges("reset in operation", 3);
@@ -105,6 +106,7 @@ module tb_wadq_ctrl_reset;
     #1;
     en = 1'b1;
     {comp, di, dq} = '0;
+    mode = 2'd2;
     check_edges("reset with enable high", 2);
     @(posedge clk);
     #1;

@@ -268,8 +268,9 @@ The design that met every locked row was read again as a designer would, with op
 every code at ss_hot, settle decks with the source nodes saved, a split-reset copy of the RTL,
 OpenSTA on the routed netlist and a power replay. A second review read the plan for the merged
 selection mode and these repairs. The model now trims every seed (R1), carries noise (N1) and
-models the merged and thermometer selections; the dynamic error (E3), the I/Q path mismatch from a
-simulation (R4) and the modes in the controller's RTL (E1, E5) are not built yet.
+models the merged and thermometer selections, and the controller has thermometer selection. The
+dynamic error (E3), the I/Q path mismatch from a simulation (R4) and the merged mode in the
+controller's RTL (E1, E5), whose first form missed setup at the slow corner, are not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -334,7 +335,8 @@ simulation (R4) and the modes in the controller's RTL (E1, E5) are not built yet
        buf_2 clock buffers, the rotation state kept by ring, each cell taken by one comparison of its
        distance from the pointer with the code instead of a rotated mask.
      - ``whole`` bench, row power, which counts the replay with the routed netlist's typical delays
-       (0.455 mW in the CI run of 8b2f151; 0.403 mW with zero delay).
+       (0.455 mW in the CI run of 8b2f151, 0.484 mW with MODE and thermometer selection in that of
+       9833b9d; 0.403 and 0.430 mW with zero delay).
    * - R1
      - The model's seeds were scaled back exactly to the corner's trimmed full scale, so the SNDR with
        rotation (about 94 dB) never saw the trim's 0.25 % steps or the offset residue, which the ring

@@ -466,3 +466,13 @@ noise on the ring's gain and carries the shaped quantisation noise outside the b
 into it. The merged mode falls from 87 to about 74.5 dB with it. A lower pole on VG (more capacitance
 or a filter between the trim DAC and the cells' gates) and quieter trim branches are the remedies to
 size next.
+
+Merged mode's shaper tree too slow for the slow corner
+------------------------------------------------------
+
+The merged mode's RTL (commit 756adf1: seven block shapers above eight pair shapers, each with its
+tie toggle, 67 shaper flops and 8 CH flops behind their own clock gate) matched the cycle reference
+on 4480 vectors, with every block and pair state reached. Routed, it missed setup at the slow corner
+by 1.35 ns after repair: the path from DI through the tree to the pair shapers and POL runs through
+about 20 gates, with about 3.4 ns of the half period left. It was taken out of the controller, and
+MODE 1 selects rotation until the tree is pipelined or the codes are taken a half period earlier.

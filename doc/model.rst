@@ -41,6 +41,11 @@ swapped_thermometer   cells 0 to m - 1 of the ring, with rotation's ring swap; t
 printed               the printed pointer rules of *A Noise-Shaping Algorithm of Multi-bit DAC Nonlinearities in Complex Bandpass Delta-Sigma AD Modulators*, section 3.3 (reported only)
 ====================  =======================================================================
 
+The controller's cycle reference (``Controller.edge``) picks the selection for each sample from
+MODE, and a mode starts from its reset state when MODE changes. The logic bench's vectors cover
+rotation and thermometer selection with MODE changes; the merged mode is in the cycle reference but
+not yet in the RTL.
+
 The merged complex DAC pairs cell k of ring 1 with cell k of ring 2 and splits the codes down a
 binary tree of seven blocks above the eight pairs, as *Quadrature Mismatch Shaping with a Complex,
 Tree Structured DAC*, sections IV and V, describe. Each block and each pair has its own first-order

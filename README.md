@@ -123,13 +123,13 @@ although signoff's own table calls every simulated row "on the schematic".
 | fs_error_mismatch | 0.28 % (ff_cold, sample 6) | within 1 % | extracted array | CI |
 | startup | 156.45 cycles | at most 160 | extracted array | CI |
 | function_tt, function | 0.0101 LSB (tt), 0.0120 LSB (ss_cold) | at most 0.5 LSB | extracted array | CI |
-| power | 1.60 mW (controller 0.455 mW with the routed netlist's delays) | at most 2.0 mW | extracted array, routed controller | CI |
-| inband_error | 37.3 dB (ss_cold) | at least 20 dB | model | CI |
+| power | 1.63 mW (controller 0.484 mW with the routed netlist's delays) | at most 2.0 mW | extracted array, routed controller | CI |
+| inband_error | 37.0 dB (ss_cold) | at least 20 dB | model | CI |
 | model_agreement | 0.074 % (ss_hot) | at most 1 % | model against extracted array | CI |
-| image (stretch) | -63.7 dBc | at most -50 dBc | model | CI |
+| image (stretch) | -53.3 dBc (ss_hot, worst of 20 trimmed seeds) | at most -50 dBc | model | CI |
 | logic_bench, logic_reset | 0, 0 | 0 | RTL in Icarus | CI |
 | route | 0 violations | 0 | routed controller | CI |
-| setup and hold slack, slow and fast | 0.078 ns (hold, fast) | at least 0 ns | routed controller, 5 % derate | CI |
+| setup and hold slack, slow and fast | 0.075 ns (hold, fast) | at least 0 ns | routed controller, 5 % derate | CI |
 | fault_without_reference (the project's own row) | FAULT high | FAULT high | extracted array | CI |
 | source_headroom, cascode_headroom, switch_headroom (the project's own rows) | 36.9 mV (source, code 31, ss_hot), 39.1 mV (cascode, code 31, ss_hot), 13.7 mV (switch, code 16, ss_hot) | at least 30, 30 and 0 mV | extracted array with replicas | CI |
 | handover (the project's own row) | 1.00 LSB (ff_cold), unmet | at most 0.5 LSB | extracted array | CI |
@@ -137,13 +137,15 @@ although signoff's own table calls every simulated row "on the schematic".
 | outip_tref_balance (the project's own row, wadq_array) | -2.44 fF | within 5 fF | extracted array | CI |
 | DRC, LVS (wadq_array) | no violation, matched | | drawn array | CI |
 
-CI is `bash .ci/run` on a clean clone of commit 8b2f151 with `../shared` beside it and an empty HOME.
-It passed in 31 minutes on 8 cores. `signoff run signoff/wadq.toml` ended in SIGNOFF OPEN: every
+CI is `bash .ci/run` on a clean clone of commit 9833b9d with `../shared` beside it and an empty HOME.
+It passed in 50 minutes on 8 cores, with other work running beside it. The run times below come
+from the CI run of 8b2f151 (31 minutes, nothing else running), whose circuit is the same but for
+the controller's MODE input and the model's noise deck. `signoff run signoff/wadq.toml` ended in SIGNOFF OPEN: every
 locked row is met, and the open items are the project's handover row and the two entries of the
 planted driver fault. `signoff run signoff/wadq_array.toml` ended in SIGNOFF PASS and `signoff run
 signoff/wadq_crossed.toml` in SIGNOFF OPEN, with its handover row open. Five faults are planted. The
 layout fault (two neighbouring gate pins exchanged) fails LVS. The logic fault (the ring that takes I
-keeps its direction) gives 137 failures in the logic bench. The trim DAC with bits 3 and 4 exchanged
+keeps its direction) gives 341 failures in the logic bench. The trim DAC with bits 3 and 4 exchanged
 leaves the model 4.02 to 4.09 % above the transistors at the four corners, failing model_agreement. The break-before-make
 driver is planted twice: the settling row does not catch it (0.0957 LSB at ff_cold), a listed miss,
 and the handover row can't judge it while it fails without it.
@@ -186,6 +188,31 @@ nanosecond after the edge, and settles within the 0.1 LSB of the settling row 4 
 excursion is a fixed charge a handover, which the wider switches of this release raised (0.37 to
 0.61 LSB before them). The attempts, and what would meet the row, are in the design failures.
 The planted break-before-make driver reads 0.90 to 1.10 LSB by the same measure.
+
+### Selection modes and noise in the model
+
+The model bench trims each of its 20 mismatch seeds (1 % cells) by the controller's own search with
+the corner's comparator offsets, so each seed keeps its own ring difference, and it runs every
+selection. It also takes the noise of a cell, of each ring's VG node and of the loads from a .noise
+deck at the corner and applies it as seeded noise. These figures are from the model, in the CI run
+above, at OSR 64 for a -6 dBFS tone (tt, ss_cold, ss_hot, ff_cold):
+
+| figure | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|
+| SNDR, rotation, 20 seeds, no noise | 65.5 dB | 65.5 dB | 62.7 dB | 67.2 dB |
+| SNDR, merged mode, 20 seeds, no noise | 87.0 dB | 87.0 dB | 87.0 dB | 87.1 dB |
+| SNDR, thermometer (no swap), 20 seeds, no noise | 63.2 dB | 63.1 dB | 62.9 dB | 63.2 dB |
+| SNR with noise alone, ideal cells, rotation | 72.7 dB | 72.4 dB | 73.0 dB | 72.7 dB |
+| SNDR with noise, rotation, 5 seeds | 63.2 dB | 63.3 dB | 62.8 dB | 63.2 dB |
+| SNDR with noise, merged mode, 5 seeds | 74.5 dB | 74.0 dB | 74.5 dB | 74.3 dB |
+| SNDR with noise, thermometer (no swap), 5 seeds | 64.6 dB | 63.0 dB | 64.1 dB | 63.9 dB |
+
+With rotation the trim's 0.25 % steps and the offset residue leave the rings up to 0.41 % apart, and
+the ring swap turns that into an image inside the band, which sets the SNDR. The merged mode leaves
+no ring difference to image. Noise then limits both: each ring's VG node carries about 6.5 pA/rtHz
+referred to a cell, common to its eight cells, which sets the SNR near 73 dB (Design failures). The
+charge of each cell move (the dynamic error) is not in these figures yet, and the merged mode is not
+yet in the controller's RTL, so this is not the merged mode's go or no-go.
 
 ### Records outside CI
 
@@ -265,7 +292,7 @@ after EN.
 
 ## Run times
 
-The figures come from the run logs of the CI run above (the time from each run's deck or command
+The figures come from the run logs of the CI run of 8b2f151 (the time from each run's deck or command
 to its last log, post script included, the planted faults' own wrappers left out), on 8 cores with
 nothing else running. DRC, LVS and extraction are the times that `signoff run` printed for those
 checks.
@@ -294,7 +321,9 @@ there) about ten, within the 120 minutes that CI is given. The CI run of c483e74
 minutes, with a record of the comparator's offset running beside its last ten minutes. Since then
 the settle bench holds two cycles after its last step instead of four, and the controller's smaller
 logic routes in 6.5 minutes instead of 7.6. Most of the rest of the difference is the contention of
-that run, whose crossed configuration took 16.4 minutes against 10.1 here. The array bench of the
+that run, whose crossed configuration took 16.4 minutes against 10.1 here. The model bench's noise deck
+and its merged and thermometer runs, added after 8b2f151, take about half a minute a corner more,
+which was not measured on a clean run. The array bench of the
 array alone simulates Magic's extraction unmerged (1024 devices), which is why it takes longer than
 the same bench in `signoff/wadq.toml`.
 
@@ -306,6 +335,7 @@ the same bench in `signoff/wadq.toml`.
 | rst_n | in | asynchronous reset, active low |
 | en | in | a rise starts the trim; a fall stops it, and the next rise restarts it from the first search |
 | di, dq | in | 4-bit codes; codes above 8 are taken as 8 |
+| mode | in | selection, sampled with the codes: 0 rotation, 2 thermometer; 1 (the merged mode) and 3 select rotation for now |
 | comp | in | comparator decision |
 | ch[15:0], pol[15:0] | out | cell selection: bits 0 to 7 ring 1, 8 to 15 ring 2; CH 1 is I, POL 1 is +; the drivers take CH bits 0 and 8 |
 | trim1, trim2 | out | bits 4:0 the binary code T, bit 5 the half step H |
@@ -338,12 +368,22 @@ equations (23) to (28) of San, Kobayashi, Kawakami and Kuroiwa, *A Noise-Shaping
 DAC Nonlinearities in Complex Bandpass Delta-Sigma AD Modulators*, section 3. The pointer rules printed
 there do not shape the error at +fs/4 and are not used.
 
+MODE 2 selects thermometer selection for an A/B comparison on silicon: ring 1 serves I and ring 2
+serves Q, cells 0 to m - 1 go to +, and the rings never swap. A change of MODE takes effect on the
+next sample, and the mode starts from its reset state. Thermometer selection runs through the
+rotation's own logic with the pointers held at 0 and both rings forward, so rotation's power does
+not grow. The merged mode's shaper tree was written and passed every vector, but missed setup at the
+slow corner by 1.35 ns (Design failures), so it is left out and MODE 1 selects rotation. The drivers
+take one CH a ring, so the whole-circuit bench runs in rotation, with MODE tied to 0 in the cosim
+wrapper.
+
 The logic holds a direction and a pointer for each ring, and the two directions tell which ring
 serves I. Each cell is taken by comparing its distance from its ring's pointer with the code, so a
 new code reaches the POL registers through one comparison for each cell. An earlier form rotated a
 thermometer mask by the pointer in three stages and drew 0.521 mW with the routed netlist's delays
-(0.452 mW with zero delay). The present form draws 0.455 mW (0.403 mW), within the 0.5 mW of the
-power budget, on the whole-circuit run at tt of the CI run above.
+(0.452 mW with zero delay). The present form drew 0.455 mW (0.403 mW) before MODE and thermometer
+selection were added, and draws 0.484 mW (0.430 mW) with them, within the 0.5 mW of the power budget,
+on the whole-circuit run at tt of the CI run above.
 
 The controller goes through the kit's stock OpenROAD flow with `benches/flow.py`, which the `flow`
 bench and `make flow` both run. The flow reads `flow/config.mk` and `flow/constraint.sdc`: a 100 MHz
@@ -371,7 +411,7 @@ beside it.
 ## Open items
 
 Every locked row of the specification is built and met at the four locked corners, and the trim
-holds within 0.5 % at the four crossings. `signoff/pending` holds four items, each with its reason
+holds within 0.5 % at the four crossings. `signoff/pending` holds these items, each with its reason
 and best figure:
 
 - The ring handover row is unmet (1.00 LSB at ff_cold against 0.5), in `signoff/wadq.toml` and at the
@@ -381,6 +421,12 @@ and best figure:
   row fixes, so meeting the row with margin needs a cell with less charge a handover.
 - The planted break-before-make driver: the settling row does not catch it (a listed miss), and the
   handover row can't judge it until the row is met.
+- The merged mode is in the model but not in the controller: its first RTL missed setup at the slow
+  corner by 1.35 ns, so MODE 1 selects rotation (`controller_merged_mode`).
+- The model leaves out the charge of each cell move (`model_dynamic_error`), and the I/Q path
+  mismatch is still the typed-in 0.13 %.
+- Each ring's VG node noise limits the SNR near 73 dB, under the 85 dB of the noise budget (Design
+  failures); this is not a row.
 
 At the crossing ff, 1.08 V, 85 C the bias diode's cascode (C10 in the design
 review) is still in triode and is absorbed by the trim. At ss_cold the cell's source keeps 25.3 mV

@@ -71,7 +71,7 @@ high starts from its first search there.
 
 ## Results
 
-Every figure below comes from one CI run, `bash .ci/run` on a clean clone of commit 8b2f151, unless
+Every figure below comes from one CI run, `bash .ci/run` on a clean clone of commit 9833b9d, unless
 its line says otherwise. The view says what was simulated. "Extracted array" means the drawn array
 from Magic's extraction, with its capacitance, and every other block from its xschem netlist and
 the kit's standard cells. "Model" means the numpy model, fed by block simulations of that view at the
@@ -87,23 +87,23 @@ same corner. The corners are tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -20 C, passi
 | startup | 156.45, 156.45, 156.45, 156.44 cycles | at most 160 | extracted array |
 | function_tt | 0.0101 LSB at tt | at most 0.5 LSB | extracted array |
 | function | 0.0101, 0.0120, 0.0053, 0.0018 LSB | at most 0.5 LSB | extracted array |
-| power | 1.60 mW at tt (supply 1.14 mW, controller 0.455 mW) | at most 2.0 mW | extracted array, routed controller |
-| inband_error | 37.7, 37.3, 37.3, 37.6 dB | at least 20 dB | model |
+| power | 1.63 mW at tt (supply 1.14 mW, controller 0.484 mW) | at most 2.0 mW | extracted array, routed controller |
+| inband_error | 37.4, 37.0, 37.6, 37.1 dB | at least 20 dB | model |
 | model_agreement | 0.020, 0.047, 0.074, 0.014 % (worse ring) | at most 1 % | model against extracted array |
-| image (stretch) | -63.7, -63.7, -63.7, -63.7 dBc | at most -50 dBc | model |
+| image (stretch) | -53.5, -53.5, -53.3, -54.4 dBc (worst of 20 trimmed seeds) | at most -50 dBc | model |
 | logic_bench | 0 failures, RTL and RTL with the kit's clock gates | 0 | RTL in Icarus |
 | logic_reset | 0 unknown outputs | 0 | RTL in Icarus |
 | route | 0 violations | 0 | routed controller |
-| setup_slow, hold_slow | 1.532, 0.258 ns | at least 0 ns | routed controller, 5 % derate |
-| setup_fast, hold_fast | 2.363, 0.078 ns | at least 0 ns | routed controller, 5 % derate |
+| setup_slow, hold_slow | 0.919, 0.248 ns | at least 0 ns | routed controller, 5 % derate |
+| setup_fast, hold_fast | 2.106, 0.075 ns | at least 0 ns | routed controller, 5 % derate |
 | source_headroom (the project's) | 36.9 mV at ss_hot, code 31 | at least 30 mV | extracted array, replicas |
 | cascode_headroom (the project's) | 243.5, 120.7, 39.1, 435.4 mV at code 31 | at least 30 mV | extracted array, replicas |
 | switch_headroom (the project's) | 114.2, 199.7, 13.7, 186.6 mV at code 16 | at least 0 mV | extracted array, replicas |
 | handover (the project's) | 0.70, 0.65, 0.48, 1.00 LSB | at most 0.5 LSB, unmet | extracted array |
 | fault_without_reference (the project's) | FAULT high, all four searches at code 0 | FAULT high | extracted array |
 
-The recovery and removal slack of the synchronised resets is 7.98 and 0.51 ns at the slow corner and
-9.15 and 0.17 ns at the fast one (the flow bench, same run).
+The recovery and removal slack of the synchronised resets is 7.64 and 0.62 ns at the slow corner and
+9.00 and 0.20 ns at the fast one (the flow bench, same run).
 
 These figures are reported and judge nothing:
 
@@ -112,21 +112,27 @@ These figures are reported and judge nothing:
 | full-scale error before trim | 0.47, 0.04, 0.14, 0.76 % | extracted array |
 | search codes, ring 1 then ring 2, each in both input orders | 15 15 15 15, 15 15 15 15, 15 15 15 15, 14 14 14 14 | extracted array |
 | ring difference after trim | 0.007, 0.003, 0.013, 0.004 % | model bench, extracted array |
-| SNDR at OSR 64 with rotation, median of 20 seeds of 1 % cells | 93.6, 94.2, 93.5, 93.7 dB | model |
-| SNDR at OSR 64 with thermometer selection | 54.7, 54.9, 54.9, 54.8 dB | model |
+| SNDR at OSR 64 with rotation, median of 20 seeds of 1 % cells, each trimmed by the search | 65.5, 65.5, 62.7, 67.2 dB | model |
+| the same, merged mode | 87.0, 87.0, 87.0, 87.1 dB | model |
+| the same, thermometer selection without the ring swap | 63.2, 63.1, 62.9, 63.2 dB | model |
+| the same, thermometer selection with the ring swap (the in-band row's reference) | 53.5, 54.9, 54.8, 52.9 dB | model |
+| SNR at OSR 64 with noise alone, ideal cells | 72.7, 72.4, 73.0, 72.7 dB | model, noise from .noise |
+| SNDR at OSR 64 with noise, median of 5 seeds: rotation | 63.2, 63.3, 62.8, 63.2 dB | model, noise from .noise |
+| the same, merged mode | 74.5, 74.0, 74.5, 74.3 dB | model, noise from .noise |
 | SNDR at OSR 64 of the loop with an ideal DAC | 97.8 dB | model |
 | in-band reduction of the printed pointer rule | 3.5, 3.7, 3.4, 3.8 dB | model |
-| controller power with zero delay | 0.403 mW | routed controller |
+| controller power with zero delay | 0.430 mW | routed controller |
 
-The model's SNDR leaves out the trim's quantisation (each seed is scaled back to the corner's trimmed
-full scale), the cells' noise and the charge of the ring handover, so it overstates what the circuit
-reaches; the model is made whole in the next stage of the design.
+The model's SNDR counts each seed's trim (its 0.25 % steps and the offset residue) and, where it says
+so, the noise of the cells, of each ring's VG node and of the loads, an estimate from .noise at the
+operating point. It leaves out the charge of each cell move, so it still overstates what the circuit
+reaches, most in the merged mode. The merged mode is modelled but not yet in the controller.
 
 The power row holds the IP's own supply after READY and the controller's share. The controller's
 share comes from a replay of the run's own controller inputs on its routed netlist, clock tree
 included, with its SPEF, the routed netlist's typical delays from an SDF and the kit's typical
-Liberty in OpenSTA. It is 0.455 mW, within the 0.5 mW that the power budget gave the controller
-(0.403 mW with zero delay, so glitches add 0.052 mW), and the row holds with 0.40 mW to spare. The
+Liberty in OpenSTA. It is 0.484 mW, within the 0.5 mW that the power budget gave the controller
+(0.430 mW with zero delay, so glitches add 0.054 mW), and the row holds with 0.37 mW to spare. The
 replay is an estimate: Icarus takes one plain delay for each pin pair of a cell and swallows pulses
 shorter than a cell's delay.
 

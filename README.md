@@ -138,9 +138,9 @@ although signoff's own table calls every simulated row "on the schematic".
 | DRC, LVS (wadq_array) | no violation, matched | | drawn array | CI |
 
 CI is `bash .ci/run` on a clean clone of commit 9833b9d with `../shared` beside it and an empty HOME.
-It passed in 50 minutes on 8 cores, with other work running beside it. The run times below come
-from the CI run of 8b2f151 (31 minutes, nothing else running), whose circuit is the same but for
-the controller's MODE input and the model's noise deck. `signoff run signoff/wadq.toml` ended in SIGNOFF OPEN: every
+It passed in 45 minutes on 8 cores. The run times below come from the CI run of 8b2f151 (31
+minutes), whose circuit is the same but for the controller's MODE input and the model's noise deck
+and selection runs; the run of 9833b9d is described after them. `signoff run signoff/wadq.toml` ended in SIGNOFF OPEN: every
 locked row is met, and the open items are the project's handover row and the two entries of the
 planted driver fault. `signoff run signoff/wadq_array.toml` ended in SIGNOFF PASS and `signoff run
 signoff/wadq_crossed.toml` in SIGNOFF OPEN, with its handover row open. Five faults are planted. The
@@ -321,9 +321,14 @@ there) about ten, within the 120 minutes that CI is given. The CI run of c483e74
 minutes, with a record of the comparator's offset running beside its last ten minutes. Since then
 the settle bench holds two cycles after its last step instead of four, and the controller's smaller
 logic routes in 6.5 minutes instead of 7.6. Most of the rest of the difference is the contention of
-that run, whose crossed configuration took 16.4 minutes against 10.1 here. The model bench's noise deck
-and its merged and thermometer runs, added after 8b2f151, take about half a minute a corner more,
-which was not measured on a clean run. The array bench of the
+that run, whose crossed configuration took 16.4 minutes against 10.1 here.
+
+The CI run of 9833b9d summed 222.5 CPU minutes over 228 runs, over the budget of 180, and its longest
+run was the whole-circuit run at ss_cold with 18.5 minutes, under the cap of 20. Benches that did not
+change ran about 20 % slower than in the run of 8b2f151 (the array alone 22.1 against 18.0 minutes,
+the trim bench 37.6 against 31.6), so part of the rise is the machine. The rest is the model bench,
+whose noise deck and runs of the merged and thermometer modes took it from 6.3 to 14.8 minutes. The
+sum must come back under 180 minutes, for example by judging the modes' noise on fewer seeds. The array bench of the
 array alone simulates Magic's extraction unmerged (1024 devices), which is why it takes longer than
 the same bench in `signoff/wadq.toml`.
 

@@ -315,7 +315,7 @@ checks.
 | all | extractions of the array for each configuration | 11 | 1.3 min | 0.2 min |
 | all | all sign-off runs | 228 | 169.8 CPU min | 14.8 min |
 
-The sum is within the 180 CPU minutes of the budget, and no run is over 20 minutes. On a machine with
+That sum is within the 180 CPU minutes of the budget, and no run is over 20 minutes. On a machine with
 two cores the runs would take about 85 minutes, and the build (with the flow, about five minutes
 there) about ten, within the 120 minutes that CI is given. The CI run of c483e74 summed 186.3
 minutes, with a record of the comparator's offset running beside its last ten minutes. Since then
@@ -328,9 +328,10 @@ run was the whole-circuit run at ss_cold with 18.5 minutes, under the cap of 20.
 change ran about 20 % slower than in the run of 8b2f151 (the array alone 22.1 against 18.0 minutes,
 the trim bench 37.6 against 31.6), so part of the rise is the machine. The rest is the model bench,
 whose noise deck and runs of the merged and thermometer modes took it from 6.3 to 14.8 minutes. The
-sum must come back under 180 minutes, for example by judging the modes' noise on fewer seeds. The array bench of the
-array alone simulates Magic's extraction unmerged (1024 devices), which is why it takes longer than
-the same bench in `signoff/wadq.toml`.
+sum must come back under 180 minutes, for example by judging the modes' noise on fewer seeds.
+
+The array bench of the array alone simulates Magic's extraction unmerged (1024 devices), which is why
+it takes longer than the same bench in `signoff/wadq.toml`.
 
 ## Controller
 

@@ -339,7 +339,8 @@ def main():
     print(f"fs_agreement_pct = {abs(worst):.4f}")
 
     # Loop, selections and image at the corner
-    print("model bench: the loop with rotation, thermometer and the printed rule over 20 seeds, then with noise", flush=True)
+    print("model bench: the loop with rotation, thermometer, thermometer with the ring swap and the printed rule "
+          "over 20 seeds, then with noise", flush=True)
     results = wadq_model.figures(cells_mid, trims, offsets, IQ_MISMATCH, trimmed_rings=transistor_scales, noise=noise)
     for name, value in results.items():
         print(f"{name} = {value:.4f}")
@@ -347,13 +348,17 @@ def main():
     # Report the other selection modes under names of their own, which no row judges
     for selection in ("merged", "thermometer"):
         print(f"model bench: the loop with the {selection} selection over 20 seeds", flush=True)
-        label = wadq_model.LABELS[selection]
         mode = wadq_model.figures(cells_mid, trims, offsets, IQ_MISMATCH, trimmed_rings=transistor_scales,
                                   selection=selection, noise=noise)
-        for name in (f"sndr_{label}_db", f"inband_reduction_{label}_db", f"inband_reduction_raw_{label}_db",
-                     f"inband_error_{label}_dbfs", *wadq_model.noise_names(selection)):
+        if selection == wadq_model.BASELINE:
+            # the rotation run has judged plain thermometer selection over the same trimmed seeds already
+            names = []
+        else:
+            names = [f"sndr_{selection}_db", f"inband_reduction_{selection}_db",
+                     f"inband_reduction_raw_{selection}_db", f"inband_error_{selection}_dbfs"]
+        for name in names + wadq_model.noise_names(selection):
             print(f"{name} = {mode[name]:.4f}")
-        print(f"image_{label}_dbc = {mode['image_dbc']:.4f}")
+        print(f"image_{selection}_dbc = {mode['image_dbc']:.4f}")
 
 
 if __name__ == "__main__":

@@ -157,8 +157,8 @@ def mask(cells):
 class SwappedThermometer:
     """Cells 0 to m - 1 of each ring, with the rings swapping I and Q every sample.
 
-    This is the reference of the in-band reduction row: it leaves the cells unshaped but carries the
-    ring difference into the same image as rotation does.
+    Reported beside plain thermometer selection, and the reference of the printed rule's reduction:
+    it leaves the cells unshaped but carries the ring difference into the same image as rotation does.
     """
 
     def __init__(self):

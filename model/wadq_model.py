@@ -28,14 +28,12 @@ NOISE_SEEDS = 5
 LOOP = Loop()
 STIMULUS = tone(TONE_BIN, POINTS, INPUT_DBFS)
 
-# Selections and their figure names
+# Selections. The in-band reduction of every mode is taken against plain thermometer selection (the
+# thermometer mode: ring 1 on I, ring 2 on Q, no swap), as the in-band row asks. The printed pointer
+# rule swaps the rings, so its reduction is taken against thermometer with the same ring swap.
 MODES = ("rotation", "merged", "thermometer")
-BASELINE = "swapped_thermometer"
-# The swapping reference keeps the figure names that the locked rows have always read
-# (sndr_thermometer_db, inband_error_thermometer_dbfs), so the thermometer mode, whose rings never
-# swap, reports as fixed_thermometer.
-LABELS = {"rotation": "rotation", "merged": "merged", "thermometer": "fixed_thermometer",
-          BASELINE: "thermometer", "printed": "printed"}
+BASELINE = "thermometer"
+SWAPPED = "swapped_thermometer"
 
 
 class InputError(Exception):
@@ -104,10 +102,17 @@ def median(judged, key):
     return float(np.median([result[key] for result in judged]))
 
 
-def reduction(judged, key, selection="rotation"):
-    """Median over the seeds of the swapping thermometer reference over selection, in dB."""
+def reduction(judged, key, selection="rotation", reference=BASELINE):
+    """Median over the seeds of the reference selection's figure over selection's, in dB."""
     return float(np.median([decibels(plain[key] / shaped[key])
-                            for plain, shaped in zip(judged[BASELINE], judged[selection])]))
+                            for plain, shaped in zip(judged[reference], judged[selection])]))
+
+
+def compared_selections(selection):
+    """Selections that figures() runs over the trimmed seeds for one mode, the mode first."""
+    if selection == "rotation":
+        return ("rotation", BASELINE, SWAPPED, "printed")
+    return tuple(dict.fromkeys((selection, BASELINE)))
 
 
 # Figures of a corner
@@ -147,8 +152,9 @@ def figures(cells, trims, offset_pct, iq_mismatch, osr=OSR, sigma=SIGMA, seeds=S
     gain difference of the I and Q output paths. trimmed_rings, when given, are the two rings' full
     scales after the trim as the transistors gave them, and the corner's ring difference and image
     take them; otherwise the trim equation's. Each mismatch seed is trimmed by the controller's
-    search with offset_pct, and image_dbc is the worst seed's image. Every mode is judged against
-    the swapping thermometer reference; rotation also against the printed rule.
+    search with offset_pct, and image_dbc is the worst seed's image. Every other mode's in-band
+    reduction is taken against plain thermometer selection; rotation also reports thermometer with
+    the ring swap and the printed rule, whose reduction is against the swapped thermometer.
 
     noise, a Noise of the corner's densities, adds figures of their own and changes none of the
     others: the SNR with the noise alone on ideal cells, and the median SNDR of the selection over
@@ -157,8 +163,7 @@ def figures(cells, trims, offset_pct, iq_mismatch, osr=OSR, sigma=SIGMA, seeds=S
     has no periodic noise analysis.
     """
     offset_pct = checked_offsets(offset_pct)
-    label = LABELS[selection]
-    suffix = "" if selection == "rotation" else f"_{label}"
+    suffix = "" if selection == "rotation" else f"_{selection}"
     results = {}
 
     # sum each ring after its trim
@@ -199,17 +204,17 @@ def figures(cells, trims, offset_pct, iq_mismatch, osr=OSR, sigma=SIGMA, seeds=S
     results["trim_faults"] = sum(fault for _, fault in trimmed)
 
     # compare the selections over the trimmed seeds
-    compared = (selection, BASELINE, "printed") if selection == "rotation" else (selection, BASELINE)
-    runs = {name: [modulate(Dac(drawn, name, iq_mismatch)) for drawn, _ in trimmed] for name in compared}
+    runs = {name: [modulate(Dac(drawn, name, iq_mismatch)) for drawn, _ in trimmed]
+            for name in compared_selections(selection)}
     judged = judge_runs(runs, osr)
-    results[f"inband_reduction{suffix}_db"] = reduction(judged, "error", selection)
-    results[f"inband_reduction_raw{suffix}_db"] = reduction(judged, "raw", selection)
+    if selection != BASELINE:
+        results[f"inband_reduction{suffix}_db"] = reduction(judged, "error", selection)
+        results[f"inband_reduction_raw{suffix}_db"] = reduction(judged, "raw", selection)
     if selection == "rotation":
-        results["inband_reduction_printed_db"] = reduction(judged, "error", "printed")
-    for compared_selection in judged:
-        name = LABELS[compared_selection]
-        results[f"sndr_{name}_db"] = median(judged[compared_selection], "sndr")
-        results[f"inband_error_{name}_dbfs"] = decibels(median(judged[compared_selection], "error") / FULL_SCALE_POWER)
+        results["inband_reduction_printed_db"] = reduction(judged, "error", "printed", SWAPPED)
+    for name in judged:
+        results[f"sndr_{name}_db"] = median(judged[name], "sndr")
+        results[f"inband_error_{name}_dbfs"] = decibels(median(judged[name], "error") / FULL_SCALE_POWER)
 
     # run the noise on ideal cells, then on each trimmed seed
     if noise is not None:
@@ -217,31 +222,30 @@ def figures(cells, trims, offset_pct, iq_mismatch, osr=OSR, sigma=SIGMA, seeds=S
         noisy = [sndr(modulate(Dac(drawn, selection, iq_mismatch,
                                    noise_sequences(noise, len(STIMULUS), NOISE_SEED + 1 + seed)))[0], osr)
                  for seed, (drawn, _) in list(zip(seeds, trimmed))[:noise_seeds]]
-        results[f"sndr_{label}_with_noise_db"] = float(np.median(noisy))
-        results[f"sndr_{label}_without_noise_db"] = median(judged[selection][:noise_seeds], "sndr")
+        results[f"sndr_{selection}_with_noise_db"] = float(np.median(noisy))
+        results[f"sndr_{selection}_without_noise_db"] = median(judged[selection][:noise_seeds], "sndr")
     return results
 
 
 def noise_names(selection="rotation"):
     """Figures that the command line prints when noise densities are given."""
-    label = LABELS[selection]
-    suffix = "" if selection == "rotation" else f"_{label}"
-    return [f"snr_noise{suffix}_db", f"sndr_noise_ideal{suffix}_db", f"sndr_{label}_with_noise_db",
-            f"sndr_{label}_without_noise_db"]
+    suffix = "" if selection == "rotation" else f"_{selection}"
+    return [f"snr_noise{suffix}_db", f"sndr_noise_ideal{suffix}_db", f"sndr_{selection}_with_noise_db",
+            f"sndr_{selection}_without_noise_db"]
 
 
 def printed_names(selection="rotation"):
     """Figures that the command line prints, in order."""
-    label = LABELS[selection]
+    compared = compared_selections(selection)
     if selection == "rotation":
-        compared = ["sndr_rotation_db", "sndr_thermometer_db", "sndr_printed_db"]
         reductions = ["inband_reduction_db", "inband_reduction_raw_db", "inband_reduction_printed_db"]
+    elif selection == BASELINE:
+        reductions = []
     else:
-        compared = [f"sndr_{label}_db", "sndr_thermometer_db"]
-        reductions = [f"inband_reduction_{label}_db", f"inband_reduction_raw_{label}_db"]
-    return (compared + ["sndr_ideal_db", "sndr_corner_db"] + reductions
-            + [f"inband_error_{label}_dbfs", "inband_error_thermometer_dbfs",
-               "image_dbc", "image_iq_dbc", "image_ring_dbc", "image_median_dbc", "image_corner_dbc",
+        reductions = [f"inband_reduction_{selection}_db", f"inband_reduction_raw_{selection}_db"]
+    return ([f"sndr_{name}_db" for name in compared] + ["sndr_ideal_db", "sndr_corner_db"] + reductions
+            + [f"inband_error_{name}_dbfs" for name in compared]
+            + ["image_dbc", "image_iq_dbc", "image_ring_dbc", "image_median_dbc", "image_corner_dbc",
                "image_cells_dbc", "ring1_full_scale_ua", "ring2_full_scale_ua", "ring_difference_pct",
                "ring_difference_worst_pct", "trim_faults", "ring1_error_pct",
                "ring2_error_pct", "ring1_error_untrimmed_pct", "ring2_error_untrimmed_pct",

@@ -177,6 +177,21 @@ def test_rotation_beats_thermometer_in_the_loop():
     assert reduction > 30
 
 
+def test_reductions_take_their_own_references():
+    print("one trimmed seed: rotation against plain thermometer, the printed rule against the swapped one")
+    results = wadq_model.figures(NOMINAL, MIDDLE_TRIMS, (0.1, -0.1), 0.0013, seeds=range(1))
+    plain = results["inband_error_thermometer_dbfs"] - results["inband_error_rotation_dbfs"]
+    swapped = results["inband_error_swapped_thermometer_dbfs"] - results["inband_error_rotation_dbfs"]
+    printed = results["inband_error_swapped_thermometer_dbfs"] - results["inband_error_printed_dbfs"]
+    print(f"  rotation {results['inband_reduction_db']:.2f} dB (plain {plain:.2f}, swapped {swapped:.2f}), "
+          f"printed {results['inband_reduction_printed_db']:.2f} dB")
+    assert results["inband_reduction_db"] == pytest.approx(plain, abs=1e-9)
+    assert results["inband_reduction_printed_db"] == pytest.approx(printed, abs=1e-9)
+    assert abs(plain - swapped) > 0.1
+    assert "inband_reduction_thermometer_db" not in wadq_model.figures(
+        NOMINAL, MIDDLE_TRIMS, (0.1, -0.1), 0.0013, seeds=range(1), selection="thermometer")
+
+
 def test_dac_keeps_the_ring_sums_for_rotation():
     print("rotation through the DAC against each ring's own table, bit for bit")
     cells = dac.seeded_cells(NOMINAL, 4)
@@ -305,7 +320,8 @@ def test_command_line_prints_the_figures():
     done = run_model(str(CASE), "--osr", "64", "--seeds", "2")
     print(done.stdout)
     assert done.returncode == 0, done.stderr
-    for name in ("sndr_rotation_db", "sndr_thermometer_db", "inband_reduction_db", "image_dbc"):
+    for name in ("sndr_rotation_db", "sndr_thermometer_db", "sndr_swapped_thermometer_db", "inband_reduction_db",
+                 "image_dbc"):
         assert any(line.split()[:1] == [name] for line in done.stdout.splitlines())
 
 

@@ -24,8 +24,9 @@ part stands in ``signoff/pending``.
        Bandpass Delta-Sigma AD Modulators*, section 3.
      - ``tests/test_controller.py``: RTL against the cycle reference on its written vectors; the
        ``logic`` bench; ``tests/test_model.py``: the notch of the error at +fs/4, not at -fs/4, for
-       random codes; the ``model`` bench at every corner (row inband_error, 36.95 to 37.89 dB), which
-       also prints the printed rule's reduction (about 3.4 dB, reported only).
+       random codes; the ``model`` bench at every corner (row inband_error against plain thermometer
+       selection, 33.8 to 34.2 dB), which also prints the printed rule's reduction against
+       thermometer with the ring swap (3.4 to 3.9 dB, reported only).
    * - P2
      - A full-scale difference e between the rings becomes g e (-1)^n x*, an image inside the band;
        0.5 % cut the raw improvement from about 40 dB to 8 dB.
@@ -372,3 +373,9 @@ controller's RTL (E1, E5), whose first form missed setup at the slow corner, are
      - blocks settling
      - The comparator rests with its switches open whenever EN is low.
      - ``settle`` bench, which holds REFEN low, row settling at every corner.
+   * - R9
+     - The in-band reduction was taken against thermometer with the ring swap, not plain thermometer
+       selection.
+     - the row's figure was not the row's
+     - The reference is the thermometer mode.
+     - ``tests/test_model.py``; ``model`` bench (33.8 to 34.2 dB).

@@ -44,7 +44,7 @@ pair's gates track OUTIP and TREF, held on 216 fF of cap_cmim each, and the latc
 CMPCLK rises the switches open first, and the tail fires two inverter delays later, so the kick of
 the decision reaches neither input. The latch's SET and RST inverters take their supply from the
 opposite latch node, so that neither rises while both nodes fall. While EN is low the switches are
-open, the gates are held at VSS, the tail is off and the comparator draws under 0.01 uA, so it never
+open, the gates are held at VSS, the tail is off and the comparator draws only leakage, so it never
 loads OUTIP in normal operation. The input switches' copies on OUTIN, OUTQP and OUTQN
 (`wadq_comparator_input` in `spice/wadq_core.spice`) keep the comparator's switch sizes.
 
@@ -124,7 +124,7 @@ although signoff's own table calls every simulated row "on the schematic".
 | startup | 156.45 cycles | at most 160 | extracted array | CI |
 | function_tt, function | 0.0101 LSB (tt), 0.0120 LSB (ss_cold) | at most 0.5 LSB | extracted array | CI |
 | power | 1.63 mW (controller 0.484 mW with the routed netlist's delays) | at most 2.0 mW | extracted array, routed controller | CI |
-| inband_error | 37.0 dB (ss_cold) | at least 20 dB | model | CI |
+| inband_error | 33.8 dB (tt), against plain thermometer selection | at least 20 dB | model | model bench on 7fc7d4f (below) |
 | model_agreement | 0.074 % (ss_hot) | at most 1 % | model against extracted array | CI |
 | image (stretch) | -53.3 dBc (ss_hot, worst of 20 trimmed seeds) | at most -50 dBc | model | CI |
 | logic_bench, logic_reset | 0, 0 | 0 | RTL in Icarus | CI |
@@ -149,6 +149,12 @@ keeps its direction) gives 341 failures in the logic bench. The trim DAC with bi
 leaves the model 4.02 to 4.09 % above the transistors at the four corners, failing model_agreement. The break-before-make
 driver is planted twice: the settling row does not catch it (0.0957 LSB at ff_cold), a listed miss,
 and the handover row can't judge it while it fails without it.
+
+The in-band row is taken against plain thermometer selection (ring 1 on I, ring 2 on Q, no swap), as
+the specification's row reads. Its figures, 33.8, 34.1, 34.2 and 34.2 dB at tt, ss_cold, ss_hot and
+ff_cold, come from the model bench alone, `signoff sim signoff/wadq.toml model --corner
+tt,ss_cold,ss_hot,ff_cold --samples 0` on commit 7fc7d4f, whose circuit and model inputs are those
+of the CI run above. The model figures that the documents give from the CI run read the same in it.
 
 At the crossed corners (`signoff/wadq_crossed.toml`, same run, without mismatch):
 
@@ -220,7 +226,7 @@ yet in the controller's RTL, so this is not the merged mode's go or no-go.
 |---|---|---|
 | comparator offset, 30 samples at ff_cold and at ss_hot, both input orders | `make offset-record` | half-difference offset sigma 0.93 mV at ff_cold (0.39 % of full scale, upper 95 % bound 0.50 %) and 0.78 mV at ss_hot (0.18 %); the mean of both orders 0.18 and 0.06 mV sigma; every one of the 60 samples completed |
 | trim DAC steps near code 16, 30 samples at tt and at ff_cold | `make trim-record` | every step from 14 to 18 between 0.71 and 1.32 steps at 3 sigma; the 15 to 16 step has a sigma of 0.10 step at ff_cold (0.46 in the first cut) |
-| model against OSR, 32 to 256, nominal cells and 20 seeds of 1 % | `make osr-sweep` | in-band reduction 29.5, 37.7, 45.8 and 53.4 dB; SNDR with rotation 75.6, 94.4, 105.9 and 113.0 dB against 54.5 to 55.1 dB with thermometer selection (`doc/osr_sweep.txt`, model) |
+| model against OSR, 32 to 256, nominal cells and 20 seeds of 1 % | `make osr-sweep` | in-band reduction 29.5, 37.7, 45.8 and 53.4 dB; SNDR with rotation 75.6, 94.4, 105.9 and 113.0 dB against 54.5 to 55.1 dB with thermometer selection, both with the thermometer keeping rotation's ring swap, so not the in-band row's reference (`doc/osr_sweep.txt`, model) |
 | crossed corners, shortest bench of each block | `make -j4 crossed` | on the schematic, first cut of the comparator (commit cdf9c2f): no row failed; the trim then ended at 0.79 % at ff 1.08 V 85 C. The trim, settling and handover rows at the crossings now run in CI (`signoff/wadq_crossed.toml`, above) |
 
 The offset record was made with this release's four-phase comparator on commit c483e74 with the
@@ -288,7 +294,9 @@ The model's records are made by `make osr-sweep` (`doc/osr_sweep.txt` and `doc/o
 `bash .ci/run` installs pytest and numpy, builds everything, runs `make test` and then `signoff run` on every
 configuration in `signoff/`. Raise EN only once IBIAS has been applied for about 0.5 us: the trim DAC's
 reference branch takes about 300 ns to settle from a cold bias at tt, and the trim starts 12 cycles
-after EN.
+after EN. The trim codes are then held, so each ring's full scale is trimmed for the supply and
+temperature of that moment. After the temperature has moved, lower EN and raise it again to trim
+anew.
 
 ## Run times
 

@@ -56,13 +56,15 @@ EN starts the trim. For each ring in turn the ring serves I at code 8 into OUTIP
 the reference into TREF, and the comparator compares OUTIP with TREF. A 5-bit successive-approximation
 search runs once with the comparator's inputs in each order, and the ring then applies the mean of the
 two codes plus half a step, so that the comparator's offset cancels. READY rises 156 cycles after EN.
+The codes are then held, so each ring's full scale is trimmed for the supply and temperature of that
+moment. After the temperature has moved, lower EN and raise it again to trim anew.
 While READY is low both channels get code 4. FAULT rises, and READY still rises, when a search rails
 or the two codes of a ring are far apart, so that a missing reference is never silent.
 
 The comparator works only while REFEN is high. Each decision has four phases: its input switches
 track OUTIP and TREF while CMPCLK is low, open when CMPCLK rises, and the tail fires after them, so
 that the kick of the decision reaches neither input. While REFEN is low the switches are open, the
-input pair's gates are held at VSS and the comparator draws no current, so it never loads OUTIP in
+input pair's gates are held at VSS and the comparator draws only leakage, so it never loads OUTIP in
 normal operation.
 
 RST_N may be released with EN low or high. The controller's selection registers leave reset on the
@@ -88,7 +90,7 @@ same corner. The corners are tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -20 C, passi
 | function_tt | 0.0101 LSB at tt | at most 0.5 LSB | extracted array |
 | function | 0.0101, 0.0120, 0.0053, 0.0018 LSB | at most 0.5 LSB | extracted array |
 | power | 1.63 mW at tt (supply 1.14 mW, controller 0.484 mW) | at most 2.0 mW | extracted array, routed controller |
-| inband_error | 37.4, 37.0, 37.6, 37.1 dB | at least 20 dB | model |
+| inband_error | 33.8, 34.1, 34.2, 34.2 dB, against plain thermometer selection (model bench run below) | at least 20 dB | model |
 | model_agreement | 0.020, 0.047, 0.074, 0.014 % (worse ring) | at most 1 % | model against extracted array |
 | image (stretch) | -53.5, -53.5, -53.3, -54.4 dBc (worst of 20 trimmed seeds) | at most -50 dBc | model |
 | logic_bench | 0 failures, RTL and RTL with the kit's clock gates | 0 | RTL in Icarus |
@@ -114,14 +116,19 @@ These figures are reported and judge nothing:
 | ring difference after trim | 0.007, 0.003, 0.013, 0.004 % | model bench, extracted array |
 | SNDR at OSR 64 with rotation, median of 20 seeds of 1 % cells, each trimmed by the search | 65.5, 65.5, 62.7, 67.2 dB | model |
 | the same, merged mode | 87.0, 87.0, 87.0, 87.1 dB | model |
-| the same, thermometer selection without the ring swap | 63.2, 63.1, 62.9, 63.2 dB | model |
-| the same, thermometer selection with the ring swap (the in-band row's reference) | 53.5, 54.9, 54.8, 52.9 dB | model |
+| the same, plain thermometer selection, without the ring swap (the in-band row's reference) | 63.2, 63.1, 62.9, 63.2 dB | model |
+| the same, thermometer selection with the ring swap | 53.5, 54.9, 54.8, 52.9 dB | model |
 | SNR at OSR 64 with noise alone, ideal cells | 72.7, 72.4, 73.0, 72.7 dB | model, noise from .noise |
 | SNDR at OSR 64 with noise, median of 5 seeds: rotation | 63.2, 63.3, 62.8, 63.2 dB | model, noise from .noise |
 | the same, merged mode | 74.5, 74.0, 74.5, 74.3 dB | model, noise from .noise |
 | SNDR at OSR 64 of the loop with an ideal DAC | 97.8 dB | model |
-| in-band reduction of the printed pointer rule | 3.5, 3.7, 3.4, 3.8 dB | model |
+| in-band reduction of the printed pointer rule, against thermometer selection with the ring swap (model bench run below) | 3.9, 3.8, 3.4, 3.7 dB | model |
 | controller power with zero delay | 0.430 mW | routed controller |
+
+The in-band row and the printed rule's reduction come from the model bench alone, `signoff sim
+signoff/wadq.toml model --corner tt,ss_cold,ss_hot,ff_cold --samples 0` on commit 7fc7d4f, whose
+circuit and model inputs are those of the CI run. The model figures above that come from the CI run
+read the same in it.
 
 The model's SNDR counts each seed's trim (its 0.25 % steps and the offset residue) and, where it says
 so, the noise of the cells, of each ring's VG node and of the loads, an estimate from .noise at the
@@ -152,17 +159,19 @@ on commit c86c5c7, whose circuit is this release's.
 ![model spectrum](model_spectrum.png)
 
 The model's loop with 1 % cells (seed 0) and a -6 dBFS tone at 4095/16384 fs. Rotation puts a zero
-of the cells' error at +fs/4, and thermometer selection leaves it flat across the band (shaded at
-OSR 64). `make spectrum` (`model/spectrum_plot.py`).
+of the cells' error at +fs/4, and thermometer selection (here with rotation's ring swap) leaves it
+flat across the band (shaded at OSR 64). `make spectrum` (`model/spectrum_plot.py`).
 
 ### SNDR against OSR (model)
 
 ![SNDR against OSR](osr_sweep.png)
 
-Medians of 20 seeds of 1 % cells, each ring scaled back to 320 uA as the trim does. The table is in
+Medians of 20 seeds of 1 % cells, each ring scaled back to 320 uA as the trim does. The thermometer
+curve keeps rotation's ring swap, and the in-band reduction is taken against it, so these are not
+the in-band row's figures, which are taken against plain thermometer selection. The table is in
 [osr_sweep.txt](osr_sweep.txt). `make osr-sweep` (`model/osr_sweep.py`).
 
-| OSR | ideal DAC | rotation | thermometer | printed rule | in-band reduction |
+| OSR | ideal DAC | rotation | thermometer with the ring swap | printed rule | in-band reduction against it |
 |---|---|---|---|---|---|
 | 32 | 75.1 dB | 75.6 dB | 54.5 dB | 60.0 dB | 29.5 dB |
 | 64 | 97.8 dB | 94.4 dB | 54.8 dB | 63.6 dB | 37.7 dB |

@@ -152,9 +152,10 @@ def figures(cells, trims, offset_pct, iq_mismatch, osr=OSR, sigma=SIGMA, seeds=S
     gain difference of the I and Q output paths. trimmed_rings, when given, are the two rings' full
     scales after the trim as the transistors gave them, and the corner's ring difference and image
     take them; otherwise the trim equation's. Each mismatch seed is trimmed by the controller's
-    search with offset_pct, and image_dbc is the worst seed's image. Every other mode's in-band
-    reduction is taken against plain thermometer selection; rotation also reports thermometer with
-    the ring swap and the printed rule, whose reduction is against the swapped thermometer.
+    search with offset_pct, and image_dbc is the worst seed's image. Rotation and the merged mode
+    take their in-band reduction against plain thermometer selection, which has none of its own;
+    rotation also reports thermometer with the ring swap and the printed rule, whose reduction is
+    against the swapped thermometer.
 
     noise, a Noise of the corner's densities, adds figures of their own and changes none of the
     others: the SNR with the noise alone on ideal cells, and the median SNDR of the selection over

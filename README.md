@@ -138,17 +138,19 @@ although signoff's own table calls every simulated row "on the schematic".
 | DRC, LVS (wadq_array) | no violation, matched | | drawn array | CI |
 
 CI is `bash .ci/run` on a clean clone of commit 9833b9d with `../shared` beside it and an empty HOME.
-It passed in 45 minutes on 8 cores. The run times below come from the CI run of 8b2f151 (31
-minutes), whose circuit is the same but for the controller's MODE input and the model's noise deck
-and selection runs; the run of 9833b9d is described after them. `signoff run signoff/wadq.toml` ended in SIGNOFF OPEN: every
-locked row is met, and the open items are the project's handover row and the two entries of the
-planted driver fault. `signoff run signoff/wadq_array.toml` ended in SIGNOFF PASS and `signoff run
+It passed in 45 minutes on 8 cores, and the run times below come from the later CI run of 7b305cd.
+`signoff run signoff/wadq.toml` ended in SIGNOFF OPEN: every locked row is met, and the open items
+are the project's handover row and the two entries of the planted driver fault. `signoff run signoff/wadq_array.toml` ended in SIGNOFF PASS and `signoff run
 signoff/wadq_crossed.toml` in SIGNOFF OPEN, with its handover row open. Five faults are planted. The
 layout fault (two neighbouring gate pins exchanged) fails LVS. The logic fault (the ring that takes I
 keeps its direction) gives 341 failures in the logic bench. The trim DAC with bits 3 and 4 exchanged
 leaves the model 4.02 to 4.09 % above the transistors at the four corners, failing model_agreement. The break-before-make
 driver is planted twice: the settling row does not catch it (0.0957 LSB at ff_cold), a listed miss,
 and the handover row can't judge it while it fails without it.
+
+The CI run of 7b305cd, whose circuit is the same, passed in 25 minutes on 8 cores with the same three
+verdicts. Every row's figure at every corner, and each planted fault's, equals this table's and the
+datasheet's, but for the in-band row, which it takes against plain thermometer selection (below).
 
 The in-band row is taken against plain thermometer selection (ring 1 on I, ring 2 on Q, no swap), as
 the specification's row reads. Its figures, 33.8, 34.1, 34.2 and 34.2 dB at tt, ss_cold, ss_hot and
@@ -300,43 +302,40 @@ anew.
 
 ## Run times
 
-The figures come from the run logs of the CI run of 8b2f151 (the time from each run's deck or command
+The figures come from the run logs of the CI run of 7b305cd (the time from each run's deck or command
 to its last log, post script included, the planted faults' own wrappers left out), on 8 cores with
 nothing else running. DRC, LVS and extraction are the times that `signoff run` printed for those
 checks.
 
 | configuration | bench | runs | sum | longest |
 |---|---|---|---|---|
-| wadq | whole | 4 | 57.7 min | 14.8 min (ss_cold) |
-| wadq | trim | 24 | 31.6 min | 1.49 min |
-| wadq | array | 64 | 7.5 min | 0.21 min |
-| wadq | model | 4 | 6.3 min | 1.8 min |
-| wadq | flow (one core) | 1 | 6.5 min | 6.5 min |
-| wadq | settle | 4 | 5.8 min | 1.5 min |
-| wadq | noref | 1 | 5.3 min | 5.3 min |
-| wadq | headroom | 4 | 0.8 min | 0.3 min |
-| wadq | logic | 1 | 0.01 min | 0.01 min |
-| wadq | planted faults (settle twice, model, logic) | 25 | 17.3 min | 1.5 min |
-| wadq_array | array | 64 | 18.0 min | 0.56 min |
-| wadq_array | DRC, LVS, extraction, net_caps, planted fault (LVS) | 9 | 1.7 min | 0.35 min |
-| wadq_crossed | settle, trim | 8 | 10.1 min | 1.6 min |
-| all | extractions of the array for each configuration | 11 | 1.3 min | 0.2 min |
-| all | all sign-off runs | 228 | 169.8 CPU min | 14.8 min |
+| wadq | whole | 4 | 44.0 min | 11.7 min (ss_cold) |
+| wadq | trim | 24 | 22.0 min | 1.09 min |
+| wadq | array | 64 | 4.6 min | 0.12 min |
+| wadq | model | 4 | 6.7 min | 1.8 min |
+| wadq | flow (one core) | 1 | 5.5 min | 5.5 min |
+| wadq | settle | 4 | 3.9 min | 1.0 min |
+| wadq | noref | 1 | 4.5 min | 4.5 min |
+| wadq | headroom | 4 | 0.6 min | 0.22 min |
+| wadq | logic | 1 | 0.02 min | 0.02 min |
+| wadq | planted faults (settle twice, model, logic) | 13 | 17.0 min | 2.0 min |
+| wadq_array | array | 64 | 11.5 min | 0.36 min |
+| wadq_array | DRC, LVS, extraction, net_caps, planted fault (LVS) | 5 | 0.7 min | 0.30 min |
+| wadq_crossed | settle, trim | 8 | 7.8 min | 1.15 min |
+| all | extractions of the array for each configuration | 8 | 0.9 min | 0.13 min |
+| all | all sign-off runs | 205 | 129.7 CPU min | 11.7 min |
 
-That sum is within the 180 CPU minutes of the budget, and no run is over 20 minutes. On a machine with
-two cores the runs would take about 85 minutes, and the build (with the flow, about five minutes
-there) about ten, within the 120 minutes that CI is given. The CI run of c483e74 summed 186.3
-minutes, with a record of the comparator's offset running beside its last ten minutes. Since then
-the settle bench holds two cycles after its last step instead of four, and the controller's smaller
-logic routes in 6.5 minutes instead of 7.6. Most of the rest of the difference is the contention of
-that run, whose crossed configuration took 16.4 minutes against 10.1 here.
+That sum is within the 180 CPU minutes of the budget, and no run is over 20 minutes. The whole CI
+run took 25 minutes on 8 cores. On a machine with two cores the sign-off runs would take about 65
+minutes, and the build (with the flow, about five minutes there) about ten, within the 120 minutes
+that CI is given.
 
-The CI run of 9833b9d summed 222.5 CPU minutes over 228 runs, over the budget of 180, and its longest
-run was the whole-circuit run at ss_cold with 18.5 minutes, under the cap of 20. Benches that did not
-change ran about 20 % slower than in the run of 8b2f151 (the array alone 22.1 against 18.0 minutes,
-the trim bench 37.6 against 31.6), so part of the rise is the machine. The rest is the model bench,
-whose noise deck and runs of the merged and thermometer modes took it from 6.3 to 14.8 minutes. The
-sum must come back under 180 minutes, for example by judging the modes' noise on fewer seeds.
+The sum depends on the machine. The same benches summed 169.8 CPU minutes in the CI run of 8b2f151
+and 222.5 in that of 9833b9d, over the budget, with the longest run 14.8 and 18.5 minutes (the
+whole-circuit run at ss_cold). Between 9833b9d and 7b305cd no bench's circuit changed and the model
+bench runs the same number of loops, yet the whole-circuit runs took 44.0 minutes against 57.7 in
+the run of 8b2f151, the trim bench 22.0 against 31.6 and the model bench 6.7 against 14.8 in the run
+of 9833b9d. A slower or busier machine can take the sum over 180 minutes again.
 
 The array bench of the array alone simulates Magic's extraction unmerged (1024 devices), which is why
 it takes longer than the same bench in `signoff/wadq.toml`.

@@ -350,14 +350,12 @@ def main():
         print(f"model bench: the loop with the {selection} selection over 20 seeds", flush=True)
         mode = wadq_model.figures(cells_mid, trims, offsets, IQ_MISMATCH, trimmed_rings=transistor_scales,
                                   selection=selection, noise=noise)
-        if selection == wadq_model.BASELINE:
-            # the rotation run has judged plain thermometer selection over the same trimmed seeds already
-            names = []
-        else:
-            names = [f"sndr_{selection}_db", f"inband_reduction_{selection}_db",
-                     f"inband_reduction_raw_{selection}_db", f"inband_error_{selection}_dbfs"]
-        for name in names + wadq_model.noise_names(selection):
-            print(f"{name} = {mode[name]:.4f}")
+        # the rotation run has printed plain thermometer selection's figures over the same seeds already
+        names = [f"sndr_{selection}_db", *wadq_model.reduction_names(selection), f"inband_error_{selection}_dbfs",
+                 *wadq_model.noise_names(selection)]
+        for name in names:
+            if name not in results:
+                print(f"{name} = {mode[name]:.4f}")
         print(f"image_{selection}_dbc = {mode['image_dbc']:.4f}")
 
 

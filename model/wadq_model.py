@@ -115,6 +115,15 @@ def compared_selections(selection):
     return tuple(dict.fromkeys((selection, BASELINE)))
 
 
+def reduction_names(selection):
+    """In-band reductions that figures() gives for one mode; the reference itself has none."""
+    if selection == BASELINE:
+        return []
+    suffix = "" if selection == "rotation" else f"_{selection}"
+    printed = ["inband_reduction_printed_db"] if selection == "rotation" else []
+    return [f"inband_reduction{suffix}_db", f"inband_reduction_raw{suffix}_db"] + printed
+
+
 # Figures of a corner
 
 def image(rings, selection, iq_mismatch):
@@ -238,13 +247,8 @@ def noise_names(selection="rotation"):
 def printed_names(selection="rotation"):
     """Figures that the command line prints, in order."""
     compared = compared_selections(selection)
-    if selection == "rotation":
-        reductions = ["inband_reduction_db", "inband_reduction_raw_db", "inband_reduction_printed_db"]
-    elif selection == BASELINE:
-        reductions = []
-    else:
-        reductions = [f"inband_reduction_{selection}_db", f"inband_reduction_raw_{selection}_db"]
-    return ([f"sndr_{name}_db" for name in compared] + ["sndr_ideal_db", "sndr_corner_db"] + reductions
+    return ([f"sndr_{name}_db" for name in compared] + ["sndr_ideal_db", "sndr_corner_db"]
+            + reduction_names(selection)
             + [f"inband_error_{name}_dbfs" for name in compared]
             + ["image_dbc", "image_iq_dbc", "image_ring_dbc", "image_median_dbc", "image_corner_dbc",
                "image_cells_dbc", "ring1_full_scale_ua", "ring2_full_scale_ua", "ring_difference_pct",

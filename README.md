@@ -328,7 +328,9 @@ checks.
 That sum is within the 180 CPU minutes of the budget, and no run is over 20 minutes. The whole CI
 run took 25 minutes on 8 cores. On a machine with two cores the sign-off runs would take about 65
 minutes, and the build (with the flow, about five minutes there) about ten, within the 120 minutes
-that CI is given.
+that CI is given. The CI run of 9c55516, which changes only how the model names its figures, passed
+in 24 minutes with the same verdicts and figures, and its sign-off runs summed 115.2 CPU minutes,
+the longest 10.5 minutes (whole at ss_cold).
 
 The sum depends on the machine. The same benches summed 169.8 CPU minutes in the CI run of 8b2f151
 and 222.5 in that of 9833b9d, over the budget, with the longest run 14.8 and 18.5 minutes (the
